@@ -1,0 +1,63 @@
+# ==============================================================================
+# Makefile    Build, test and sign-off of the folded mixer
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PDK_ROOT
+
+VENV    := .venv
+PY      := $(VENV)/bin/python
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+CELLS   := mixer_gm
+DESIGN  := design/mixer.json
+
+.PHONY: all venv netlist layout signoff-setup signoff test clean
+
+all: signoff
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e ".[test]"
+	touch $@
+
+venv: $(VENV)/.done
+
+# ------------------------------------------------------------------------------
+# Netlists and layouts
+# ------------------------------------------------------------------------------
+
+netlist: venv
+	$(PY) -m alymixsizer netlist --design $(DESIGN) --out cells
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: $(DESIGN) $(wildcard layout/*.py)
+	mkdir -p build/gds
+	$(KLAYOUT) -rd design=$(DESIGN) -rd cell=$* -rd out=$@ -r layout/build.py
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+
+signoff-setup:
+	test -f signoff/mixer.limits.toml
+
+signoff: netlist layout signoff-setup
+	signoff run signoff/mixer.toml
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test: venv netlist layout
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,134 @@
+# ==============================================================================
+# ngspice.py    Runs decks in their own folders, one thread each
+# ==============================================================================
+
+import os
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+KIT = "ihp-sg13g2"
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+CORNERS = {
+    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ"},
+    "ss": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs"},
+    "ff": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs"},
+}
+
+LIMITS = Path("signoff/mixer.limits.toml")
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"\berror\b|\bfatal\b|undefined parameter|cannot compute|unknown subckt|could not find|singular matrix|timestep too small", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_root(kit=KIT):
+    if kit != KIT:
+        raise SimulationError(f"unknown kit {kit!r}, decks run only on {KIT}")
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    if not root.is_dir():
+        raise SimulationError(f"kit {kit} not found under {root.parent} (set PDK_ROOT)")
+    return root
+
+
+def conditions(corner, limits=LIMITS):
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"{limits}: cannot be read ({error})") from None
+    for entry in data.get("corner", []):
+        if entry.get("name") == corner:
+            return dict(entry.get("params", {}))
+    raise SimulationError(f"{limits}: no corner named {corner!r}")
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def header(corner, vdd, temp=27, kit=KIT, limits=LIMITS):
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+    models = kit_root(kit) / "libs.tech" / "ngspice" / "models"
+    libs = CORNERS[corner]
+    lines = [
+        f"* run at {corner}, {vdd} V, {temp} C",
+        f".lib {models / 'cornerMOSlv.lib'} {libs['mos']}",
+        f".lib {models / 'cornerRES.lib'} {libs['res']}",
+        f".lib {models / 'cornerCAP.lib'} {libs['cap']}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    lines += [f".param {name}={value}" for name, value in conditions(corner, limits).items()]
+    return lines
+
+
+def override(text, name, value):
+    pattern = re.compile(rf"(^\.param\b.*?\b{re.escape(name)}\s*=\s*)(\S+)", re.MULTILINE | re.IGNORECASE)
+    result, count = pattern.subn(lambda match: f"{match.group(1)}{value}", text, count=1)
+    if count != 1:
+        raise SimulationError(f"deck has no .param {name} to set")
+    return result
+
+
+def compose(bench, cells, corner, vdd, params=None, temp=27, kit=KIT, limits=LIMITS):
+    text = Path(bench).read_text()
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise SimulationError(f"{bench}: a deck starts with a title line")
+    body = "\n".join(lines[1:])
+    for name, value in (params or {}).items():
+        body = override(body, name, value)
+    includes = [f".include {Path(cell).resolve()}" for cell in cells]
+    return "\n".join([lines[0]] + header(corner, vdd, temp, kit, limits) + includes + [body]) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def figures(log_text):
+    values = {}
+    for line in log_text.splitlines():
+        if FAILURE.search(line):
+            raise SimulationError(f"ngspice reported: {line.strip()}")
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def run(deck_text, folder, expect=(), kit=KIT):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    deck = folder / "run.sp"
+    deck.write_text(deck_text)
+
+    # The kit's .spiceinit finds the OSDI models through PDK, which defaults to another kit here
+    os.environ["PDK"] = kit
+    os.environ["OMP_NUM_THREADS"] = "1"
+    NGspiceSimulator.set_compatibility_mode(None)
+    code = NGspiceSimulator.run(deck, cwd=folder, exe_log=True)
+
+    log = deck.with_suffix(".log")
+    if not log.is_file():
+        raise SimulationError(f"{deck}: ngspice wrote no log (exit {code})")
+    values = figures(log.read_text(errors="replace"))
+    if code != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {code}")
+    missing = [name for name in expect if name not in values]
+    if missing:
+        raise SimulationError(f"{deck}: no value printed for {', '.join(missing)}")
+    return values

@@ -1,0 +1,265 @@
+=================================
+Design review of the folded mixer
+=================================
+
+The design under review is the double-balanced folded down-conversion mixer
+of the 2.4 GHz wake-up receiver on IHP SG13G2, in which two self-biased CMOS
+inverters drive an NMOS switch quad through cap_cmim coupling capacitors and
+rppd loads deliver a differential IF of 10 MHz. The plan is the architecture,
+and the limits are the locked specification of architecture section 3.
+
+
+1 Basis of the findings
+=======================
+
+The findings came from a reading of the plan against the specification,
+made before design work started. Each case was worked at concrete values by
+hand, with the schematic probes of architecture section 4.1 and three short
+ngspice operating-point and AC runs of the inverter pair. Those runs are no
+part of the project, and the table names the probe or run behind the key
+simulated values that it quotes.
+
+Findings R1 to R9 came from the first reading, and R10 from a second reading
+of the plan. Each fix tightens the plan or the specification, and no limit
+was eased. Section numbers refer to the architecture unless another document
+is named.
+
+
+2 Findings
+==========
+
+The findings are listed in the table below with the failing case, its
+severity, the fix and the test or run that covers it. R1 to R9 stand most
+serious first, and R10 follows them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 Switch pairs clip below the P1dB row
+     - The first plan gave the switch quad 0.15 mA, about 75 uA per pair,
+       and treated the switches as nearly unbiased. A pair clips once the
+       peak RF current arriving through Cc exceeds its DC current, and it
+       has lost 1 dB of fundamental at about 1.5 times that current. At
+       -20 dBm from the 100 ohm source (44.7 mV peak EMF on each pin) an
+       AC run at tt put 0.238 mA peak into each switch source node, 3.2
+       times the DC current. By the 1.5 times rule that places P1dB near
+       -27 dBm. Hand estimates gave -23 dBm to -28 dBm at ff and 1.2 V, and
+       -20.4 dBm at ss and 1.08 V with the budgeted current.
+     - High
+     - The premise of near-zero switch bias is dropped (section 1). The
+       sizer keeps the DC current of each pair at 0.75 times the arriving
+       peak RF current or more at each corner and supply, with ff at
+       1.32 V and ss at 1.08 V as the binding ends. It weighs more switch
+       current against a smaller arriving current with a larger RL
+       (section 4.2). The quad budget is raised to 0.4 mA (section 4.1).
+     - The sizer issue (worst-corner sizing, switch-current rule) adds a
+       test of the rule just inside and just past its bound. The full-mixer
+       schematic issue (gain, P1dB, isolation and Monte Carlo benches) runs
+       the P1dB bench at ss and 1.08 V before layout. Row p1db then gates
+       sign-off. None of this is built yet.
+   * - R2 The current and noise rows do not close at the probed point
+     - The Rdd probe of section 4.1 draws 3.47 mA at ff and 1.2 V, above
+       the 3 mA row before the quad and bias are counted. Scaled to the
+       2.2 mA transconductor budget it gives 1.87 nV/rtHz to
+       1.93 nV/rtHz at ss and 1.08 V once the noise of RF is added, which
+       is only 3% to 6% inside the 2 nV/rtHz row. The current spread
+       between the two corners is also at least 2.5 times, not the 2.2
+       times the plan assumed, because the same widths without Rdd would
+       draw 1.39 mA at ss and 1.08 V.
+     - High
+     - The inverter feed becomes a design variable, either Rdd or a PMOS
+       current source mirrored from the replica branch. The sizer searches
+       it together with the widths and a length from 0.13 um to 1 um, with
+       fT at least twice f_rf at ss, and must show a point that meets both
+       rows with margin before layout (section 4.1). A row that cannot be
+       met goes through the three recorded attempts of the specification.
+     - The sizing report of the sizer issue gives the worst-corner current
+       and noise with their margins. Row gm_noise is read by the noise
+       bench of mixer_gm, which comes with the present work, and stays
+       pending until it passes on the extracted cell. Row supply_current
+       needs the gain bench of the full-mixer schematic issue.
+   * - R3 The gain prediction leaves out the output capacitance
+     - The plan divided the RF current between ROUT, RB, Cp and the switch
+       1/gm only. At 2.44 GHz the inverter output also carries Cgd with its
+       Miller factor and the drain junctions, 0.2 pF to 0.4 pF, which is as
+       large as ROUT in parallel with RF or larger. For the probed pair the
+       plan's division predicted 18.2 mS of switch current per volt where
+       an AC run gave 11.2 mS, a prediction 4.2 dB high. Hand estimates
+       gave errors of 1.4 dB to 7.5 dB. The prediction check would then
+       fail a correct design, and the doubled-gm fault could not be shown,
+       because its check must first pass on a clean copy.
+     - High
+     - The division is computed from complex admittances at f_rf, with the
+       capacitances taken from the device tables at the operating point.
+       The bare square-wave formula is printed beside it (section 4.3).
+     - The device-table and equations issue adds cgd and cdb to the
+       tables. The sizer issue (current division, prediction check) adds a
+       test of the division against one AC run and make check-prediction,
+       which must agree within 1.5 dB at tt and 1.2 V. Neither is built
+       yet.
+   * - R4 The isolation row cannot fail without mismatch
+     - Exchanging lo_p with lo_n together with if_p and if_n leaves the
+       switch source nodes unchanged. With zero RF those nodes carry only
+       even LO harmonics, and the LO fundamental at rf_p and rf_n sits at
+       the numerical floor. After extraction only routing asymmetry is
+       left, and 2 fF from lo_p to rf_p gives about 61 dB. A design with
+       RF = 100 ohm would pass, although Folded mixer for a 60 GHz
+       receiver, section 2.1 (Fig. 3b), shows it below 40 dB under
+       mismatch.
+     - Medium to high
+     - The locked specification gains the binding row lo_rf_isolation_mc,
+       which takes 40 fixed-seed samples at tt and 1.08 V, 1.2 V and
+       1.32 V and requires 40 dB in each sample (section 3). The row adds
+       a limit and relaxes none.
+     - Row lo_rf_isolation_mc, whose isolation bench comes with the
+       full-mixer schematic issue, and the AC cross-check of the isolation
+       figure in the RF trade study of the sizer issue (section 6.3).
+       Neither is built yet.
+   * - R5 The P1dB bench misses its resolution and run-time caps
+     - A bisection with one reference point, two bracket ends and five
+       halvings spans only 8 dB at 0.25 dB resolution, and a search over
+       12 dB to 20 dB needs 9 to 11 transients. At the 45 ms to 75 ms per
+       simulated ns that the plan expected after extraction, eight
+       transients of 150 ns take 54 s to 90 s per corner point, against
+       the 60 s the plan then allowed. The binding benches alone came to
+       19 min to 31 min on one core before DRC, LVS, extraction and faults.
+     - Medium
+     - P1dB is read on a fixed grid of at most seven drive levels within
+       4 dB of the sizer's prediction and interpolated to 0.25 dB. Each
+       transient lasts the settling time plus one IF period. The bench
+       counts are set from the cost per simulated ns of the first extracted
+       cell, on the assumption that signoff runs benches one at a time
+       (section 4.5).
+     - The cost per simulated ns is measured in the present work and given
+       in the run-time note. The P1dB grid comes with the full-mixer
+       schematic issue, and the sign-off run time is printed once the CI
+       script is written.
+   * - R6 The sizing would differ between machines
+     - With trials spread over a pool of nproc workers, each TPE suggestion
+       depends on which trials have already finished. The 2-core CI machine
+       and an 8-core machine would then size different designs, and
+       sign-off would judge a design other than the committed one.
+     - Medium
+     - Optuna trials run one at a time, and only the corner runs inside a
+       trial use the pool, with their results joined by corner name. CI
+       re-sizes and fails on any difference from the committed
+       design/mixer.json (section 5.3).
+     - A test in the sizer issue that sizing with one and with two workers
+       gives byte-identical output, and the re-sizing comparison of the CI
+       script. Neither is built yet.
+   * - R7 The noise bench source removes the self-bias or reads high
+     - A DC-coupled ideal source holds the gate at the source's DC level
+       and turns the NMOS off. A 10 pF coupling capacitor is 1.59 kohm at
+       10 MHz against an input impedance of 165 ohm to 218 ohm and reads
+       the noise 2.1 dB high. A design at 1.87 nV/rtHz would read
+       2.39 nV/rtHz and fail the 2 nV/rtHz row.
+     - Medium to low
+     - The noise definition requires bench coupling of at least 1 nF
+       (section 2). The noise bench of mixer_gm drives rf_p and rf_n from
+       an ideal differential source through 1 nF on each pin, set by the
+       parameter ccoup.
+     - tests/test_noise_bench.py scales ccoup by 10 and checks that the
+       reading at 10 MHz moves by less than 0.1 dB. The test comes with
+       the present work.
+   * - R8 The noise figure bench is not repeatable
+     - An ngspice transient carries no device noise, a deck cannot place
+       sources inside the extracted cell, and trnoise does not repeat.
+       Because a 60 s record holds only 8 to 13 IF periods, the result
+       scatters by about 1.2 dB at one sigma, and a correct bench would
+       fail a 1.5 dB comparison in about one run in five.
+     - Low (stretch row dsb_nf)
+     - A command bench inserts trrandom sources, which repeat, into the
+       extracted netlist. It averages over a band and record whose product
+       is at least 30 and takes the comparison tolerance from the
+       chi-squared interval at that count (sections 2 and 6.3).
+     - The noise-figure bench issue (trrandom command bench) compares the
+       figure with a hand estimate from the .noise contributions. It is not
+       built yet and stands as todo:bench:dsb_nf.
+   * - R9 The acceptance values are truncated
+     - With gm = 48.31 mS and ROUT = 105.4 ohm the inverse of Zin gives
+       46.897 ohm and 503.787 ohm for 25 ohm and 100 ohm. A test of
+       equality at two decimals against 46.89 ohm and 503.78 ohm would
+       fail.
+     - Low
+     - The acceptance test compares within 0.01 ohm (section 6.3).
+     - The equations test of the device-table and equations issue, which
+       is not built yet.
+   * - R10 The crossing study can count a dead mixer as closed
+     - The crossing study of section 6.4 runs only the shortest bench of
+       each cell, and for the top cell that is the isolation bench. A
+       mixer whose switch pairs are starved (ff MOS with res_wcs) or barely
+       conduct (ss at -40 C and 1.08 V) lets less LO reach the RF pins and
+       passes isolation. The study would then count a failing corner as
+       closed.
+     - Medium
+     - At each crossing the study runs the gain bench with its supply
+       current and the P1dB bench on the top cell, and the noise bench on
+       mixer_gm. The isolation bench is run in addition to these.
+     - The crossing study is not built yet. Until it is, the rule stands in
+       the pending row todo:study:crossings of signoff/pending.
+
+
+3 Coming work
+=============
+
+The work that covers the open findings is grouped in the table below, with
+the pending rows that each item closes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 12 24
+
+   * - Work
+     - Content
+     - Findings
+     - Pending rows
+   * - Present work
+     - The transconductor cell mixer_gm, its noise bench with 1 nF coupling
+       (ccoup), the coupling test and the cost per simulated ns in the
+       run-time note.
+     - R5, R7
+     - none
+   * - Device-table and equations issue
+     - The gm/ID, gm/gds, ID/W and fT tables with cgd and cdb, the input
+       impedance, its inverse and the square-wave gain, and the equations
+       test within 0.01 ohm.
+     - R3, R9
+     - todo:tool:tables, todo:tool:equations
+   * - Full-mixer schematic issue
+     - The switch quad, loads, coupling and LO bias, with the gain, P1dB,
+       isolation and Monte Carlo benches at schematic level.
+     - R1, R2, R4, R5
+     - mixer:spec:p1db, mixer:spec:supply_current,
+       mixer:spec:lo_rf_isolation_mc
+   * - Sizer issue
+     - Worst-corner sizing with the feed as a variable, the switch-current
+       rule, the current division, the prediction check, the RF trade
+       study and sequential trials.
+     - R1, R2, R3, R4, R6
+     - todo:tool:sizer, todo:tool:rf_study, todo:check:prediction,
+       todo:fault:doubled_gm_prediction
+   * - CI script
+     - The sign-off run time and the re-sizing comparison with the
+       committed sizing.
+     - R5, R6
+     - none
+   * - Noise-figure bench issue
+     - The trrandom command bench and its comparison with the .noise hand
+       estimate.
+     - R8
+     - todo:bench:dsb_nf
+   * - Crossing study
+     - The gain, supply current, P1dB and noise benches at each crossing,
+       with isolation in addition.
+     - R10
+     - todo:study:crossings
+
+The specification rows in the table gate sign-off on extracted netlists.
+They close only after the layout and structure-check issues and the closure
+at all corners.

@@ -1,0 +1,67 @@
+# ==============================================================================
+# test_ngspice.py    Deck composition, runs and printed figures
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from alymixsizer import ngspice
+
+ROOT   = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "mixer.limits.toml"
+
+
+def test_figures_read_name_equals_number():
+    log = "Circuit: x\nvn_in_nv = 1.703258e+00\nidd_ma = 0.85\nNote: done\n"
+    assert ngspice.figures(log) == {"vn_in_nv": 1.703258, "idd_ma": 0.85}
+
+
+def test_figures_fail_on_error_line():
+    with pytest.raises(ngspice.SimulationError, match="Undefined parameter"):
+        ngspice.figures("vn_in_nv = 1.7\nUndefined parameter [l]\n")
+
+
+def test_garbled_value_is_not_a_figure():
+    assert ngspice.figures("vn_in_nv = 1.7x\n") == {}
+
+
+def test_header_reads_locked_conditions():
+    lines = ngspice.header("ff", 1.32, limits=LIMITS)
+    assert any(line.endswith("cornerMOSlv.lib mos_ff") for line in lines)
+    assert any(line.endswith("cornerRES.lib res_bcs") for line in lines)
+    assert any(line.endswith("cornerCAP.lib cap_bcs") for line in lines)
+    assert ".param vdd=1.32" in lines
+    assert ".param f_rf=2440000000.0" in lines
+
+
+def test_unknown_corner_and_kit_fail():
+    with pytest.raises(ngspice.SimulationError, match="unknown corner 'sf'"):
+        ngspice.header("sf", 1.2, limits=LIMITS)
+    with pytest.raises(ngspice.SimulationError, match="unknown kit 'nokit'"):
+        ngspice.header("tt", 1.2, kit="nokit", limits=LIMITS)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="cannot be read"):
+        ngspice.conditions("tt", tmp_path / "absent.toml")
+
+
+def test_override_needs_the_parameter():
+    assert ngspice.override(".param ccoup = 1n\n", "ccoup", "10n") == ".param ccoup = 10n\n"
+    with pytest.raises(ngspice.SimulationError, match="no .param cbig"):
+        ngspice.override(".param ccoup = 1n\n", "cbig", "10n")
+
+
+def test_run_fails_when_a_figure_is_missing(tmp_path):
+    deck = "* empty deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = 2\nprint x\n.endc\n.end\n"
+    assert ngspice.run(deck, tmp_path / "ok", expect=["x"])["x"] == 2.0
+    with pytest.raises(ngspice.SimulationError, match="no value printed for y"):
+        ngspice.run(deck, tmp_path / "missing", expect=["y"])
+    assert (tmp_path / "ok" / ".spiceinit").is_file()
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    deck = "* broken deck\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, tmp_path / "broken")

@@ -1,0 +1,55 @@
+# alymixsizer
+
+alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4 GHz wake-up receiver on IHP SG13G2. A differential RF signal drives two self-biased CMOS inverters, each with an rppd feedback resistor, whose output currents are AC-coupled through cap_cmim capacitors into an NMOS switch quad with rppd loads. The switch quad and the transconductor share no DC path, so each is biased on its own. The tool reads a sizing file, writes the cell netlists, draws the cells with KLayout and proves them in ngspice, DRC, LVS and extraction at the process corners.
+
+## 1 Status
+
+The transconductor cell mixer_gm is built. Its sizing in design/mixer.json was chosen by hand (see design/mixer.md), its schematic cells/mixer_gm.spice is generated from that file, and its layout is drawn by layout/build.py. The gm_noise row is judged on the extracted netlist. The switch quad, the loads, the top cell, the sizer and every other row still stand in signoff/pending, each with its reason.
+
+## 2 Set-up and use
+
+Two commands do all set-up on a fresh machine of this kind. The first installs the tool into a virtual environment, writes the netlists, draws the layouts and runs the sign-off on the default design. The second installs the same and runs the tests.
+
+```
+make
+make test
+```
+
+The following tools must be on the path. They are part of the machine image and are not installed by the Makefile.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off (`signoff help`): DRC, LVS, extraction and the benches at every corner |
+| ngspice 45 | simulation, with the kit's OSDI models |
+| KLayout 0.30 | layout generation (`klayout -zz`) with the SG13_dev PCells |
+| Magic and Netgen | used by signoff for LVS and extraction |
+| python3 (3.11 or later) | the tool and its tests |
+
+The kit is read from $PDK_ROOT/ihp-sg13g2 (default /opt/pdk). The machine sets PDK to another kit, so the Makefile and the tool set PDK=ihp-sg13g2 for every run. Only a run whose last line is SIGNOFF PASS is signed off. While signoff/pending holds rows, the verdict is SIGNOFF OPEN at best, and no release is cut.
+
+## 3 Commands
+
+The stages below each write their output under build/, except the committed netlists.
+
+| Command | Writes |
+|---|---|
+| `make netlist` (`alymixsizer netlist`) | cells/*.spice from design/mixer.json |
+| `make layout` | build/gds/*.gds |
+| `make signoff` | build/signoff/mixer/report.json, spec/table.md |
+| `make test` | runs the tests in tests/ |
+
+The Python packages come from PyPI as named in pyproject.toml (numpy, scipy, optuna, spicelib, klayout and pytest), and all of them are served there under those names.
+
+## 4 Files
+
+| Path | Contents |
+|---|---|
+| alymixsizer/ | the Python tool |
+| layout/ | the layout generator, run by klayout -zz |
+| design/ | the sizing file and its note |
+| cells/ | cell netlists, generated from the sizing file |
+| benches/ | ngspice decks for signoff |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and run-time notes |
+| tests/ | tests, their inputs in tests/cases/ |
+| .ci/run | CI |
