@@ -17,7 +17,8 @@ def _netlist(args):
 
 def _runtime(args):
     for cell in args.cell:
-        result = runtime.measure(cell, f"build/runtime/{Path(cell).stem}", repeat=args.repeat)
+        folder = Path("build/runtime") / f"{Path(cell).parent.name}_{Path(cell).stem}"
+        result = runtime.measure(cell, folder, repeat=args.repeat)
         print(f"{result['cell']}: {result['stop_ns']:g} ns in {result['wall_s']:.2f} s, "
               f"{result['ms_per_ns']:.1f} ms per simulated ns (median of {args.repeat}, one thread)")
     return 0

@@ -25,6 +25,7 @@ CORNERS = {
 LIMITS = Path("signoff/mixer.limits.toml")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ONE_THREAD = re.compile(r"^\.control\s*$(?:\n\*.*$)*\nset\s+num_threads\s*=\s*1\s*$", re.MULTILINE | re.IGNORECASE)
 FAILURE = re.compile(r"\berror\b|\bfatal\b|undefined parameter|cannot compute|unknown subckt|could not find|singular matrix|timestep too small", re.IGNORECASE)
 
 
@@ -109,6 +110,8 @@ def figures(log_text):
 
 
 def run(deck_text, folder, expect=(), kit=KIT):
+    if not ONE_THREAD.search(deck_text):
+        raise SimulationError("deck does not open its .control block with set num_threads=1")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit = kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
@@ -118,7 +121,6 @@ def run(deck_text, folder, expect=(), kit=KIT):
 
     # The kit's .spiceinit finds the OSDI models through PDK, which defaults to another kit here
     os.environ["PDK"] = kit
-    os.environ["OMP_NUM_THREADS"] = "1"
     NGspiceSimulator.set_compatibility_mode(None)
     code = NGspiceSimulator.run(deck, cwd=folder, exe_log=True)
 

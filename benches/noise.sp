@@ -25,6 +25,8 @@ cpl_n sw_n 0 {cp_load}
 rsl_n sw_n 0 {rsw_load}
 
 .control
+* ngspice sets two OpenMP threads itself and ignores OMP_NUM_THREADS
+set num_threads=1
 op
 let idd_ma = -i(vdd) * 1e3
 print idd_ma

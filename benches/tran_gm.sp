@@ -26,6 +26,8 @@ cpl_n sw_n 0 {cp_load}
 rsl_n sw_n 0 {rsw_load}
 
 .control
+* ngspice sets two OpenMP threads itself and ignores OMP_NUM_THREADS
+set num_threads=1
 tran 10p 150n 0 10p
 let vout_pp_mv = (maximum(v(out_p) - v(out_n)) - minimum(v(out_p) - v(out_n))) * 1e3
 print vout_pp_mv

@@ -81,9 +81,11 @@ serious first, and R10 follows them.
        met goes through the three recorded attempts of the specification.
      - The sizing report of the sizer issue gives the worst-corner current
        and noise with their margins. Row gm_noise is read by the noise
-       bench of mixer_gm, which comes with the present work, and stays
-       pending until it passes on the extracted cell. Row supply_current
-       needs the gain bench of the full-mixer schematic issue.
+       bench of mixer_gm, which comes with the present work. The sign-off
+       run of the present work reads it on the RC-extracted cell at all
+       nine corner points, at 1.73 nV/rtHz or less (ss, 1.08 V). Row
+       supply_current needs the gain bench of the full-mixer schematic
+       issue.
    * - R3 The gain prediction leaves out the output capacitance
      - The plan divided the RF current between ROUT, RB, Cp and the switch
        1/gm only. At 2.44 GHz the inverter output also carries Cgd with its
@@ -136,10 +138,10 @@ serious first, and R10 follows them.
        counts are set from the cost per simulated ns of the first extracted
        cell, on the assumption that signoff runs benches one at a time
        (section 4.5).
-     - The cost per simulated ns is measured in the present work and given
-       in the run-time note. The P1dB grid comes with the full-mixer
-       schematic issue, and the sign-off run time is printed once the CI
-       script is written.
+     - The cost per simulated ns of mixer_gm is measured in the present
+       work and given in the run-time note (Run time of the benches), and
+       CI prints the wall time of the sign-off run with the core count.
+       The P1dB grid comes with the full-mixer schematic issue.
    * - R6 The sizing would differ between machines
      - With trials spread over a pool of nproc workers, each TPE suggestion
        depends on which trials have already finished. The 2-core CI machine
@@ -151,8 +153,8 @@ serious first, and R10 follows them.
        re-sizes and fails on any difference from the committed
        design/mixer.json (section 5.3).
      - A test in the sizer issue that sizing with one and with two workers
-       gives byte-identical output, and the re-sizing comparison of the CI
-       script. Neither is built yet.
+       gives byte-identical output, and the re-sizing comparison that CI
+       gains with the sizer. Neither is built yet.
    * - R7 The noise bench source removes the self-bias or reads high
      - A DC-coupled ideal source holds the gate at the source's DC level
        and turns the NMOS off. A 10 pF coupling capacitor is 1.59 kohm at
@@ -221,10 +223,10 @@ the pending rows that each item closes.
      - Pending rows
    * - Present work
      - The transconductor cell mixer_gm, its noise bench with 1 nF coupling
-       (ccoup), the coupling test and the cost per simulated ns in the
-       run-time note.
-     - R5, R7
-     - none
+       (ccoup), the coupling test, the cost per simulated ns in the
+       run-time note and the sign-off run time printed by CI.
+     - R2, R5, R7
+     - mixer:spec:gm_noise, todo:cell:mixer_gm (both closed)
    * - Device-table and equations issue
      - The gm/ID, gm/gds, ID/W and fT tables with cgd and cdb, the input
        impedance, its inverse and the square-wave gain, and the equations
@@ -240,15 +242,10 @@ the pending rows that each item closes.
    * - Sizer issue
      - Worst-corner sizing with the feed as a variable, the switch-current
        rule, the current division, the prediction check, the RF trade
-       study and sequential trials.
+       study, sequential trials and the re-sizing comparison in CI.
      - R1, R2, R3, R4, R6
      - todo:tool:sizer, todo:tool:rf_study, todo:check:prediction,
        todo:fault:doubled_gm_prediction
-   * - CI script
-     - The sign-off run time and the re-sizing comparison with the
-       committed sizing.
-     - R5, R6
-     - none
    * - Noise-figure bench issue
      - The trrandom command bench and its comparison with the .noise hand
        estimate.

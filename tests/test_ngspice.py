@@ -54,7 +54,7 @@ def test_override_needs_the_parameter():
 
 
 def test_run_fails_when_a_figure_is_missing(tmp_path):
-    deck = "* empty deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = 2\nprint x\n.endc\n.end\n"
+    deck = "* empty deck\nv1 a 0 1\nr1 a 0 1k\n.control\nset num_threads=1\nop\nlet x = 2\nprint x\n.endc\n.end\n"
     assert ngspice.run(deck, tmp_path / "ok", expect=["x"])["x"] == 2.0
     with pytest.raises(ngspice.SimulationError, match="no value printed for y"):
         ngspice.run(deck, tmp_path / "missing", expect=["y"])
@@ -62,6 +62,13 @@ def test_run_fails_when_a_figure_is_missing(tmp_path):
 
 
 def test_run_fails_on_a_broken_deck(tmp_path):
-    deck = "* broken deck\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(ngspice.SimulationError):
+    deck = "* broken deck\nx1 a 0 nosuchcell\n.control\nset num_threads=1\nop\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError, match="nosuchcell|error"):
         ngspice.run(deck, tmp_path / "broken")
+
+
+def test_run_refuses_a_deck_without_one_thread(tmp_path):
+    deck = "* two threads\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError, match="set num_threads=1"):
+        ngspice.run(deck, tmp_path / "threads")
+    assert not (tmp_path / "threads").exists()

@@ -43,6 +43,7 @@ vrf rf_top 0 1
 xrf_probe rf_top 0 0 rppd w={rf_w} l={rf_l}
 
 .control
+set num_threads=1
 op
 let gm_n  = @n.xdut.xmna.nsg13_lv_nmos[gm]
 let gm_p  = @n.xdut.xmpa.nsg13_lv_pmos[gm]

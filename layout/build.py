@@ -1,0 +1,87 @@
+# ==============================================================================
+# build.py    Writes the GDS of one mixer cell under klayout -zz
+# ==============================================================================
+
+import json
+import os
+import sys
+import tempfile
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from layout.cells import CELLS          # noqa: E402
+from layout.draw import LayoutError     # noqa: E402
+
+KIT = "ihp-sg13g2"
+DBU = 0.001
+
+
+def read_design(path):
+    try:
+        with open(path) as stream:
+            design = json.load(stream)
+    except OSError as error:
+        raise LayoutError(f"cannot read the design file {path}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        raise LayoutError(f"the design file {path} is not JSON: {error.msg} at line {error.lineno}")
+    if not isinstance(design, dict):
+        raise LayoutError(f"the design file {path} holds no object")
+    kit = design.get("kit")
+    if kit != KIT:
+        raise LayoutError(f"the design file {path} names the kit {kit!r}; the layout generator draws only {KIT!r}")
+    return design
+
+
+def write(layout, path):
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    options.write_context_info = False
+    data = layout.write_bytes(options)
+
+    folder = os.path.dirname(os.path.abspath(path))
+    if not os.path.isdir(folder):
+        raise LayoutError(f"the output folder {folder} does not exist")
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{os.path.basename(path)}.")
+    try:
+        with os.fdopen(handle, "wb") as stream:
+            stream.write(data)
+        mask = os.umask(0)
+        os.umask(mask)
+        os.chmod(temporary, 0o666 & ~mask)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def build(design_path, cell_name, out_path):
+    design = read_design(design_path)
+    if cell_name not in CELLS:
+        raise LayoutError(f"no layout for the cell {cell_name!r}; known cells: {', '.join(sorted(CELLS))}")
+
+    layout = pya.Layout()
+    layout.dbu = DBU
+    layout.technology_name = "sg13g2"
+    CELLS[cell_name](layout, design)
+    write(layout, out_path)
+
+
+def main():
+    arguments = {name: globals().get(name) for name in ("design", "cell", "out")}
+    missing = [name for name, value in arguments.items() if not value]
+    try:
+        if missing:
+            raise LayoutError(f"missing -rd {', '.join(missing)}")
+        build(arguments["design"], arguments["cell"], arguments["out"])
+    except LayoutError as error:
+        sys.stderr.write(f"layout: {error}\n")
+        sys.exit(1)
+    except Exception as error:
+        sys.stderr.write(f"layout: {type(error).__name__}: {error}\n")
+        sys.exit(1)
+
+
+main()

@@ -1,0 +1,136 @@
+# ==============================================================================
+# draw.py    Layers, rectangles, cut arrays and labels
+# ==============================================================================
+
+import math
+
+import pya
+
+
+class LayoutError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Kit layers and cut rules
+# ------------------------------------------------------------------------------
+
+GRID = 0.005
+
+LAYERS = {
+    "Activ":     (1, 0),
+    "GatPoly":   (5, 0),
+    "Cont":      (6, 0),
+    "Metal1":    (8, 0),
+    "Metal2":    (10, 0),
+    "pSD":       (14, 0),
+    "Via1":      (19, 0),
+    "Via2":      (29, 0),
+    "Metal3":    (30, 0),
+    "NWell":     (31, 0),
+    "MIM":       (36, 0),
+    "Via3":      (49, 0),
+    "Metal4":    (50, 0),
+    "Via4":      (66, 0),
+    "Metal5":    (67, 0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
+}
+
+LABEL_PURPOSE = 25
+
+# Cut size, space, and the wider space of an array with more than `crowd`
+# rows and more than `crowd` columns (Cnt.b1, V1.b1, Vn.b1).
+CUTS = {
+    "Cont":    (0.16, 0.18, 0.20, 4),
+    "Via1":    (0.19, 0.22, 0.29, 3),
+    "Via2":    (0.19, 0.22, 0.29, 3),
+    "Via3":    (0.19, 0.22, 0.29, 3),
+    "Via4":    (0.19, 0.22, 0.29, 3),
+    "TopVia1": (0.42, 0.42, 0.42, 0),
+}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def snap_down(value):
+    return round(math.floor(value / GRID + 1e-6) * GRID, 4)
+
+
+# ------------------------------------------------------------------------------
+# Canvas
+# ------------------------------------------------------------------------------
+
+class Canvas:
+    """Draws into a cell, in um, optionally mirrored at the y axis."""
+
+    def __init__(self, cell, mirrored=False):
+        self.cell = cell
+        self.layout = cell.layout()
+        self.mirrored = mirrored
+        self.trans = pya.DTrans(pya.DTrans.M90) if mirrored else pya.DTrans()
+
+    def mirror(self):
+        return Canvas(self.cell, not self.mirrored)
+
+    def index(self, layer):
+        number, purpose = LAYERS[layer]
+        return self.layout.layer(number, purpose)
+
+    def rect(self, layer, left, bottom, right, top):
+        box = pya.DBox(snap(left), snap(bottom), snap(right), snap(top))
+        if box.empty() or box.width() <= 0 or box.height() <= 0:
+            raise LayoutError(f"empty {layer} rectangle at ({left:.3f}, {bottom:.3f})")
+        self.cell.shapes(self.index(layer)).insert(self.trans * box)
+        return box
+
+    def box(self, layer, box):
+        return self.rect(layer, box.left, box.bottom, box.right, box.top)
+
+    def cuts(self, layer, area, margin_x, margin_y=None):
+        """Fills area with a centred array of cuts; returns how many."""
+        margin_y = margin_x if margin_y is None else margin_y
+        size, space, crowded, crowd = CUTS[layer]
+        width = area.width() - 2 * margin_x
+        height = area.height() - 2 * margin_y
+
+        def count(span, gap):
+            return max(0, int(math.floor((span + gap) / (size + gap) + 1e-6)))
+
+        columns, rows = count(width, space), count(height, space)
+        gap = space
+        if crowd and columns > crowd and rows > crowd:
+            gap = crowded
+            columns, rows = count(width, gap), count(height, gap)
+        if not columns or not rows:
+            return 0
+
+        left = area.left + snap_down((area.width() - columns * size - (columns - 1) * gap) / 2)
+        bottom = area.bottom + snap_down((area.height() - rows * size - (rows - 1) * gap) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x = left + i * (size + gap)
+                y = bottom + j * (size + gap)
+                self.rect(layer, x, y, x + size, y + size)
+        return columns * rows
+
+    def place(self, cell, x, y):
+        at = self.trans * pya.DTrans(snap(x), snap(y))
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), at))
+
+    def label(self, metal, text, x, y):
+        number = LAYERS[metal][0]
+        index = self.layout.layer(number, LABEL_PURPOSE)
+        point = self.trans * pya.DPoint(snap(x), snap(y))
+        self.cell.shapes(index).insert(pya.DText(text, pya.DTrans(point.x, point.y)))
+
+
+def box(left, bottom, right, top):
+    return pya.DBox(snap(left), snap(bottom), snap(right), snap(top))
+
+
+def overlap(first, second):
+    common = first & second
+    return None if common.empty() or common.width() <= 0 or common.height() <= 0 else common

@@ -1,0 +1,130 @@
+# ==============================================================================
+# test_layout.py    Layout generator run under klayout -zz
+# ==============================================================================
+
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = ROOT / "tests" / "cases"
+KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+PORTS  = {"vdd", "vss", "rf_p", "rf_n", "out_p", "out_n"}
+METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
+
+
+def build(design, out, cell="mixer_gm"):
+    environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
+    command = ["klayout", "-zz", "-rd", f"design={design}", "-rd", f"cell={cell}",
+               "-rd", f"out={out}", "-r", str(ROOT / "layout" / "build.py")]
+    return subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds") / "mixer_gm.gds"
+    run = build(ROOT / "design" / "mixer.json", out)
+    assert run.returncode == 0, run.stderr
+    return out
+
+
+def labels(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()
+    assert [cell.name for cell in top] == ["mixer_gm"]
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 25:
+            continue
+        shapes = top[0].shapes(index)
+        for shape in shapes.each(db.Shapes.STexts):
+            found.append((shape.text_string, info.layer, shape.text_pos))
+    return layout, top[0], found
+
+
+# ------------------------------------------------------------------------------
+# Valid design
+# ------------------------------------------------------------------------------
+
+def test_gds_holds_mixer_gm_with_every_port(gds):
+    _, _, found = labels(gds)
+    assert sorted(name for name, _, _ in found) == sorted(PORTS)
+
+
+def test_every_port_label_lies_on_its_metal(gds):
+    layout, top, found = labels(gds)
+    for name, number, point in found:
+        assert number in METALS, f"{name} is labelled on layer {number}, not on a metal"
+        metal = db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert not (probe & metal).is_empty(), f"{name} lies off {METALS[number]}"
+
+
+def test_same_design_gives_the_same_gds(gds, tmp_path):
+    again = tmp_path / "again.gds"
+    run = build(ROOT / "design" / "mixer.json", again)
+    assert run.returncode == 0, run.stderr
+    assert again.read_bytes() == gds.read_bytes()
+
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail and write nothing
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, words", [
+    ("design_nokit.json",   "names the kit 'nokit'"),
+    ("design_garbled.json", "is not JSON"),
+])
+def test_bad_design_fails_without_gds(tmp_path, case, words):
+    out = tmp_path / "mixer_gm.gds"
+    run = build(CASES / case, out)
+    assert run.returncode != 0
+    assert words in run.stderr
+    assert case in run.stderr
+    assert not out.exists()
+
+
+def test_missing_design_file_fails(tmp_path):
+    out = tmp_path / "mixer_gm.gds"
+    run = build(tmp_path / "absent.json", out)
+    assert run.returncode != 0
+    assert "cannot read the design file" in run.stderr
+    assert not out.exists()
+
+
+def test_missing_size_fails(tmp_path):
+    design = json.loads((ROOT / "design" / "mixer.json").read_text())
+    del design["gm"]["rf"]["l_um"]
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(design))
+    out = tmp_path / "mixer_gm.gds"
+    run = build(path, out)
+    assert run.returncode != 0
+    assert "gm.rf.l_um" in run.stderr
+    assert not out.exists()
+
+
+def test_unknown_cell_fails(tmp_path):
+    out = tmp_path / "mixer_sw.gds"
+    run = build(ROOT / "design" / "mixer.json", out, cell="mixer_sw")
+    assert run.returncode != 0
+    assert "no layout for the cell 'mixer_sw'" in run.stderr
+    assert not out.exists()
+
+
+def test_kit_library_absent_fails(tmp_path):
+    out = tmp_path / "mixer_gm.gds"
+    environment = {name: value for name, value in os.environ.items() if name != "KLAYOUT_PATH"}
+    environment["HOME"] = str(tmp_path)
+    command = ["klayout", "-zz", "-rd", f"design={ROOT / 'design' / 'mixer.json'}", "-rd", "cell=mixer_gm",
+               "-rd", f"out={out}", "-r", str(ROOT / "layout" / "build.py")]
+    run = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
+    assert run.returncode != 0
+    assert "SG13_dev PCell library is not registered" in run.stderr
+    assert not out.exists()
