@@ -37,3 +37,21 @@ The transconductor current and noise on the schematic are listed below for each 
 | ff | 1.32 | 2.53 | 1.25 |
 
 The worst noise is 1.70 nV/rtHz at ss and 1.08 V, 15% inside the 2 nV/rtHz row. The current at ff and 1.2 V is 2.07 mA, inside the 2.2 mA budget. The supply current row itself is judged on the whole mixer by the gain bench, which is not built yet. The gate capacitance of these wide devices loads the RF pins and the Miller capacitance loads the outputs at 2.44 GHz, which lowers the share of RF current that reaches the switches (architecture section 4.3). The gain of this sizing is therefore open until the full mixer is simulated.
+
+## 4 Figures after extraction
+
+The layout drawn by layout/build.py passes DRC and LVS. Its area is 1650 um2, and extraction with wire resistance (parasitics = "rc") adds 372 fF of wiring capacitance and 1168 wire resistors. The noise at each corner point of the extracted cell is listed below beside the schematic figure. Both columns come from the whole `signoff run signoff/mixer.toml` of the present work (build/signoff/mixer/spec/values.csv, netlist "layout") and the schematic run of section 3.
+
+| Corner | VDD (V) | Schematic (nV/rtHz) | Extracted (nV/rtHz) |
+|---|---|---|---|
+| tt | 1.08 | 1.54 | 1.57 |
+| tt | 1.2 | 1.42 | 1.46 |
+| tt | 1.32 | 1.34 | 1.38 |
+| ss | 1.08 | 1.70 | 1.73 |
+| ss | 1.2 | 1.54 | 1.58 |
+| ss | 1.32 | 1.44 | 1.47 |
+| ff | 1.08 | 1.40 | 1.43 |
+| ff | 1.2 | 1.32 | 1.35 |
+| ff | 1.32 | 1.25 | 1.29 |
+
+The worst point stays at ss and 1.08 V, where extraction raises the noise by 2%, to 1.73 nV/rtHz, 13% inside the row. An earlier whole run of the same layout with capacitance alone (parasitics = "c") gave 1.70 nV/rtHz at that point, equal to the schematic, so the rise comes from the wire resistance and not from the wiring capacitance.
