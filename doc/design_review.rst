@@ -141,10 +141,11 @@ serious first, and R10 follows them.
      - The cost per simulated ns of mixer_gm is measured in the present
        work and given in the run-time note (Run time of the benches), and
        CI prints the wall time of the sign-off run with the core count.
-       After RC extraction it is 363 ms/ns on one thread, five to eight
-       times the cost that the plan expected, so the bench counts of the
-       full mixer must be set from the measured figure. The P1dB grid
-       comes with the full-mixer schematic issue.
+       After RC extraction it is 363 ms/ns on one thread (alymixsizer
+       runtime on the extracted netlist), five to eight times the cost
+       that the plan expected, so the bench counts of the full mixer must
+       be set from the measured figure. The P1dB grid comes with the
+       full-mixer schematic issue.
    * - R6 The sizing would differ between machines
      - With trials spread over a pool of nproc workers, each TPE suggestion
        depends on which trials have already finished. The 2-core CI machine

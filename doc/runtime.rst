@@ -22,7 +22,8 @@ three runs divided by 150 ns.
 Each run uses one thread. ngspice sets two OpenMP threads of its own and
 ignores OMP_NUM_THREADS, so every deck of the project opens its .control
 block with ``set num_threads=1``, and the runner refuses a deck without it.
-Before that line was added, the extracted run took 41.1 s at 198% CPU.
+Before that line was added, the extracted deck run directly in its run
+folder (``/usr/bin/time ngspice -b run.sp``) took 40.9 s at 198% CPU.
 
 The figures were made on this machine (8 cores, ngspice 45) by the
 following commands, from the project's root:
@@ -76,7 +77,8 @@ that, since they add nodes to the matrix.
 The plan expected a cost of 45 ms/ns to 75 ms/ns after extraction, from a
 rough mixer schematic at 15 ms/ns slowed three to five times. The extracted
 transconductor alone costs 363 ms/ns, five to eight times the expected
-figure, before the switch quad, loads and bias are added. At this cost a
+figure, before the switch quad, loads and bias are added. At the cost in
+the table above, a
 150 ns transient of mixer_gm takes 54 s on one core, and the P1dB grid of
 seven drive levels takes 6.3 min at one corner point and 57 min at the nine
 points. That exceeds the 35 min that the sign-off run may take on 2 cores.

@@ -17,8 +17,9 @@ PORTS  = {"vdd", "vss", "rf_p", "rf_n", "out_p", "out_n"}
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 
 
-def build(design, out, cell="mixer_gm"):
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
+def build(design, out, cell="mixer_gm", environment=None):
+    if environment is None:
+        environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
     command = ["klayout", "-zz", "-rd", f"design={design}", "-rd", f"cell={cell}",
                "-rd", f"out={out}", "-r", str(ROOT / "layout" / "build.py")]
     return subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
@@ -122,9 +123,7 @@ def test_kit_library_absent_fails(tmp_path):
     out = tmp_path / "mixer_gm.gds"
     environment = {name: value for name, value in os.environ.items() if name != "KLAYOUT_PATH"}
     environment["HOME"] = str(tmp_path)
-    command = ["klayout", "-zz", "-rd", f"design={ROOT / 'design' / 'mixer.json'}", "-rd", "cell=mixer_gm",
-               "-rd", f"out={out}", "-r", str(ROOT / "layout" / "build.py")]
-    run = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
+    run = build(ROOT / "design" / "mixer.json", out, environment=environment)
     assert run.returncode != 0
     assert "SG13_dev PCell library is not registered" in run.stderr
     assert not out.exists()

@@ -2,7 +2,6 @@
 # test_netlist.py    Cell netlists written from the sizing file
 # ==============================================================================
 
-import shutil
 from pathlib import Path
 
 import pytest

@@ -6,8 +6,6 @@ import math
 import re
 from pathlib import Path
 
-import pytest
-
 from alymixsizer import ngspice
 
 ROOT  = Path(__file__).resolve().parents[1]

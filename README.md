@@ -4,7 +4,7 @@ alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4
 
 ## 1 Status
 
-The transconductor cell mixer_gm is built. Its sizing in design/mixer.json was chosen by hand (see the note Sizing of the transconductor), its schematic cells/mixer_gm.spice is generated from that file, and its layout is drawn by layout/build.py. The gm_noise row is met on the RC-extracted netlist at all nine corner points, at 1.73 nV/rtHz or less against the 2 nV/rtHz row (Sizing of the transconductor, section 4). The switch quad, the loads, the top cell, the sizer and every other row still stand in signoff/pending, each with its reason.
+The transconductor cell mixer_gm is built. Its sizing in design/mixer.json was chosen by hand (see the note Sizing of the transconductor), its schematic cells/mixer_gm.spice is generated from that file, and its layout is drawn by layout/build.py. In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted netlist at all nine corner points, at 1.73 nV/rtHz or less against the 2 nV/rtHz row (Sizing of the transconductor, section 4). The switch quad, the loads, the top cell, the sizer and every other row still stand in signoff/pending, each with its reason.
 
 ## 2 Set-up and use
 

@@ -40,7 +40,7 @@ The worst noise is 1.70 nV/rtHz at ss and 1.08 V, 15% inside the 2 nV/rtHz row. 
 
 ## 4 Figures after extraction
 
-The layout drawn by layout/build.py passes DRC and LVS. Its area is 1650 um2, and extraction with wire resistance (parasitics = "rc") adds 372 fF of wiring capacitance and 1168 wire resistors. The noise at each corner point of the extracted cell is listed below beside the schematic figure. Both columns come from the whole `signoff run signoff/mixer.toml` of the present work (build/signoff/mixer/spec/values.csv, netlist "layout") and the schematic run of section 3.
+The layout drawn by layout/build.py passes DRC and LVS in the whole `signoff run signoff/mixer.toml` of the present work. That run gives an area of 1650 um2, and its extraction with wire resistance (parasitics = "rc") adds 372 fF of wiring capacitance and 1168 wire resistors. The noise at each corner point of the extracted cell is listed below beside the schematic figure. The extracted column comes from the same run (build/signoff/mixer/spec/values.csv, netlist "layout"), and the schematic column from the run of section 3.
 
 | Corner | VDD (V) | Schematic (nV/rtHz) | Extracted (nV/rtHz) |
 |---|---|---|---|
