@@ -13,7 +13,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CELLS   := mixer_gm
 DESIGN  := design/mixer.json
 
-.PHONY: all venv netlist layout signoff-setup signoff test clean
+.PHONY: all venv tables bench-tables netlist layout signoff-setup signoff test clean
 
 all: signoff
 
@@ -28,6 +28,16 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 venv: $(VENV)/.done
+
+# ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+
+tables: venv
+	$(PY) -m alymixsizer tables --out build/tables
+
+bench-tables: venv
+	$(PY) tests/bench_tables.py --out build/bench
 
 # ------------------------------------------------------------------------------
 # Netlists and layouts
@@ -56,7 +66,7 @@ signoff: netlist layout signoff-setup
 # Tests
 # ------------------------------------------------------------------------------
 
-test: venv netlist layout
+test: venv tables netlist layout
 	$(PY) -m pytest -q tests
 
 clean:

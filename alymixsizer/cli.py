@@ -3,10 +3,36 @@
 # ==============================================================================
 
 import argparse
+import os
+import re
 import sys
+import time
 from pathlib import Path
 
-from . import design, netlist, ngspice, runtime
+from . import design, equations, netlist, ngspice, runtime, tables
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
+
+
+class Parser(argparse.ArgumentParser):
+    """Reports a bad argument on one line and exits with 2."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def spice_number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number with an optional SPICE suffix")
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def number_list(text):
+    return [spice_number(item) for item in text.split(",")]
 
 
 def _netlist(args):
@@ -24,9 +50,49 @@ def _runtime(args):
     return 0
 
 
+def _tables(args):
+    start = time.perf_counter()
+    written = tables.build(args.out, corners=args.corner, temps=args.temp, jobs=args.jobs)
+    wall = time.perf_counter() - start
+    for path in written:
+        print(f"wrote {path}")
+    jobs = max(1, min(args.jobs or os.cpu_count() or 1, os.cpu_count() or 1))
+    print(f"{len(written)} tables in {wall:.1f} s with {jobs} workers on {os.cpu_count()} cores")
+    return 0
+
+
+def _zin(args):
+    values = [(target, equations.rf_for_zin(target, args.gm, args.rout)) for target in args.zin]
+    for target, rf in values:
+        print(f"Zin {target:g} ohm: RF = {rf:.3f} ohm")
+    return 0
+
+
+def _gmid(args):
+    table = tables.load(args.device, args.corner, args.temp, args.tables)
+    point = table.at_gmid(args.l, args.gmid, args.vds)
+    rows = [
+        ("VGS", f"{point['vgs']:.4f} V"),
+        ("gm/ID", f"{point['gm_id']:.3f} 1/V"),
+        ("ID/W", f"{point['id']:.4g} uA/um"),
+        ("gm/gds", f"{point['gm_gds']:.2f}"),
+        ("fT", f"{point['ft'] * 1e-9:.3f} GHz"),
+        ("VTH", f"{point['vth']:.4f} V"),
+        ("VDSAT", f"{point['vdsat']:.4f} V"),
+        ("Cgg/W", f"{point['cgg'] * 1e9:.4f} fF/um"),
+        ("Cgs/W", f"{point['cgs'] * 1e9:.4f} fF/um"),
+        ("Cgd/W", f"{point['cgd'] * 1e9:.4f} fF/um"),
+        ("Cdb/W", f"{point['cdb'] * 1e9:.4f} fF/um"),
+    ]
+    print(f"{args.device} at {args.corner}, {args.temp} C, L = {args.l * 1e6:g} um, VDS = {args.vds:g} V")
+    for name, value in rows:
+        print(f"  {name:<7} {value}")
+    return 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="alymixsizer")
-    commands = parser.add_subparsers(dest="command", required=True)
+    parser = Parser(prog="alymixsizer")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     cmd = commands.add_parser("netlist", help="write the cell netlists from the sizing file")
     cmd.add_argument("--design", default="design/mixer.json")
@@ -38,10 +104,33 @@ def main(argv=None):
     cmd.add_argument("--repeat", type=int, default=3)
     cmd.set_defaults(run=_runtime)
 
+    cmd = commands.add_parser("tables", help="gm/ID tables of the kit's devices from ngspice DC sweeps")
+    cmd.add_argument("--out", default=str(tables.FOLDER))
+    cmd.add_argument("--corner", nargs="+", default=list(tables.CORNERS), choices=tables.CORNERS)
+    cmd.add_argument("--temp", nargs="+", type=int, default=list(tables.TEMPS))
+    cmd.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs, at most the core count")
+    cmd.set_defaults(run=_tables)
+
+    cmd = commands.add_parser("zin", help="feedback resistor RF for a wanted input impedance")
+    cmd.add_argument("--gm", type=spice_number, required=True, help="gmn + gmp in S")
+    cmd.add_argument("--rout", type=spice_number, required=True, help="output resistance in ohm")
+    cmd.add_argument("--zin", type=number_list, required=True, help="input impedances in ohm, comma separated")
+    cmd.set_defaults(run=_zin)
+
+    cmd = commands.add_parser("gmid", help="device figures at a gm/ID from the tables")
+    cmd.add_argument("--device", required=True, choices=tuple(tables.DEVICES))
+    cmd.add_argument("--l", type=spice_number, required=True, help="channel length in m, such as 0.3u")
+    cmd.add_argument("--gmid", type=spice_number, required=True, help="gm/ID in 1/V")
+    cmd.add_argument("--vds", type=spice_number, required=True, help="|VDS| in V")
+    cmd.add_argument("--corner", default="tt", choices=tables.CORNERS)
+    cmd.add_argument("--temp", type=int, default=27)
+    cmd.add_argument("--tables", default=str(tables.FOLDER))
+    cmd.set_defaults(run=_gmid)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (design.DesignError, ngspice.SimulationError) as error:
+    except (design.DesignError, ngspice.SimulationError, tables.TableError, equations.EquationError) as error:
         print(f"alymixsizer: {error}", file=sys.stderr)
         return 2
 

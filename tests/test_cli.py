@@ -1,0 +1,139 @@
+# ==============================================================================
+# test_cli.py    Command line: zin, gmid, errors and SPICE numbers
+# ==============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from alymixsizer import tables
+from alymixsizer.cli import main, spice_number
+
+ROOT   = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "tables"
+PYTHON = ROOT / ".venv" / "bin" / "python"
+
+ZIN    = ["zin", "--gm", "48.31m", "--rout", "105.4"]
+GMID   = ["--l", "0.3u", "--gmid", "15", "--vds", "0.6"]
+
+
+def outcome(argv, capsys):
+    try:
+        code = main(argv)
+    except SystemExit as stop:
+        code = stop.code
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def table(device):
+    path = TABLES / tables.file_name(device, "tt", 27)
+    if not path.is_file():
+        pytest.fail(f"{path} is missing, run make tables")
+    return tables.load(device, "tt", 27, TABLES)
+
+
+# ------------------------------------------------------------------------------
+# zin and gmid
+# ------------------------------------------------------------------------------
+
+def test_zin_prints_both_resistors(capsys):
+    code, stdout, stderr = outcome(ZIN + ["--zin", "25,100"], capsys)
+    assert code == 0
+    assert stderr == ""
+    lines = stdout.splitlines()
+    assert len(lines) == 2
+    assert re.search(r"\bZin 25 ohm\b.*\bRF = 46\.897 ohm$", lines[0])
+    assert re.search(r"\bZin 100 ohm\b.*\bRF = 503\.787 ohm$", lines[1])
+
+
+@pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_gmid_prints_the_table_vgs(capsys, device):
+    expected = table(device).at_gmid(0.3e-6, 15.0, 0.6)
+
+    code, stdout, stderr = outcome(["gmid", "--device", device] + GMID + ["--tables", str(TABLES)], capsys)
+    assert code == 0
+    assert stderr == ""
+    assert stdout.startswith(f"{device} at tt, 27 C, L = 0.3 um, VDS = 0.6 V\n")
+    vgs = re.search(r"^\s*VGS\s+(\S+) V$", stdout, re.MULTILINE)
+    gm_id = re.search(r"^\s*gm/ID\s+(\S+) 1/V$", stdout, re.MULTILINE)
+    assert vgs and gm_id
+    assert float(vgs.group(1)) == pytest.approx(expected["vgs"], abs=5e-5)
+    assert float(gm_id.group(1)) == pytest.approx(15.0, abs=5e-4)
+
+
+# ------------------------------------------------------------------------------
+# Bad arguments
+# ------------------------------------------------------------------------------
+
+def check_one_line(code, stderr, words):
+    assert code == 2
+    assert stderr.endswith("\n") and stderr.count("\n") == 1
+    assert stderr.startswith("alymixsizer")
+    assert words in stderr
+
+
+@pytest.mark.parametrize("argv, words", [
+    (["zin", "--gm", "48.31x", "--rout", "105.4", "--zin", "25"], "'48.31x' is not a number"),
+    (["zin", "--gm", "48.31m", "--zin", "25"],                    "required: --rout"),
+    (["gmid", "--device", "nokit"] + GMID,                        "invalid choice: 'nokit'"),
+    (ZIN + ["--zin", "10"],                                       "needs RF = -"),
+], ids=["garbled-number", "missing-option", "unknown-device", "negative-rf"])
+def test_bad_arguments_give_one_line_and_code_2(capsys, argv, words):
+    code, stdout, stderr = outcome(argv, capsys)
+    check_one_line(code, stderr, words)
+
+
+def test_gmid_above_the_peak_gives_one_line(capsys):
+    table("sg13_lv_nmos")
+    argv = ["gmid", "--device", "sg13_lv_nmos", "--l", "0.3u", "--gmid", "40", "--vds", "0.6", "--tables", str(TABLES)]
+    code, stdout, stderr = outcome(argv, capsys)
+    check_one_line(code, stderr, "gm/ID = 40 lies outside")
+    assert stdout == ""
+
+
+def test_missing_tables_folder_gives_one_line(capsys, tmp_path):
+    argv = ["gmid", "--device", "sg13_lv_pmos"] + GMID + ["--tables", str(tmp_path / "absent")]
+    code, stdout, stderr = outcome(argv, capsys)
+    check_one_line(code, stderr, "run make tables")
+    assert stdout == ""
+
+
+@pytest.mark.parametrize("argv, words", [
+    (["zin", "--gm", "48.31x", "--rout", "105.4", "--zin", "25"], "'48.31x' is not a number"),
+    (ZIN + ["--zin", "25,10"],                                    "needs RF = -"),
+], ids=["garbled-number", "negative-rf"])
+def test_error_seen_from_the_shell(argv, words):
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run([str(PYTHON), "-m", "alymixsizer"] + argv, cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    check_one_line(result.returncode, result.stderr, words)
+    assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# SPICE numbers
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("48.31m", 0.04831),
+    ("0.3u",   3e-7),
+    ("2meg",   2e6),
+    ("1.5k",   1500.0),
+    ("10",     10.0),
+    ("100f",   1e-13),
+    ("2MEG",   2e6),
+    ("1e-3",   1e-3),
+])
+def test_spice_number_reads_suffixes(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1x", "", "m", "1.5 k", "meg2"])
+def test_spice_number_refuses_garbled_text(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        spice_number(text)

@@ -4,7 +4,9 @@ alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4
 
 ## 1 Status
 
-The transconductor cell mixer_gm is built. Its sizing in design/mixer.json was chosen by hand (see the note Sizing of the transconductor), its schematic cells/mixer_gm.spice is generated from that file, and its layout is drawn by layout/build.py. In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted netlist at all nine corner points, at 1.73 nV/rtHz or less against the 2 nV/rtHz row (Sizing of the transconductor, section 4). The switch quad, the loads, the top cell, the sizer and every other row still stand in signoff/pending, each with its reason.
+The transconductor cell mixer_gm is built. Its sizing in design/mixer.json was chosen by hand (see the note Sizing of the transconductor), its schematic cells/mixer_gm.spice is generated from that file, and its layout is drawn by layout/build.py. In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted netlist at all nine corner points, at 1.73 nV/rtHz or less against the 2 nV/rtHz row (Sizing of the transconductor, section 4).
+
+The device tables of sg13_lv_nmos and sg13_lv_pmos and the mixer equations (input impedance, its inverse, the square-wave gain and the current division) are built, as described in the note Device tables and mixer equations. The sizer does not use them yet. The switch quad, the loads, the top cell, the sizer and every other row still stand in signoff/pending, each with its reason.
 
 ## 2 Set-up and use
 
@@ -33,11 +35,20 @@ The stages below each write their output under build/, except the committed netl
 
 | Command | Writes |
 |---|---|
+| `make tables` (`alymixsizer tables`) | build/tables/*.npz, the gm/ID tables of both devices at tt, ss and ff and at -40 C, 27 C and 85 C |
 | `make netlist` (`alymixsizer netlist`) | cells/*.spice from design/mixer.json |
 | `make layout` | build/gds/*.gds |
 | `alymixsizer runtime CELL ...` | build/runtime/, and prints the transient cost per simulated ns (Run time of the benches) |
 | `make signoff` | build/signoff/mixer/report.json, spec/table.md |
-| `make test` | runs the tests in tests/ |
+| `make test` | builds the tables, netlists and layouts and runs the tests in tests/ |
+| `make bench-tables` | build/bench/, and prints the table build time and the lookup rate (Run time of the benches) |
+
+Two commands read the tables and the equations without writing anything. The first prints the feedback resistor RF for each wanted input impedance, and the second prints the device figures at a gm/ID. Values take SPICE suffixes, and a bad argument gives a one-line error and exit code 2.
+
+```
+alymixsizer zin --gm 48.31m --rout 105.4 --zin 25,100
+alymixsizer gmid --device sg13_lv_nmos --l 0.3u --gmid 15 --vds 0.6
+```
 
 The Python packages come from PyPI as named in pyproject.toml (numpy, scipy, optuna, spicelib, klayout and pytest), and all of them are served there under those names.
 
@@ -51,6 +62,6 @@ The Python packages come from PyPI as named in pyproject.toml (numpy, scipy, opt
 | cells/ | cell netlists, generated from the sizing file |
 | benches/ | ngspice decks for signoff |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and run-time notes |
+| doc/ | design review, device tables and run-time notes |
 | tests/ | tests, their inputs in tests/cases/ |
 | .ci/run | CI |
