@@ -82,6 +82,7 @@ def _gmid(args):
         ("Cgg/W", f"{point['cgg'] * 1e9:.4f} fF/um"),
         ("Cgs/W", f"{point['cgs'] * 1e9:.4f} fF/um"),
         ("Cgd/W", f"{point['cgd'] * 1e9:.4f} fF/um"),
+        ("Cdg/W", f"{point['cdg'] * 1e9:.4f} fF/um"),
         ("Cdb/W", f"{point['cdb'] * 1e9:.4f} fF/um"),
     ]
     print(f"{args.device} at {args.corner}, {args.temp} C, L = {args.l * 1e6:g} um, VDS = {args.vds:g} V")

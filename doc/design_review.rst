@@ -81,8 +81,8 @@ serious first, and R10 follows them.
        met goes through the three recorded attempts of the specification.
      - The sizing report of the sizer issue gives the worst-corner current
        and noise with their margins. Row gm_noise is read by the noise
-       bench of mixer_gm, which comes with the present work. The sign-off
-       run of the present work reads it on the RC-extracted cell at all
+       bench of mixer_gm, which came with the transconductor cell. The
+       sign-off run of that work reads it on the RC-extracted cell at all
        nine corner points, at 1.73 nV/rtHz or less (ss, 1.08 V). Row
        supply_current needs the gain bench of the full-mixer schematic
        issue.
@@ -100,11 +100,16 @@ serious first, and R10 follows them.
      - The division is computed from complex admittances at f_rf, with the
        capacitances taken from the device tables at the operating point.
        The bare square-wave formula is printed beside it (section 4.3).
-     - The device-table and equations issue adds cgd and cdb to the
-       tables. The sizer issue (current division, prediction check) adds a
-       test of the division against one AC run and make check-prediction,
-       which must agree within 1.5 dB at tt and 1.2 V. Neither is built
-       yet.
+     - The device tables hold cgd, cdg and cdb, and the division of
+       alymixsizer/equations.py takes them at the operating point
+       ("Device tables and mixer equations", sections 2 and 4). The test
+       tests/test_equations.py compares it with one AC run of an inverter
+       of the widths of mixer_gm into Cc, RB, Cp and a resistor for the
+       switch input at 2.44 GHz: the division was 0.19 dB from the run and
+       the bare formula 5.28 dB (same document, section 5). The sizer
+       issue adds make check-prediction, which must agree within 1.5 dB at
+       tt and 1.2 V on the full mixer; it is not built yet and stands as
+       todo:check:prediction.
    * - R4 The isolation row cannot fail without mismatch
      - Exchanging lo_p with lo_n together with if_p and if_n leaves the
        switch source nodes unchanged. With zero RF those nodes carry only
@@ -171,8 +176,8 @@ serious first, and R10 follows them.
        an ideal differential source through 1 nF on each pin, set by the
        parameter ccoup.
      - tests/test_noise_bench.py scales ccoup by 10 and checks that the
-       reading at 10 MHz moves by less than 0.1 dB. The test comes with
-       the present work.
+       reading at 10 MHz moves by less than 0.1 dB. The test came with
+       the transconductor cell.
    * - R8 The noise figure bench is not repeatable
      - An ngspice transient carries no device noise, a deck cannot place
        sources inside the extracted cell, and trnoise does not repeat.
@@ -194,8 +199,9 @@ serious first, and R10 follows them.
        fail.
      - Low
      - The acceptance test compares within 0.01 ohm (section 6.3).
-     - The equations test of the device-table and equations issue, which
-       is not built yet.
+     - tests/test_equations.py compares the RF of 25 ohm and 100 ohm
+       with 46.89 ohm and 503.78 ohm within 0.01 ohm and round-trips the
+       inverse through the forward formula.
    * - R10 The crossing study can count a dead mixer as closed
      - The crossing study of section 6.4 runs only the shortest bench of
        each cell, and for the top cell that is the isolation bench. A
@@ -225,18 +231,18 @@ the pending rows that each item closes.
      - Content
      - Findings
      - Pending rows
-   * - Present work
+   * - Transconductor cell
      - The transconductor cell mixer_gm, its noise bench with 1 nF coupling
        (ccoup), the coupling test, the cost per simulated ns in the
        run-time note and the sign-off run time printed by CI.
      - R2, R5, R7
      - mixer:spec:gm_noise, todo:cell:mixer_gm (both closed)
    * - Device-table and equations issue
-     - The gm/ID, gm/gds, ID/W and fT tables with cgd and cdb, the input
-       impedance, its inverse and the square-wave gain, and the equations
-       test within 0.01 ohm.
-     - R3, R9
-     - todo:tool:tables, todo:tool:equations
+     - The gm/ID, gm/gds, ID/W and fT tables with cgd, cdg and cdb, the
+       input impedance, its inverse, the square-wave gain, the current
+       division, and the equations test within 0.01 ohm.
+     - R3 (division), R9
+     - todo:tool:tables, todo:tool:equations (both closed)
    * - Full-mixer schematic issue
      - The switch quad, loads, coupling and LO bias, with the gain, P1dB,
        isolation and Monte Carlo benches at schematic level.

@@ -100,3 +100,48 @@ points) took 6.3 s of wall time on this machine with 8 cores, measured with
 ``/usr/bin/time -f "wall %e s" signoff run signoff/mixer.toml`` on a quiet
 machine. CI prints the wall time of its own sign-off run with the core count
 of the machine that ran it.
+
+
+4 Device tables
+===============
+
+``make bench-tables`` (tests/bench_tables.py) builds all 18 tables of
+section 1 of "Device tables and mixer equations" three times, with as many
+workers as the machine has cores, with two and with one, each into its own
+folder under build/bench/. It then times ``Table.at`` at 2000 points drawn
+uniformly over the grid of sg13_lv_nmos at tt and 27 C, and
+``Table.at_gmid`` at 200 targets of gm/ID from 6 to 18 S/A at lengths from
+0.2 um to 1 um and VDS = 0.6 V, both with seed 1 on one thread. It is a
+benchmark and not a test: it checks no time.
+
+The figures of two runs, one after the other, on this machine (8 cores,
+ngspice 45, load average below 1.3) are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - First run
+     - Second run
+   * - Build, 8 workers (s)
+     - 4.06
+     - 2.90
+   * - Build, 2 workers (s)
+     - 8.64
+     - 8.91
+   * - Build, 1 worker (s)
+     - 15.08
+     - 14.34
+   * - ``Table.at`` lookups per second
+     - 1485
+     - 1809
+   * - ``Table.at_gmid`` lookups per second
+     - 194
+     - 202
+
+One sweep takes about 0.8 s on one core, so the build costs about 15
+core-seconds and ``make tables`` adds under 10 s to CI on 2 cores. A sizing
+pass that looks up a few hundred points spends about a second in
+``Table.at``; ``Table.at_gmid`` is ten times slower because it evaluates
+gm/ID along the whole VGS axis before it solves.

@@ -91,15 +91,21 @@ equals what an AC run sees at the terminals.
      - cgs + cgsol
    * - cgd
      - F/m
-     - cgd + cgdol, the gate-drain capacitance including overlap
+     - cgd + cgdol, the charge on the gate per volt on the drain
+   * - cdg
+     - F/m
+     - cdg + cgdol, the charge on the drain per volt on the gate
    * - cdb
      - F/m
      - cjd + cbd, the drain junction and the intrinsic drain-bulk term
 
-PSP reports its intrinsic cgd without the overlap. In saturation the
-intrinsic value is about 4% of the overlap, so the overlap terms must be
-added for the Miller capacitance of architecture section 4.3. The lookups
-derive gm/ID, gm/gds and fT = gm / (2 pi cgg) from the stored values.
+PSP reports its intrinsic cgd and cdg without the overlap, so the overlap
+terms are added; without them the Miller capacitance of architecture
+section 4.3 would be too small. The charge model is not reciprocal, and in
+saturation cgd and cdg differ: cgd is the load that the output puts on the
+input, and cdg is the current that the input drives into the output. Both
+are kept for that reason. The lookups derive gm/ID, gm/gds and
+fT = gm / (2 pi cgg) from the stored values.
 
 
 3 Lookups
@@ -143,16 +149,144 @@ switches.
 
 The current division follows from the admittances at f_rf of one inverter
 whose input pin is held at a voltage vin. The output node carries gds, the
-drain-bulk capacitance Cdb, and the bridge to the input formed by Cgd and
-RF, and it drives the switch branch, Cc in series with RB, Cp and the
-switch input conductance gsw in parallel. The current that enters the
-switch branch is
+capacitance Cgd + Cdb, RF to the input and the switch branch: Cc in series
+with the parallel of RB, Cp and the switch input conductance gsw. The
+current that enters the switch branch is
 
-   i_sw = Ysw (gm - Ybr) vin / (gds + j w Cdb + Ybr + Ysw),
+   i_br = Ysw (gm - j w Cdg - 1/RF) vin / (gds + j w (Cgd + Cdb) + 1/RF + Ysw),
 
-with Ybr = j w Cgd + 1/RF and Ysw the switch-branch admittance. The
-division factor is i_sw / (gm vin). Cgd appears twice, once as the Miller
-load at the output and once as a current fed forward against gm. gm, gds,
-Cgd and Cdb are the NMOS plus PMOS values taken from the tables at the
-operating point, and the divided gain is CG with gm replaced by
-\|i_sw / vin\|.
+with Ysw the admittance of the switch branch. Of i_br the switch input
+takes the share gsw / (1/RB + gsw + j w Cp). The division factor is the
+current into the switch input over gm vin. Cgd loads the output, and Cdg
+feeds current forward against gm. gm, gds, Cgd, Cdg and Cdb are the NMOS
+plus PMOS values taken from the tables at the operating point, and the
+divided gain is CG with gm replaced by the magnitude of the switch current
+over vin. ``division`` returns the complex factor and ``division_db`` its
+magnitude in dB.
+
+
+5 Accuracy
+==========
+
+The tests compare the tables and the equations with direct ngspice runs.
+The figures below were printed by
+
+.. code-block:: sh
+
+   .venv/bin/python -m pytest -q -s tests/test_tables.py -k "operating_point or ac_capacitances or reaches"
+   .venv/bin/python -m pytest -q -s tests/test_equations.py -k "simulated or one_ac_run"
+
+after ``make tables``, on this machine (8 cores, ngspice 45).
+
+The table lookups were compared with an operating point and with two AC
+runs at 1 MHz of the reference device (W = 10 um, two fingers), one with
+the AC source on the gate and one with it on the drain. The bias lies
+between grid points in all three axes (L = 0.32 um, \|VGS\| = 0.612 V,
+\|VDS\| = 0.63 V); the capacitances were compared once more at a grid
+point (L = 0.3 um, \|VGS\| = \|VDS\| = 0.6 V). The errors of the table
+against ngspice are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14 14 14
+
+   * - Device, corner, temperature, bias
+     - gm
+     - gds
+     - ID
+     - cgg
+     - cgd
+     - cdg
+     - cdb
+   * - NMOS, tt, 27 C, between
+     - +0.017%
+     - -0.055%
+     - +0.011%
+     - -0.009%
+     - -0.013%
+     - -2.67%
+     - -0.003%
+   * - NMOS, tt, 27 C, on the grid
+     - not run
+     - not run
+     - not run
+     - 0.000%
+     - -0.001%
+     - -2.77%
+     - 0.000%
+   * - PMOS, tt, 27 C, between
+     - -0.004%
+     - -0.010%
+     - -0.004%
+     - -0.046%
+     - -0.001%
+     - -0.035%
+     - 0.000%
+   * - PMOS, tt, 27 C, on the grid
+     - not run
+     - not run
+     - not run
+     - -0.046%
+     - 0.000%
+     - -0.037%
+     - 0.000%
+   * - NMOS, ff, 27 C, between
+     - +0.024%
+     - -0.088%
+     - +0.014%
+     - not run
+     - not run
+     - not run
+     - not run
+   * - NMOS, tt, 85 C, between
+     - +0.023%
+     - -0.082%
+     - +0.014%
+     - not run
+     - not run
+     - not run
+     - not run
+
+The tests allow 2% on gm, gds and ID and 5% on the capacitances. The NMOS
+cdg of the table lies 2.7% below the AC figure, and as much at the grid
+point, so the difference comes from the sum of operating-point values
+(cdg + cgdol) and not from the interpolation. Its cause was not found. It
+is within the 5% limit, and the division test below, which uses the table
+Cdg, agrees with its AC run within 0.2 dB.
+
+The input impedance was compared with the AC input impedance at 1 MHz of a
+simulated inverter (NMOS 20 um, PMOS 40 um, L = 0.3 um, RF = 1.5 kohm, at
+its self-bias VIN = VOUT = 0.5233 V). ngspice gave 194.019 ohm, the formula
+with gm and ROUT from the tables 194.018 ohm and the formula with gm and
+ROUT from the operating point 194.020 ohm.
+
+The division was compared with one AC run at 2.44 GHz of an inverter of
+the widths of mixer_gm (NMOS 200 um, PMOS 400 um, L = 0.3 um, RF =
+1.5 kohm) driving Cc = 2 pF, RB = 500 ohm, Cp = 100 fF and a 100 ohm
+resistor for the switch input. The current into that resistor per volt at
+the input is listed in the following table, with the error of each formula
+against the simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Current per volt (mS)
+     - Against the simulation (dB)
+   * - AC run
+     - 37.46
+     - 0
+   * - Division with Cgd, Cdg and Cdb
+     - 36.66
+     - -0.19
+   * - Division without capacitances (RF, RB, Cc and gsw only)
+     - 44.26
+     - +1.45
+   * - Bare formula, gm
+     - 68.82
+     - +5.28
+
+The bare formula overstates the current by 5.3 dB at this point, which is
+the error that design review R3 names; the division with the table
+capacitances is within the 1 dB of the test.

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -64,6 +65,21 @@ def test_gmid_prints_the_table_vgs(capsys, device):
     assert vgs and gm_id
     assert float(vgs.group(1)) == pytest.approx(expected["vgs"], abs=5e-5)
     assert float(gm_id.group(1)) == pytest.approx(15.0, abs=5e-4)
+
+
+# The units by hand: 1 A/m is 1 uA/um and 1 F/m is 1e9 fF/um
+@pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_gmid_prints_the_figures_in_their_units(capsys, device):
+    point = table(device).at_gmid(0.3e-6, 15.0, 0.6)
+    code, stdout, _ = outcome(["gmid", "--device", device] + GMID + ["--tables", str(TABLES)], capsys)
+    assert code == 0
+    printed = {name: float(value) for name, value in re.findall(r"^\s+(\S+)\s+(\S+)", stdout, re.MULTILINE)}
+    assert printed["ID/W"] == pytest.approx(point["id"], rel=1e-3)
+    assert printed["gm/gds"] == pytest.approx(point["gm"] / point["gds"], abs=0.01)
+    assert printed["fT"] == pytest.approx(point["gm"] / (2 * math.pi * point["cgg"]) / 1e9, abs=1e-3)
+    for name in ("cgg", "cgs", "cgd", "cdg", "cdb"):
+        label = "C" + name[1:] + "/W"
+        assert printed[label] == pytest.approx(point[name] * 1e9, abs=1e-4), label
 
 
 # ------------------------------------------------------------------------------

@@ -314,6 +314,8 @@ def test_unknown_kit_device_and_corner_fail(tmp_path):
 LENGTH_UM = 0.32
 VGS_ON    = 0.612
 VDS_ON    = 0.63
+BETWEEN   = (LENGTH_UM, VGS_ON, VDS_ON)
+ON_GRID   = (0.3, 0.6, 0.6)
 WIDTH     = tables.W_REF_UM * 1e-6
 
 DC_TOLERANCE  = 0.02
@@ -364,22 +366,27 @@ def built():
     return table
 
 
-def _simulated(folder, device, corner="tt", temp=27):
+def _simulated(folder, device, corner="tt", temp=27, bias=BETWEEN):
+    length, vgs, vds = bias
     sign = tables.DEVICES[device]["sign"]
     deck = PROBE.format(
         device=device, corner=corner, temp=temp,
         models=ngspice.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib",
-        gate=sign * VGS_ON, drain=sign * VDS_ON,
-        width=tables.W_REF_UM, length=LENGTH_UM, fingers=tables.NG_REF,
+        gate=sign * vgs, drain=sign * vds,
+        width=tables.W_REF_UM, length=length, fingers=tables.NG_REF,
         inner=tables.DEVICES[device]["inner"],
     )
-    return ngspice.run(deck, Path(folder) / f"{device}_{corner}_{temp}",
+    return ngspice.run(deck, Path(folder) / f"{device}_{corner}_{temp}_{length:g}",
                        expect=["gm", "gds", "id", "cgg", "cdg", "cgd", "cdb"])
 
 
-def _errors(table, simulated, names):
-    figures = table.at(LENGTH_UM * 1e-6, VGS_ON, VDS_ON)
-    return {name: figures[name] * WIDTH / simulated[name] - 1 for name in names}
+def _errors(table, simulated, names, bias=BETWEEN):
+    length, vgs, vds = bias
+    figures = table.at(length * 1e-6, vgs, vds)
+    errors = {name: figures[name] * WIDTH / simulated[name] - 1 for name in names}
+    print(f"{table.device} {table.corner} {table.temp:g} C at L {length:g} um, VGS {vgs:g} V, VDS {vds:g} V: "
+          + ", ".join(f"{name} {100 * error:+.3f}%" for name, error in errors.items()))
+    return errors
 
 
 @pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
@@ -389,10 +396,13 @@ def test_table_matches_the_operating_point(tmp_path, built, device):
 
 
 # A 5 % limit catches a factor of two and a missing overlap term, which is
-# about a sixth of cgg and most of cgd and cdg at this bias
+# about a sixth of cgg and most of cgd and cdg at this bias. A bias on the
+# grid tells an interpolation error from a difference of definition.
+@pytest.mark.parametrize("bias", [BETWEEN, ON_GRID], ids=["between", "on_grid"])
 @pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
-def test_table_matches_the_ac_capacitances(tmp_path, built, device):
-    errors = _errors(built(device), _simulated(tmp_path, device), ("cgg", "cgd", "cdg", "cdb"))
+def test_table_matches_the_ac_capacitances(tmp_path, built, device, bias):
+    simulated = _simulated(tmp_path, device, bias=bias)
+    errors = _errors(built(device), simulated, ("cgg", "cgd", "cdg", "cdb"), bias)
     assert all(abs(error) < CAP_TOLERANCE for error in errors.values()), errors
 
 
