@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import os
 import re
 import sys
 import time
@@ -31,6 +30,16 @@ def spice_number(text):
     return float(match.group(1)) * scale
 
 
+def positive_int(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is less than one")
+    return value
+
+
 def number_list(text):
     return [spice_number(item) for item in text.split(",")]
 
@@ -56,8 +65,8 @@ def _tables(args):
     wall = time.perf_counter() - start
     for path in written:
         print(f"wrote {path}")
-    jobs = max(1, min(args.jobs or os.cpu_count() or 1, os.cpu_count() or 1))
-    print(f"{len(written)} tables in {wall:.1f} s with {jobs} workers on {os.cpu_count()} cores")
+    print(f"{len(written)} tables in {wall:.1f} s with {tables.workers(args.jobs)} workers "
+          f"on {tables.cores()} cores")
     return 0
 
 
@@ -109,7 +118,7 @@ def main(argv=None):
     cmd.add_argument("--out", default=str(tables.FOLDER))
     cmd.add_argument("--corner", nargs="+", default=list(tables.CORNERS), choices=tables.CORNERS)
     cmd.add_argument("--temp", nargs="+", type=int, default=list(tables.TEMPS))
-    cmd.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs, at most the core count")
+    cmd.add_argument("--jobs", type=positive_int, default=None, help="parallel ngspice runs, at most the core count")
     cmd.set_defaults(run=_tables)
 
     cmd = commands.add_parser("zin", help="feedback resistor RF for a wanted input impedance")

@@ -81,6 +81,23 @@ def kit_version(kit=ngspice.KIT):
     return f"{kit} models {digest.hexdigest()[:16]}"
 
 
+def cores():
+    """Cores this process may run on, as nproc counts them (taskset narrows them)."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def workers(jobs=None):
+    """The pool size: jobs if given, never more than the cores."""
+    if jobs is None:
+        return cores()
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise TableError(f"jobs must be a whole number of one or more, found {jobs!r}")
+    return min(jobs, cores())
+
+
 def file_name(device, corner, temp):
     return f"{device}_{corner}_{temp}C.npz"
 
@@ -234,7 +251,7 @@ def build(folder=FOLDER, devices=tuple(DEVICES), corners=CORNERS, temps=TEMPS, j
     for corner in corners:
         if corner not in CORNERS:
             raise TableError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
-    jobs = max(1, min(jobs or os.cpu_count() or 1, os.cpu_count() or 1))
+    jobs = workers(jobs)
 
     # Every sweep finishes before any table is written, so a failed run leaves the old tables
     sets = [(device, corner, temp) for device in devices for corner in corners for temp in temps]

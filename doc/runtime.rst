@@ -107,7 +107,7 @@ of the machine that ran it.
 
 ``make bench-tables`` (tests/bench_tables.py) builds all 18 tables of
 section 1 of "Device tables and mixer equations" three times, with as many
-workers as the machine has cores, with two and with one, each into its own
+workers as the process may use (nproc), with two and with one, each into its own
 folder under build/bench/. It then times ``Table.at`` at 2000 points drawn
 uniformly over the grid of sg13_lv_nmos at tt and 27 C, and
 ``Table.at_gmid`` at 200 targets of gm/ID from 6 to 18 S/A at lengths from

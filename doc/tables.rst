@@ -44,8 +44,9 @@ drain leakage makes gm negative at high VDS at ss and -40 C.
 
 Each run has its own folder under build/tables/runs/ with the kit's
 .spiceinit, PDK set to ihp-sg13g2 and one thread. The runs share the cores
-through a pool of at most as many workers as the machine has cores. A run
-is bounded by its point count, and a run whose output lacks a point, a
+through a pool of at most as many workers as the process may use, which is
+the count that nproc prints and that taskset narrows; ``--jobs`` sets fewer.
+A run is bounded by its point count, and a run whose output lacks a point, a
 column or a positive current fails the whole build, which then writes no
 table.
 

@@ -49,7 +49,7 @@ def main():
     args = parser.parse_args()
     os.environ.setdefault("PDK", "ihp-sg13g2")
 
-    cores = os.cpu_count()
+    cores = tables.cores()
     print(f"cores = {cores}")
     for jobs in sorted({cores, 2, 1}, reverse=True):
         wall, count = build_time(Path(args.out) / f"jobs{jobs}", jobs)

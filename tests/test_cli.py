@@ -98,7 +98,9 @@ def check_one_line(code, stderr, words):
     (["zin", "--gm", "48.31m", "--zin", "25"],                    "required: --rout"),
     (["gmid", "--device", "nokit"] + GMID,                        "invalid choice: 'nokit'"),
     (ZIN + ["--zin", "10"],                                       "needs RF = -"),
-], ids=["garbled-number", "missing-option", "unknown-device", "negative-rf"])
+    (["tables", "--jobs", "0"],                                   "'0' is less than one"),
+    (["tables", "--jobs", "two"],                                 "'two' is not a whole number"),
+], ids=["garbled-number", "missing-option", "unknown-device", "negative-rf", "zero-jobs", "garbled-jobs"])
 def test_bad_arguments_give_one_line_and_code_2(capsys, argv, words):
     code, stdout, stderr = outcome(argv, capsys)
     check_one_line(code, stderr, words)

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import subprocess
+import sys
 import zipfile
 from pathlib import Path
 
@@ -432,6 +434,26 @@ def test_sweep_deck_opens_its_control_block_on_one_thread():
     lines = tables.deck(DEVICE, "tt", 27).splitlines()
     assert lines[lines.index(".control") + 1] == "set num_threads=1"
     assert ngspice.ONE_THREAD.search("\n".join(lines))
+
+
+@pytest.mark.parametrize("jobs, cores, expected", [(2, 4, 2), (8, 4, 4), (None, 4, 4), (3, 3, 3)])
+def test_pool_takes_the_smaller_of_jobs_and_cores(monkeypatch, jobs, cores, expected):
+    monkeypatch.setattr(tables, "cores", lambda: cores)
+    assert tables.workers(jobs) == expected
+
+
+@pytest.mark.parametrize("jobs", [0, -1, 1.5, True, "2"])
+def test_pool_refuses_a_bad_job_count(jobs):
+    with pytest.raises(tables.TableError, match="jobs must be a whole number"):
+        tables.workers(jobs)
+
+
+def test_cores_follow_the_affinity_that_taskset_sets():
+    # nproc and the pool count the cores the process may use, not the machine's
+    script = "from alymixsizer import tables; print(tables.cores(), tables.workers(8))"
+    result = subprocess.run(["taskset", "-c", "0", sys.executable, "-c", script],
+                            capture_output=True, text=True, check=True, cwd=ROOT)
+    assert result.stdout.split() == ["1", "1"]
 
 
 def test_build_gives_the_same_table_on_one_and_two_jobs(tmp_path):
