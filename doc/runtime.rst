@@ -145,3 +145,9 @@ core-seconds and ``make tables`` adds under 10 s to CI on 2 cores. A sizing
 pass that looks up a few hundred points spends about a second in
 ``Table.at``; ``Table.at_gmid`` is ten times slower because it evaluates
 gm/ID along the whole VGS axis before it solves.
+
+A fresh clone of the commit that bounded the pool by nproc ran
+``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` in 84.5 s of
+wall time on this machine restricted to 2 cores: ``make tables`` built the
+18 tables in 7.3 s with 2 workers, ``make test`` took 69 s in all with
+173 tests in 32.6 s, and ``signoff run`` took 14 s.
