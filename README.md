@@ -4,7 +4,7 @@ alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4
 
 ## 1 Status
 
-The transconductor cell mixer_gm is built. Its sizing in design/mixer.json was chosen by hand (see the note Sizing of the transconductor), its schematic cells/mixer_gm.spice is generated from that file, and its layout is drawn by layout/build.py. In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted netlist at all nine corner points, at 1.73 nV/rtHz or less against the 2 nV/rtHz row (Sizing of the transconductor, section 4).
+The transconductor cell mixer_gm is built. Its sizing in design/mixer.json was set without the sizer, which is not built yet (see the note Sizing of the transconductor), its schematic cells/mixer_gm.spice is generated from that file, and its layout is drawn by layout/build.py. In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted netlist at all nine corner points, at 1.73 nV/rtHz or less against the 2 nV/rtHz row (Sizing of the transconductor, section 4).
 
 The device tables of sg13_lv_nmos and sg13_lv_pmos and the mixer equations (input impedance, its inverse, the square-wave gain and the current division) are built, as described in the note Device tables and mixer equations. The sizer does not use them yet. The switch quad, the loads, the top cell, the sizer and every other row still stand in signoff/pending, each with its reason.
 

@@ -2,7 +2,7 @@
 
 ## 1 Origin
 
-The sizing in design/mixer.json was chosen by hand, not by the sizer, which is not built yet. Its key origin is "hand". It sizes only the transconductor cell mixer_gm, and the sizer will replace it.
+The sizing in design/mixer.json was set without the sizer, which is not built yet. Its key origin is "hand". It sizes only the transconductor cell mixer_gm, and the sizer will replace it.
 
 ## 2 Choice
 
