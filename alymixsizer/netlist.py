@@ -2,11 +2,10 @@
 # netlist.py    Writes the cell netlists from design/mixer.json
 # ==============================================================================
 
-import os
-import tempfile
 from pathlib import Path
 
 from . import design
+from .files import write_atomic
 
 PORTS = {
     "mixer_gm": "vdd vss rf_p rf_n out_p out_n",
@@ -61,18 +60,6 @@ def render(cell, sizes, source):
     return "\n".join(header + WRITERS[cell](sizes)) + "\n"
 
 
-def _write_atomic(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-
-
 def write(design_path, out_dir, cells=None):
     data = design.load(design_path)
     source = Path(design_path).as_posix()
@@ -80,6 +67,7 @@ def write(design_path, out_dir, cells=None):
     written = []
     for cell, text in texts.items():
         target = Path(out_dir) / f"{cell}.spice"
-        _write_atomic(target, text)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        write_atomic(target, text)
         written.append(target)
     return written

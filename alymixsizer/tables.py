@@ -3,8 +3,8 @@
 # ==============================================================================
 
 import hashlib
+import io
 import os
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,6 +13,7 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from . import ngspice
+from .files import write_atomic
 
 FOLDER = Path("build/tables")
 FORMAT = 1
@@ -227,19 +228,11 @@ def save(path, data, device, corner, temp, version):
         "device": np.array(device), "corner": np.array(corner), "temp": np.array(float(temp)),
         "w_ref_um": np.array(W_REF_UM), "ng_ref": np.array(NG_REF),
     })
+    buffer = io.BytesIO()
+    np.savez_compressed(buffer, **arrays)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".npz")
-    os.close(handle)
-    try:
-        np.savez_compressed(temporary, **arrays)
-        mask = os.umask(0)
-        os.umask(mask)
-        os.chmod(temporary, 0o666 & ~mask)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
+    write_atomic(path, buffer.getvalue())
 
 
 def build(folder=FOLDER, devices=tuple(DEVICES), corners=CORNERS, temps=TEMPS, jobs=None, kit=ngspice.KIT):

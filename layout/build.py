@@ -5,12 +5,12 @@
 import json
 import os
 import sys
-import tempfile
 
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from alymixsizer.files import write_atomic  # noqa: E402
 from layout.cells import CELLS          # noqa: E402
 from layout.draw import LayoutError     # noqa: E402
 
@@ -41,20 +41,10 @@ def write(layout, path):
     options.write_context_info = False
     data = layout.write_bytes(options)
 
-    folder = os.path.dirname(os.path.abspath(path))
-    if not os.path.isdir(folder):
-        raise LayoutError(f"the output folder {folder} does not exist")
-    handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{os.path.basename(path)}.")
     try:
-        with os.fdopen(handle, "wb") as stream:
-            stream.write(data)
-        mask = os.umask(0)
-        os.umask(mask)
-        os.chmod(temporary, 0o666 & ~mask)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
+        write_atomic(path, data)
+    except FileNotFoundError as error:
+        raise LayoutError(str(error)) from None
 
 
 def build(design_path, cell_name, out_path):
