@@ -48,7 +48,7 @@ netlist: venv
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: $(DESIGN) $(wildcard layout/*.py)
+build/gds/%.gds: $(DESIGN) $(wildcard layout/*.py) alymixsizer/design.py alymixsizer/files.py
 	mkdir -p build/gds
 	$(KLAYOUT) -rd design=$(DESIGN) -rd cell=$* -rd out=$@ -r layout/build.py
 

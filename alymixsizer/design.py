@@ -32,6 +32,7 @@ BOUNDS = {
 }
 
 FINGER_MIN_UM = 0.3
+LENGTH_GRID_UM = 0.005
 
 
 class DesignError(ValueError):
@@ -112,5 +113,8 @@ def load(path):
             raise DesignError(f"{path}: key gm.{device}.ng: finger width {finger:.3f} um is under {FINGER_MIN_UM} um")
         if abs(finger * 100 - round(finger * 100)) > 1e-6:
             raise DesignError(f"{path}: key gm.{device}.ng: finger width {finger:.4f} um is off the 10 nm grid")
+        steps = sizes[device]["l_um"] / LENGTH_GRID_UM
+        if abs(steps - round(steps)) > 1e-6:
+            raise DesignError(f"{path}: key gm.{device}.l_um: {sizes[device]['l_um']} um is off the 5 nm grid")
 
     return {"kit": data["kit"], "origin": data.get("origin", ""), "gm": sizes}

@@ -2,7 +2,6 @@
 # build.py    Writes the GDS of one mixer cell under klayout -zz
 # ==============================================================================
 
-import json
 import os
 import sys
 
@@ -10,28 +9,19 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from alymixsizer import design as sizing    # noqa: E402
 from alymixsizer.files import write_atomic  # noqa: E402
-from layout.cells import CELLS          # noqa: E402
-from layout.draw import LayoutError     # noqa: E402
+from layout.cells import CELLS              # noqa: E402
+from layout.draw import LayoutError         # noqa: E402
 
-KIT = "ihp-sg13g2"
 DBU = 0.001
 
 
 def read_design(path):
     try:
-        with open(path) as stream:
-            design = json.load(stream)
-    except OSError as error:
-        raise LayoutError(f"cannot read the design file {path}: {error.strerror}")
-    except json.JSONDecodeError as error:
-        raise LayoutError(f"the design file {path} is not JSON: {error.msg} at line {error.lineno}")
-    if not isinstance(design, dict):
-        raise LayoutError(f"the design file {path} holds no object")
-    kit = design.get("kit")
-    if kit != KIT:
-        raise LayoutError(f"the design file {path} names the kit {kit!r}; the layout generator draws only {KIT!r}")
-    return design
+        return sizing.load(path)
+    except sizing.DesignError as error:
+        raise LayoutError(str(error)) from None
 
 
 def write(layout, path):
@@ -48,18 +38,19 @@ def write(layout, path):
 
 
 def build(design_path, cell_name, out_path):
-    design = read_design(design_path)
+    sizes = read_design(design_path)
     if cell_name not in CELLS:
         raise LayoutError(f"no layout for the cell {cell_name!r}; known cells: {', '.join(sorted(CELLS))}")
 
     layout = pya.Layout()
     layout.dbu = DBU
     layout.technology_name = "sg13g2"
-    CELLS[cell_name](layout, design)
+    CELLS[cell_name](layout, sizes)
     write(layout, out_path)
 
 
 def main():
+    # klayout sets each -rd name as a global of this script
     arguments = {name: globals().get(name) for name in ("design", "cell", "out")}
     missing = [name for name, value in arguments.items() if not value]
     try:

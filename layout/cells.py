@@ -34,29 +34,9 @@ BAR_METAL       = (0.20, 0.48)
 BAR_PAD         = (0.24, 0.44)
 
 
-def _sizes(design, *keys):
-    found = design
-    for key in keys:
-        if not isinstance(found, dict) or key not in found:
-            raise LayoutError(f"the design file lacks {'.'.join(keys)}")
-        found = found[key]
-    return found
-
-
-def _on_grid(value, step=0.01):
-    return abs(value / step - round(value / step)) < 1e-6
-
-
-def _finger_width(name, sizes):
-    width, length, fingers = sizes["w_um"], sizes["l_um"], sizes["ng"]
-    if fingers != int(fingers) or fingers < 1:
-        raise LayoutError(f"gm.{name}.ng is {fingers}, not a whole number of fingers")
-    finger = width / int(fingers)
-    if finger < 0.3 - 1e-9 or not _on_grid(finger):
-        raise LayoutError(f"gm.{name} has fingers of {finger:g} um; the PCell needs at least 0.3 um on the 10 nm grid")
-    if length < 0.13 - 1e-9 or not _on_grid(length, 0.005):
-        raise LayoutError(f"gm.{name}.l_um of {length:g} um is below 0.13 um or off the 5 nm grid")
-    return round(finger, 2)
+def _finger_width(sizes):
+    # design.load has checked the width, the finger count and their grid
+    return round(sizes["w_um"] / sizes["ng"], 2)
 
 
 def _split(fingers):
@@ -93,7 +73,7 @@ class Group:
     """Rows of one transistor type for the left half, right-aligned at the axis."""
 
     def __init__(self, layout, kind, sizes, bottom):
-        finger = _finger_width(kind, sizes)
+        finger = _finger_width(sizes)
         counts = _split(int(sizes["ng"]))
         devices = {count: Mos(layout, kind, finger, sizes["l_um"], count) for count in sorted(set(counts))}
 
@@ -183,14 +163,11 @@ def _lines(width):
 # ------------------------------------------------------------------------------
 
 def mixer_gm(layout, design):
-    gm = _sizes(design, "gm")
-    nmos, pmos = _sizes(gm, "nmos"), _sizes(gm, "pmos")
-    for key in ("w_um", "l_um", "ng"):
-        _sizes(design, "gm", "nmos", key)
-        _sizes(design, "gm", "pmos", key)
-    rf = (_sizes(design, "gm", "rf", "w_um"), _sizes(design, "gm", "rf", "l_um"))
-    rdd = (_sizes(design, "gm", "rdd", "w_um"), _sizes(design, "gm", "rdd", "l_um"))
-    cdec = (_sizes(design, "gm", "cdec", "w_um"), _sizes(design, "gm", "cdec", "l_um"))
+    gm = design["gm"]
+    nmos, pmos = gm["nmos"], gm["pmos"]
+    rf = (gm["rf"]["w_um"], gm["rf"]["l_um"])
+    rdd = (gm["rdd"]["w_um"], gm["rdd"]["l_um"])
+    cdec = (gm["cdec"]["w_um"], gm["cdec"]["l_um"])
 
     cell = layout.create_cell("mixer_gm")
     whole = Canvas(cell)

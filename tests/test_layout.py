@@ -2,7 +2,6 @@
 # test_layout.py    Layout generator run under klayout -zz
 # ==============================================================================
 
-import json
 import os
 import subprocess
 from pathlib import Path
@@ -78,9 +77,12 @@ def test_same_design_gives_the_same_gds(gds, tmp_path):
 # Inputs that must fail and write nothing
 # ------------------------------------------------------------------------------
 
+# The same four cases and messages as the netlist writer's, from one reader
 @pytest.mark.parametrize("case, words", [
-    ("design_nokit.json",   "names the kit 'nokit'"),
-    ("design_garbled.json", "is not JSON"),
+    ("design_missing_key.json", "key gm.rf.l_um: missing"),
+    ("design_wrong_type.json",  "key gm.nmos.w_um: expected a number"),
+    ("design_garbled.json",     "not valid JSON"),
+    ("design_nokit.json",       "key kit: unknown kit 'nokit'"),
 ])
 def test_bad_design_fails_without_gds(tmp_path, case, words):
     out = tmp_path / "mixer_gm.gds"
@@ -88,26 +90,16 @@ def test_bad_design_fails_without_gds(tmp_path, case, words):
     assert run.returncode != 0
     assert words in run.stderr
     assert case in run.stderr
+    assert "Error:" not in run.stderr
     assert not out.exists()
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_missing_design_file_fails(tmp_path):
     out = tmp_path / "mixer_gm.gds"
     run = build(tmp_path / "absent.json", out)
     assert run.returncode != 0
-    assert "cannot read the design file" in run.stderr
-    assert not out.exists()
-
-
-def test_missing_size_fails(tmp_path):
-    design = json.loads((ROOT / "design" / "mixer.json").read_text())
-    del design["gm"]["rf"]["l_um"]
-    path = tmp_path / "design.json"
-    path.write_text(json.dumps(design))
-    out = tmp_path / "mixer_gm.gds"
-    run = build(path, out)
-    assert run.returncode != 0
-    assert "gm.rf.l_um" in run.stderr
+    assert "absent.json: cannot be read" in run.stderr
     assert not out.exists()
 
 

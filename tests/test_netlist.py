@@ -70,6 +70,19 @@ def test_finger_at_minimum_passes(tmp_path):
     assert design.load(path)["gm"]["nmos"]["w_um"] == 12.0
 
 
+@pytest.mark.parametrize("length, good", [("0.305", True), ("0.3025", False)])
+def test_length_on_and_off_the_5_nm_grid(tmp_path, length, good):
+    text = (ROOT / "design" / "mixer.json").read_text()
+    text = text.replace('"pmos": {"w_um": 400.0, "l_um": 0.3', f'"pmos": {{"w_um": 400.0, "l_um": {length}')
+    path = tmp_path / "mixer.json"
+    path.write_text(text)
+    if good:
+        assert design.load(path)["gm"]["pmos"]["l_um"] == float(length)
+    else:
+        with pytest.raises(design.DesignError, match=r"key gm.pmos.l_um: 0.3025 um is off the 5 nm grid"):
+            design.load(path)
+
+
 def test_cli_reports_error_with_exit_code_2(tmp_path, capsys):
     code = main(["netlist", "--design", str(CASES / "design_wrong_type.json"), "--out", str(tmp_path)])
     assert code == 2
