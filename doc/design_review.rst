@@ -19,9 +19,11 @@ ngspice operating-point and AC runs of the inverter pair. Those runs are no
 part of the project, and the table names the probe or run behind the key
 simulated values that it quotes.
 
-Findings R1 to R9 came from the first reading, and R10 from a second reading
-of the plan. Each fix tightens the plan or the specification, and no limit
-was eased. Section numbers refer to the architecture unless another document
+Findings R1 to R9 came from the first reading. R10 and R11 came from a
+second reading of the plan after the first extracted cell, and R12 to R16
+from a reading of the rewritten run-time budget (architecture section 4.5)
+against the budgets. Each fix tightens the plan or the specification, and no
+limit was eased. Section numbers refer to the architecture unless another document
 is named.
 
 
@@ -29,8 +31,9 @@ is named.
 ==========
 
 The findings are listed in the table below with the failing case, its
-severity, the fix and the test or run that covers it. R1 to R9 stand most
-serious first, and R10 follows them.
+severity, the fix and the test or run that covers it, or the pending row of
+signoff/pending that holds it until its part is built. R1 to R9 stand most
+serious first, and R10 to R16 follow them in the order of their reading.
 
 .. list-table::
    :header-rows: 1
@@ -215,6 +218,84 @@ serious first, and R10 follows them.
        mixer_gm. The isolation bench is run in addition to these.
      - The crossing study is not built yet. Until it is, the rule stands in
        the pending row todo:study:crossings of signoff/pending.
+   * - R11 Extracted benches cost five to eight times the plan's figure
+     - The RC-extracted mixer_gm costs 363 ms per simulated ns against
+       6.2 ms/ns on its schematic, where the plan assumed 45 ms/ns to
+       75 ms/ns. The 30210 ns of extracted transients in a full sign-off
+       run would then cost about 10970 core-s, 91 min on 2 cores, against
+       a CI that must end within 60 min.
+     - High (budget)
+     - Section 4.5 counts the budget in core-seconds, 3000 core-s of
+       extracted transients, caps the extracted top cell at 99 ms/ns with
+       the LO on, and orders six levers from the time step to an own
+       finger-merged extracted netlist.
+     - The cost per ns of mixer_gm is in the run-time note (Run time of the
+       benches, section 1), and the 2-core fresh-clone CI run with its
+       command and wall times is in section 5 of that note. The cost with
+       the LO on needs the top cell and stands as todo:run:cost_lo_on.
+   * - R12 The isolation window leaks the DC level and left out settling
+     - A 40 ns window holds 97.2 LO periods, so the 0.5 V DC level of the
+       rf pins leaks about 1.9 mV into the 2.43 GHz sum. A design with
+       1.2 mV of true leakage (48 dB) would read 39.7 dB and fail. The
+       budget table also counted 40 ns per run with no settling.
+     - High
+     - The window is 97 LO periods (39.92 ns) after the settling time, the
+       mean is removed before the sum (section 2), and the budget counts
+       settling plus window.
+     - The isolation bench, its AC cross-check (R4) and a Fourier test with
+       a DC offset on the node come with the full-mixer schematic issue.
+       None is built yet; the rows mixer:spec:lo_rf_isolation and
+       mixer:spec:lo_rf_isolation_mc hold it.
+   * - R13 The noise-figure bench was missing from the budget
+     - signoff measures the stretch row dsb_nf in every full run. At 3
+       corners with a band-times-record product of at least 30 (R8) it
+       simulates 3150 ns to 9150 ns, 3 min to 9 min on 2 cores that the
+       budget table did not hold.
+     - Medium
+     - The table counts the nf bench at a 30 MHz band and a 1 us record,
+       and its cost per ns is measured with the noise sources inserted.
+     - The 2-core CI run once the nf bench exists. It is not built yet and
+       stands as todo:bench:dsb_nf.
+   * - R14 The finger lever was overstated and the cost was measured without
+       the LO
+     - mixer_gm already uses 5 um fingers, so the lever of "5 um to 10 um"
+       halved only today's device count. The 363 ms/ns figure came from a
+       bench at -40 dBm with no LO, where commutation would add Newton
+       iterations and may hold the step below 20 ps.
+     - Medium
+     - The finger lever names 10 um and 20 um fingers against today's
+       5 um, and the cost is measured with the LO at lo_vpk and the RF at
+       prf_ss_dbm, on the top-cell schematic and on the first extracted
+       quad.
+     - Not measured yet, because the top cell and the quad are not built.
+       The row todo:run:cost_lo_on holds it.
+   * - R15 The settling check could not pass and did not bound drift
+     - The means over two consecutive half-periods differ by up to 0.38 V
+       on the AC-coupled switch gates at 0.3 V of LO, so no settling time
+       passes a 1 mV limit, and the check said nothing about drift inside
+       the window or at the 1.0 V Monte Carlo samples.
+     - Medium
+     - The check compares each coupled node's mean over one LO period at
+       the end of settling with the same interval 100 ns later (97 LO
+       periods for isolation), under 1 mV, at every point and sample that
+       a bench runs.
+     - A bench test with a known exponential drift that must fail and one
+       with pure tones that must pass. The check comes with the benches of
+       the full-mixer schematic issue and stands as todo:check:settling.
+   * - R16 The fault line counted a transient for an LVS fault and left the
+       catching row open
+     - rf_short_layout is caught by LVS and runs no transient, while
+       nmos_w_quarter, whose catching row was left to simulation, would
+       simulate 6000 ns to 6750 ns if that row were mc_yield_1v0 or p1db,
+       and its build remakes and re-extracts every cell.
+     - Low
+     - nmos_w_quarter is caught by the cheapest row that catches it with
+       margin, gm_noise first and conversion_gain next (section 6.2).
+       Builds and re-extraction of faults are measured on 2 cores within
+       the 10 min of the sign-off step that are not transients.
+     - The faults check of signoff with the row named in each [[fault]]
+       entry. No fault is listed yet; todo:fault:nmos_w_quarter and
+       todo:fault:rf_short_layout hold them.
 
 
 3 Coming work
@@ -245,10 +326,21 @@ the pending rows that each item closes.
      - todo:tool:tables, todo:tool:equations (both closed)
    * - Full-mixer schematic issue
      - The switch quad, loads, coupling and LO bias, with the gain, P1dB,
-       isolation and Monte Carlo benches at schematic level.
-     - R1, R2, R4, R5
+       isolation and Monte Carlo benches at schematic level, the isolation
+       window, the settling check, the cost with the LO on and the
+       quarter-width fault.
+     - R1, R2, R4, R5, R12, R14, R15, R16
      - mixer:spec:p1db, mixer:spec:supply_current,
-       mixer:spec:lo_rf_isolation_mc
+       mixer:spec:lo_rf_isolation, mixer:spec:lo_rf_isolation_mc,
+       todo:check:settling, todo:run:cost_lo_on,
+       todo:fault:nmos_w_quarter
+   * - Layout of the full mixer
+     - The layouts of mixer_switch, mixer_load and the top cell, their
+       extraction, the RF-short fault caught by LVS, and the builds and
+       re-extraction of faults measured on 2 cores.
+     - R11, R16
+     - todo:cell:mixer_switch, todo:cell:mixer_load, todo:cell:mixer,
+       todo:fault:rf_short_layout
    * - Sizer issue
      - Worst-corner sizing with the feed as a variable, the switch-current
        rule, the current division, the prediction check, the RF trade
@@ -257,9 +349,9 @@ the pending rows that each item closes.
      - todo:tool:sizer, todo:tool:rf_study, todo:check:prediction,
        todo:fault:doubled_gm_prediction
    * - Noise-figure bench issue
-     - The trrandom command bench and its comparison with the .noise hand
-       estimate.
-     - R8
+     - The trrandom command bench, its comparison with the .noise hand
+       estimate, and its cost per ns with the sources inserted.
+     - R8, R13
      - todo:bench:dsb_nf
    * - Crossing study
      - The gain, supply current, P1dB and noise benches at each crossing,

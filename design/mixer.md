@@ -55,3 +55,40 @@ The layout drawn by layout/build.py passes DRC and LVS in the whole `signoff run
 | ff | 1.32 | 1.25 | 1.29 |
 
 The worst point stays at ss and 1.08 V, where extraction raises the noise by 2%, to 1.73 nV/rtHz, 13% inside the row. An earlier whole run of the same layout with capacitance alone (parasitics = "c") gave 1.70 nV/rtHz at that point, equal to the schematic, so the rise comes from the wire resistance and not from the wiring capacitance.
+
+## 5 Nets at the rppd bodies
+
+Magic's extraction of mixer_gm writes three nets that connect to no device terminal and carry only capacitance: a_n2384_8534#, a_2184_8534# and a_n1000_8534#. Each is the body of one rppd resistor, and none is a floating conductor, so the layout is left as it is. This section was written from the files of the whole `signoff run signoff/mixer.toml` of the present work: flat.ext and flat.spice (extraction for LVS) and rc/flat.spice (extraction with wire resistance) under build/signoff/mixer/cells/mixer_gm/, and the GDS that `make layout` writes.
+
+The kit's rppd PCell draws the body of the resistor on PolyRes (128/0), under SalBlock, pSD, EXTBlock and the thermal marker HeatRes (52/0). It draws GatPoly (5/0) only at the two heads, under the contacts and Metal1. Magic's input rules for the kit turn PolyRes under EXTBlock, SalBlock and pSD into its layer pres and ignore HeatRes. Its extraction rule `device rsubcircuit rppd pres *poly ...` then makes each pres region a resistor device. As with a transistor's gate, the region under the device layer becomes a node of its own, and Magic names it by the lower-left corner of the region (a_x_y#, in units of 5 nm). The three nets are therefore the three PolyRes bodies, as the following table shows.
+
+| Net | Lower-left corner (um) | Area (um2) | Resistor | Capacitance to vss (fF) |
+|---|---|---|---|---|
+| a_n2384_8534# | (-11.92, 42.67) | 6 | RF of the rf_p half (xrfa), w = 1 um, l = 6 um | 1.11 |
+| a_2184_8534# | (10.92, 42.67) | 6 | RF of the rf_n half (xrfb), the mirror image | 1.11 |
+| a_n1000_8534# | (-5.00, 42.67) | 80 | Rdd (xrdd), w = 10 um, l = 8 um | 8.35 |
+
+The corners are those of the PolyRes boxes that layout/build.py places: the RF PCells at x = -11.92 um and, mirrored, at x = 11.92 um, and the Rdd PCell at x = -5.00 um, all at y = 42.67 um. The areas equal w times l of each resistor.
+
+The lines of flat.ext that show it are the node lines, whose layer is pres, and the device lines, in which the body stands in the place of a gate, between the substrate (label5x, vss) and the two terminals:
+
+```
+node "a_n2384_8534#" 1560 1108.6 -2384 8534 pres ... 240000 2800 0 0
+node "a_n1000_8534#" 325 8348.99 -1000 8534 pres ... 3200000 7200 0 0
+device rsubckt rppd 2184 8534 2185 8535 w=200 l=1200 "label5x" "a_2184_8534#" 0 0 "label3x" 200 17200,572 "label2x" 200 17200,572
+device rsubckt rppd -1000 8534 -999 8535 w=2000 l=1600 "label5x" "a_n1000_8534#" 0 0 "label4x" 2000 172000,4172 "w_n3218_2942#" 2000 172000,4172
+device rsubckt rppd -2384 8534 -2383 8535 w=200 l=1200 "label5x" "a_n2384_8534#" 0 0 "label1x" 200 17200,572 "label0x" 200 17200,572
+```
+
+In the extracted netlist the labels stand for the ports: label0x is rf_p, label1x out_n, label2x rf_n, label3x out_p, label4x vdd and label5x vss, and w_n3218_2942# is the well node vloc. ext2spice writes each rppd with its two terminals and the substrate and leaves the body node out, so that the body keeps only its capacitors:
+
+```
+X136 label1x label0x label5x rppd l=6u w=1u
+X176 label4x w_n3218_2942# label5x rppd l=8u w=10u
+X193 label3x label2x label5x rppd l=6u w=1u
+C28 a_2184_8534# label5x 1.1086f
+C30 a_n1000_8534# label5x 8.34899f
+C32 a_n2384_8534# label5x 1.1086f
+```
+
+rc/flat.spice holds the same three nodes with the same capacitors to vss (its lines C24 to C26). On the chip each body is the resistor itself and is joined to both of its terminals through its own resistance, so nothing is to be tied. The artefact is in the netlist only: the body capacitance hangs on a node with no path to the terminals, and the extracted netlist leaves it out of the load on them. Half of each body's capacitance would sit at each end. The body of RF adds about 0.55 fF at each end, next to a gate capacitance of about 1.5 pF per inverter input (200 um at 2.44 fF/um and 400 um at 2.62 fF/um, from `alymixsizer gmid` at tt, L = 0.3 um and gm/ID = 12). The body of Rdd adds about 4.2 fF at each end, at vdd and at vloc, which the 30 um by 30 um cap_cmim decouples. Both are well under 1% of the capacitance already at those nodes, so by this estimate the missing load moves the extracted figures of section 4 far less than their 2% rise over the schematic. The estimate uses table values at one bias and was not checked by a simulation with the body capacitance restored.
