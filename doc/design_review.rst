@@ -232,7 +232,8 @@ serious first, and R10 to R16 follow them in the order of their reading.
      - The cost per ns of mixer_gm is in the run-time note (Run time of the
        benches, section 1), and the 2-core fresh-clone CI run with its
        command and wall times is in section 5 of that note. The cost with
-       the LO on needs the top cell and stands as todo:run:cost_lo_on.
+       the LO on needs the switch quad and the top cell, which the rows
+       todo:cell:mixer_switch and todo:cell:mixer hold.
    * - R12 The isolation window leaks the DC level and left out settling
      - A 40 ns window holds 97.2 LO periods, so the 0.5 V DC level of the
        rf pins leaks about 1.9 mV into the 2.43 GHz sum. A design with
@@ -268,7 +269,7 @@ serious first, and R10 to R16 follow them in the order of their reading.
        prf_ss_dbm, on the top-cell schematic and on the first extracted
        quad.
      - Not measured yet, because the top cell and the quad are not built.
-       The row todo:run:cost_lo_on holds it.
+       The rows todo:cell:mixer_switch and todo:cell:mixer hold it.
    * - R15 The settling check could not pass and did not bound drift
      - The means over two consecutive half-periods differ by up to 0.38 V
        on the AC-coupled switch gates at 0.3 V of LO, so no settling time
@@ -281,7 +282,9 @@ serious first, and R10 to R16 follow them in the order of their reading.
        a bench runs.
      - A bench test with a known exponential drift that must fail and one
        with pure tones that must pass. The check comes with the benches of
-       the full-mixer schematic issue and stands as todo:check:settling.
+       the full-mixer schematic issue, whose spec rows (mixer:spec:*
+       except gm_noise) hold it; it has no pending row of its own, because
+       the locked pending list admits no new row.
    * - R16 The fault line counted a transient for an LVS fault and left the
        catching row open
      - rf_short_layout is caught by LVS and runs no transient, while
@@ -332,7 +335,6 @@ the pending rows that each item closes.
      - R1, R2, R4, R5, R12, R14, R15, R16
      - mixer:spec:p1db, mixer:spec:supply_current,
        mixer:spec:lo_rf_isolation, mixer:spec:lo_rf_isolation_mc,
-       todo:check:settling, todo:run:cost_lo_on,
        todo:fault:nmos_w_quarter
    * - Layout of the full mixer
      - The layouts of mixer_switch, mixer_load and the top cell, their
