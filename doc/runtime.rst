@@ -78,17 +78,56 @@ The plan expected a cost of 45 ms/ns to 75 ms/ns after extraction, from a
 rough mixer schematic at 15 ms/ns slowed three to five times. The extracted
 transconductor alone costs 363 ms/ns, five to eight times the expected
 figure, before the switch quad, loads and bias are added. At the cost in
-the table above, a
-150 ns transient of mixer_gm takes 54 s on one core, and the P1dB grid of
-seven drive levels takes 6.3 min at one corner point and 57 min at the nine
-points. That exceeds the 35 min that the sign-off run may take on 2 cores.
+the table above, a 150 ns transient of mixer_gm takes 54 s on one core.
+
+Architecture section 4.5 counts the budget in core-seconds, because
+signoff starts every corner point of a bench at once and a 2-core machine
+runs two simulations at a time. The extracted transients of a whole
+sign-off run may take 3000 core-s, which is 25 min of wall time on 2 cores.
+An earlier text of this section set the P1dB grid of seven drive levels, 57
+min of one core, beside the 35 min of wall time that the whole sign-off run
+may take on 2 cores. Those two figures are in different units. Restated in
+core-seconds, at 363 ms/ns and on the transconductor alone:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Transients
+     - Simulated (ns)
+     - Core-s
+     - Wall time on 2 cores (min)
+   * - P1dB grid of seven levels at nine points (9 x 7 x 150 ns)
+     - 9450
+     - 3430
+     - 28.6
+   * - P1dB grid of section 4.5, reference and four levels (9 x 5 x 150 ns)
+     - 6750
+     - 2450
+     - 20.4
+   * - All extracted transients of the section 4.5 table
+     - 30210
+     - 10970
+     - 91
+   * - Budget of section 4.5 for extracted transients
+     - 30210 at 99 ms/ns
+     - 3000
+     - 25
+
+The seven-level grid alone is 114% of the budget, and the four-level grid
+of section 4.5 still 82% of it. The whole table at this cost is 3.7 times
+the budget. The wall times are the core-seconds divided by 2; they hold
+while both cores are kept busy, as they are when signoff starts all corner
+points of a bench at once (architecture section 4.5).
 
 The bench counts of the full mixer must therefore be set from this figure
-and not from the plan's. The ways open to the full-mixer and layout work
-are fewer and wider fingers (which trade device count against gate
-resistance), shorter transients, and an own extracted netlist through the
-``extracted`` key of signoff, which must match the schematic and hold at
-least half of Magic's capacitance. None of these is chosen yet.
+and not from the plan's. The levers of architecture section 4.5 are open to
+the full-mixer and layout work: the time step, wider fingers (which trade
+device count against gate resistance), the KLU solver, windows set by the
+settling check, a stepped P1dB transient, and an own finger-merged
+extracted netlist through the ``extracted`` key of signoff, which must
+match the schematic and hold at least half of Magic's capacitance. None of
+these is chosen yet.
 
 
 3 Sign-off run
@@ -146,8 +185,53 @@ pass that looks up a few hundred points spends about a second in
 ``Table.at``; ``Table.at_gmid`` is ten times slower because it evaluates
 gm/ID along the whole VGS axis before it solves.
 
-A fresh clone of the commit that bounded the pool by nproc ran
-``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` in 84.5 s of
-wall time on this machine restricted to 2 cores: ``make tables`` built the
-18 tables in 7.3 s with 2 workers, ``make test`` took 69 s in all with
-173 tests in 32.6 s, and ``signoff run`` took 14 s.
+
+5 Whole CI on 2 cores
+=====================
+
+Architecture section 4.5 asks every issue that adds a bench or a cell to
+measure the whole CI on 2 cores. The measurement below was made on a fresh
+clone of project commit 31f2ee4 (mixer_gm with DRC, LVS, RC extraction and
+its noise bench at nine corner points, the device tables, 182 tests),
+cloned beside ../shared, with an empty HOME, on this machine restricted to
+cores 0 and 1, by the following command from the clone's root:
+
+.. code-block:: sh
+
+   HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0,1 bash .ci/run
+
+It ended green, with SIGNOFF OPEN as its verdict because the spec rows of
+the unbuilt full mixer are pending. Its figures are listed in the following
+table, beside those of an earlier fresh clone of commit 1a7e9ad, which ran
+``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on the same
+machine. How the total wall time of that earlier run was taken is not
+recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Step
+     - 31f2ee4 (s)
+     - 1a7e9ad (s)
+   * - Whole .ci/run, wall time
+     - 96.3
+     - 84.5
+   * - ``make tables``, 18 tables with 2 workers
+     - 8.4
+     - 7.3
+   * - ``make test`` in all (venv, tables, netlists, layouts, tests)
+     - 81
+     - 69
+   * - The tests alone (pytest)
+     - 39.8
+     - 32.6
+   * - ``signoff run signoff/mixer.toml``, wall time
+     - 12
+     - 14
+
+The whole CI uses under 3% of its 60 min. The sign-off run holds no
+extracted transient yet: its noise bench is a ``.noise`` analysis. It
+therefore spends none of the 3000 core-s of extracted transients of
+architecture section 4.5; the cost of section 2 comes with the gain, P1dB,
+isolation and Monte Carlo benches of the full mixer.
