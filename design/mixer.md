@@ -58,7 +58,7 @@ The worst point stays at ss and 1.08 V, where extraction raises the noise by 2%,
 
 ## 5 Nets at the rppd bodies
 
-Magic's extraction of mixer_gm writes three nets that connect to no device terminal and carry only capacitance: a_n2384_8534#, a_2184_8534# and a_n1000_8534#. Each is the body of one rppd resistor, and none is a floating conductor, so the layout is left as it is. This section was written from the files of the whole `signoff run signoff/mixer.toml` of the present work: flat.ext and flat.spice (extraction for LVS) and rc/flat.spice (extraction with wire resistance) under build/signoff/mixer/cells/mixer_gm/, and the GDS that `make layout` writes.
+Magic's extraction of mixer_gm writes three nets that connect to no device terminal and carry only capacitance: a_n2384_8534#, a_2184_8534# and a_n1000_8534#. Each is the body of one rppd resistor, and none is a floating conductor, so the layout is left as it is. This section was written from the files of a whole `signoff run signoff/mixer.toml` (by `make signoff`) of the layout of project commit 677b5f6, whose GDS is byte-identical to that of the commit before it: flat.ext and flat.spice (extraction for LVS) and rc/flat.spice (extraction with wire resistance) under build/signoff/mixer/cells/mixer_gm/, and the GDS that `make layout` writes.
 
 The kit's rppd PCell draws the body of the resistor on PolyRes (128/0), under SalBlock, pSD, EXTBlock and the thermal marker HeatRes (52/0). It draws GatPoly (5/0) only at the two heads, under the contacts and Metal1. Magic's input rules for the kit turn PolyRes under EXTBlock, SalBlock and pSD into its layer pres and ignore HeatRes. Its extraction rule `device rsubcircuit rppd pres *poly ...` then makes each pres region a resistor device. As with a transistor's gate, the region under the device layer becomes a node of its own, and Magic names it by the lower-left corner of the region (a_x_y#, in units of 5 nm). The three nets are therefore the three PolyRes bodies, as the following table shows.
 
