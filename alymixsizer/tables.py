@@ -99,6 +99,15 @@ def workers(jobs=None):
     return min(jobs, cores())
 
 
+def _known(devices, corners):
+    for device in devices:
+        if device not in DEVICES:
+            raise TableError(f"unknown device {device!r}, expected one of {', '.join(DEVICES)}")
+    for corner in corners:
+        if corner not in CORNERS:
+            raise TableError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+
+
 def file_name(device, corner, temp):
     return f"{device}_{corner}_{temp}C.npz"
 
@@ -112,10 +121,7 @@ def _vector(index, device, name):
 
 
 def deck(device, corner, temp, kit=ngspice.KIT):
-    if device not in DEVICES:
-        raise TableError(f"unknown device {device!r}, expected one of {', '.join(DEVICES)}")
-    if corner not in CORNERS:
-        raise TableError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+    _known([device], [corner])
     try:
         models = ngspice.kit_root(kit) / "libs.tech" / "ngspice" / "models"
     except ngspice.SimulationError as error:
@@ -149,7 +155,7 @@ def deck(device, corner, temp, kit=ngspice.KIT):
     return "\n".join(lines) + "\n"
 
 
-def _columns(path, device):
+def _columns(path):
     try:
         with open(path) as stream:
             names = stream.readline().split()
@@ -214,7 +220,7 @@ def _sweep(device, corner, temp, folder, kit):
         values = ngspice.run(text, folder, expect=["sweep_points"], kit=kit)
     except ngspice.SimulationError as error:
         raise TableError(str(error)) from None
-    data = _arrange(_columns(Path(folder) / "sweep.txt", device), device, folder)
+    data = _arrange(_columns(Path(folder) / "sweep.txt"), device, folder)
     if values["sweep_points"] != len(axis(*VGS)) * len(axis(*VDS)):
         raise TableError(f"{folder}: ngspice swept {values['sweep_points']:g} points")
     return data
@@ -238,12 +244,7 @@ def save(path, data, device, corner, temp, version):
 def build(folder=FOLDER, devices=tuple(DEVICES), corners=CORNERS, temps=TEMPS, jobs=None, kit=ngspice.KIT):
     folder = Path(folder)
     version = kit_version(kit)
-    for device in devices:
-        if device not in DEVICES:
-            raise TableError(f"unknown device {device!r}, expected one of {', '.join(DEVICES)}")
-    for corner in corners:
-        if corner not in CORNERS:
-            raise TableError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+    _known(devices, corners)
     jobs = workers(jobs)
 
     # Every sweep finishes before any table is written, so a failed run leaves the old tables
@@ -379,10 +380,7 @@ class Table:
 def load(device, corner="tt", temp=27, folder=FOLDER, check_kit=True, kit=ngspice.KIT):
     if kit != ngspice.KIT:
         raise TableError(f"unknown kit {kit!r}, tables exist only for {ngspice.KIT}")
-    if device not in DEVICES:
-        raise TableError(f"unknown device {device!r}, expected one of {', '.join(DEVICES)}")
-    if corner not in CORNERS:
-        raise TableError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+    _known([device], [corner])
     table = Table(Path(folder) / file_name(device, corner, temp), check_kit, kit)
     if (table.device, table.corner, table.temp) != (device, corner, float(temp)):
         raise TableError(f"{table.path}: holds {table.device} at {table.corner}, {table.temp:g} C")

@@ -87,7 +87,7 @@ sign-off run may take 3000 core-s, which is 25 min of wall time on 2 cores.
 An earlier text of this section set the P1dB grid of seven drive levels, 57
 min of one core, beside the 35 min of wall time that the whole sign-off run
 may take on 2 cores. Those two figures are in different units. Restated in
-core-seconds, at 363 ms/ns and on the transconductor alone:
+core-seconds, at the 363 ms/ns of section 1 and on the transconductor alone:
 
 .. list-table::
    :header-rows: 1

@@ -34,11 +34,6 @@ BAR_METAL       = (0.20, 0.48)
 BAR_PAD         = (0.24, 0.44)
 
 
-def _finger_width(sizes):
-    # design.load has checked the width, the finger count and their grid
-    return round(sizes["w_um"] / sizes["ng"], 2)
-
-
 def _split(fingers):
     rows = math.ceil(fingers / FINGERS_PER_ROW)
     base, extra = divmod(fingers, rows)
@@ -73,8 +68,9 @@ class Group:
     """Rows of one transistor type for the left half, right-aligned at the axis."""
 
     def __init__(self, layout, kind, sizes, bottom):
-        finger = _finger_width(sizes)
-        counts = _split(int(sizes["ng"]))
+        # design.load has checked the finger count and the finger width's grid
+        finger = round(sizes["w_um"] / sizes["ng"], 2)
+        counts = _split(sizes["ng"])
         devices = {count: Mos(layout, kind, finger, sizes["l_um"], count) for count in sorted(set(counts))}
 
         self.kind = kind
@@ -183,7 +179,7 @@ def mixer_gm(layout, design):
     well = well_ring(whole, upper.content.enlarged(RING_CLEARANCE, RING_CLEARANCE))
     if abs(well.edge.bottom - well_bottom) > 1e-6:
         raise LayoutError("the well ring does not sit where the floorplan put it")
-    whole.box("pSD", box(upper.content.left, upper.content.bottom, upper.content.right, upper.content.top))
+    whole.box("pSD", upper.content)
 
     lines = _lines(max(lower.width, upper.width))
     for group in (lower, upper):

@@ -9,6 +9,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from design_cases import BAD_DESIGNS
+
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases"
 KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -77,13 +79,7 @@ def test_same_design_gives_the_same_gds(gds, tmp_path):
 # Inputs that must fail and write nothing
 # ------------------------------------------------------------------------------
 
-# The same four cases and messages as the netlist writer's, from one reader
-@pytest.mark.parametrize("case, words", [
-    ("design_missing_key.json", "key gm.rf.l_um: missing"),
-    ("design_wrong_type.json",  "key gm.nmos.w_um: expected a number"),
-    ("design_garbled.json",     "not valid JSON"),
-    ("design_nokit.json",       "key kit: unknown kit 'nokit'"),
-])
+@pytest.mark.parametrize("case, words", BAD_DESIGNS)
 def test_bad_design_fails_without_gds(tmp_path, case, words):
     out = tmp_path / "mixer_gm.gds"
     run = build(CASES / case, out)

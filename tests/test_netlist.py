@@ -8,6 +8,7 @@ import pytest
 
 from alymixsizer import design, netlist
 from alymixsizer.cli import main
+from design_cases import BAD_DESIGNS
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -31,12 +32,7 @@ def test_committed_netlist_matches_design(tmp_path):
         (ROOT / "cells" / "mixer_gm.spice").read_text()
 
 
-@pytest.mark.parametrize("case, words", [
-    ("design_missing_key.json", "key gm.rf.l_um: missing"),
-    ("design_wrong_type.json",  "key gm.nmos.w_um: expected a number"),
-    ("design_garbled.json",     "not valid JSON"),
-    ("design_nokit.json",       "key kit: unknown kit 'nokit'"),
-])
+@pytest.mark.parametrize("case, words", BAD_DESIGNS)
 def test_bad_design_fails_and_writes_nothing(tmp_path, case, words):
     out = tmp_path / "cells"
     out.mkdir()

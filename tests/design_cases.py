@@ -1,0 +1,12 @@
+# ==============================================================================
+# design_cases.py    Bad design files of tests/cases/ and the words they fail with
+# ==============================================================================
+
+# One reader (alymixsizer/design.py) serves the netlist writer and the layout
+# generator, so both tests expect the same words for each file.
+BAD_DESIGNS = [
+    ("design_missing_key.json", "key gm.rf.l_um: missing"),
+    ("design_wrong_type.json",  "key gm.nmos.w_um: expected a number"),
+    ("design_garbled.json",     "not valid JSON"),
+    ("design_nokit.json",       "key kit: unknown kit 'nokit'"),
+]
