@@ -11,25 +11,47 @@ KIT = "ihp-sg13g2"
 # Schema
 # ------------------------------------------------------------------------------
 
-DEVICE_KEYS = {
-    "nmos": {"w_um": float, "l_um": float, "ng": int},
-    "pmos": {"w_um": float, "l_um": float, "ng": int},
-    "rf":   {"w_um": float, "l_um": float},
-    "rdd":  {"w_um": float, "l_um": float},
-    "cdec": {"w_um": float, "l_um": float},
+MOS      = {"w_um": float, "l_um": float, "ng": int}
+PASSIVE  = {"w_um": float, "l_um": float}
+
+SECTIONS = {
+    "gm": {
+        "nmos": MOS,
+        "pmos": MOS,
+        "rf":   PASSIVE,
+        "rdd":  PASSIVE,
+        "cdec": PASSIVE,
+    },
+    "switch": {
+        "nmos": MOS,
+    },
+    "load": {
+        "rl":   PASSIVE,
+    },
+    "mixer": {
+        "cc":   PASSIVE,
+        "rb":   PASSIVE,
+        "clo":  PASSIVE,
+        "rg":   PASSIVE,
+        "rrep": PASSIVE,
+        "nrep": MOS,
+    },
 }
 
 FEEDS = ("rdd",)
 
 # Bounds of the kit's sg13_lv devices, rppd and cap_cmim as drawn by the PCells
+MOS_L_UM  = (0.13, 10.0)
+RPPD_W_UM = (0.5, 50.0)
+CMIM_UM   = (1.14, 200.0)
+
 BOUNDS = {
-    ("nmos", "l_um"): (0.13, 10.0),
-    ("pmos", "l_um"): (0.13, 10.0),
-    ("rf", "w_um"):   (0.5, 50.0),
-    ("rdd", "w_um"):  (0.5, 50.0),
-    ("cdec", "w_um"): (1.14, 200.0),
-    ("cdec", "l_um"): (1.14, 200.0),
+    "l_um": {"nmos": MOS_L_UM, "pmos": MOS_L_UM, "nrep": MOS_L_UM},
+    "w_um": {"rf": RPPD_W_UM, "rdd": RPPD_W_UM, "rl": RPPD_W_UM, "rb": RPPD_W_UM,
+             "rg": RPPD_W_UM, "rrep": RPPD_W_UM,
+             "cdec": CMIM_UM, "cc": CMIM_UM, "clo": CMIM_UM},
 }
+BOUNDS["l_um"].update({name: CMIM_UM for name in ("cdec", "cc", "clo")})
 
 FINGER_MIN_UM = 0.3
 LENGTH_GRID_UM = 0.005
@@ -91,30 +113,53 @@ def load(path):
             raise DesignError(f"{path}: key gm.feed: missing")
         raise DesignError(f"{path}: key gm.feed: expected one of {', '.join(FEEDS)}, found {gm['feed']!r}")
 
-    sizes = {"feed": gm["feed"]}
-    for device, fields in DEVICE_KEYS.items():
-        table = _section(path, gm, device) if device in gm else None
-        if table is None:
-            raise DesignError(f"{path}: key gm.{device}: missing")
-        entry = {}
-        for field, kind in fields.items():
-            key = f"gm.{device}.{field}"
-            if field not in table:
-                raise DesignError(f"{path}: key {key}: missing")
-            entry[field] = _number(path, key, table[field], kind)
-            low, high = BOUNDS.get((device, field), (0.0, float("inf")))
-            if not low <= entry[field] <= high:
-                raise DesignError(f"{path}: key {key}: {entry[field]} lies outside {low} to {high}")
-        sizes[device] = entry
+    result = {"kit": data["kit"], "origin": data.get("origin", "")}
+    for name, devices in SECTIONS.items():
+        section = _section(path, data, name)
+        result[name] = {"feed": gm["feed"]} if name == "gm" else {}
+        for device, fields in devices.items():
+            result[name][device] = _device(path, section, f"{name}.{device}", device, fields)
 
-    for device in ("nmos", "pmos"):
-        finger = sizes[device]["w_um"] / sizes[device]["ng"]
-        if finger < FINGER_MIN_UM - 1e-9:
-            raise DesignError(f"{path}: key gm.{device}.ng: finger width {finger:.3f} um is under {FINGER_MIN_UM} um")
-        if abs(finger * 100 - round(finger * 100)) > 1e-6:
-            raise DesignError(f"{path}: key gm.{device}.ng: finger width {finger:.4f} um is off the 10 nm grid")
-        steps = sizes[device]["l_um"] / LENGTH_GRID_UM
-        if abs(steps - round(steps)) > 1e-6:
-            raise DesignError(f"{path}: key gm.{device}.l_um: {sizes[device]['l_um']} um is off the 5 nm grid")
+    for key in ("gm.nmos", "gm.pmos", "switch.nmos", "mixer.nrep"):
+        _fingers(path, key, _lookup(result, key))
 
-    return {"kit": data["kit"], "origin": data.get("origin", ""), "gm": sizes}
+    # Each switch is drawn as two units, one in each row of the quad
+    switch = result["switch"]["nmos"]
+    if switch["ng"] % 2:
+        raise DesignError(f"{path}: key switch.nmos.ng: must be even to split each switch into two units, found {switch['ng']}")
+
+    return result
+
+
+def _lookup(result, key):
+    section, device = key.split(".")
+    return result[section][device]
+
+
+def _device(path, section, key, device, fields):
+    if device not in section:
+        raise DesignError(f"{path}: key {key}: missing")
+    table = section[device]
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: key {key}: expected a table")
+    entry = {}
+    for field, kind in fields.items():
+        name = f"{key}.{field}"
+        if field not in table:
+            raise DesignError(f"{path}: key {name}: missing")
+        entry[field] = _number(path, name, table[field], kind)
+        low, high = BOUNDS.get(field, {}).get(device, (0.0, float("inf")))
+        if not low <= entry[field] <= high:
+            raise DesignError(f"{path}: key {name}: {entry[field]} lies outside {low} to {high}")
+    return entry
+
+
+def _fingers(path, key, sizes):
+    finger = sizes["w_um"] / sizes["ng"]
+    if finger < FINGER_MIN_UM - 1e-9:
+        raise DesignError(f"{path}: key {key}.ng: finger width {finger:.3f} um is under {FINGER_MIN_UM} um")
+    if abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise DesignError(f"{path}: key {key}.ng: finger width {finger:.4f} um is off the 10 nm grid")
+    steps = sizes["l_um"] / LENGTH_GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise DesignError(f"{path}: key {key}.l_um: {sizes['l_um']} um is off the 5 nm grid")

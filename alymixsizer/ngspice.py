@@ -22,6 +22,7 @@ CORNERS = {
     "ff": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs"},
 }
 
+ROOT   = Path(__file__).resolve().parents[1]
 LIMITS = Path("signoff/mixer.limits.toml")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -90,6 +91,8 @@ def compose(bench, cells, corner, vdd, params=None, temp=27, kit=KIT, limits=LIM
     body = "\n".join(lines[1:])
     for name, value in (params or {}).items():
         body = override(body, name, value)
+    # signoff reads $ROOT in a deck as the project's root
+    body = body.replace("$ROOT", ROOT.as_posix())
     includes = [f".include {Path(cell).resolve()}" for cell in cells]
     return "\n".join([lines[0]] + header(corner, vdd, temp, kit, limits) + includes + [body]) + "\n"
 

@@ -1,11 +1,14 @@
 * noise.sp    Input-referred noise of the transconductor at 10 MHz
 
-* Bench-side stand-in for Cc, RB, Cp and the switch input until the quad exists
+* The rest of the mixer loads the transconductor outputs. signoff needs a
+* layout for every cell that a bench instantiates, so until the top cell is
+* laid out the load is the generated copy of the mixer around mixer_gm.
+.include $ROOT/benches/gm_load.spice
 .param ccoup = 1n
-.param cc_load = 2p  rb_load = 500  cp_load = 100f  rsw_load = 100
 
-vdd  vdd 0 {vdd}
-xdut vdd 0 rf_p rf_n out_p out_n mixer_gm
+vdd   vdd 0 {vdd}
+xdut  vdd 0 rf_p rf_n gm_p gm_n mixer_gm
+xload vdd 0 gm_p gm_n lo_p lo_n if_p if_n gm_load
 
 * ideal differential source, coupled so the self-bias holds
 vin  vd 0 dc 0 ac 1
@@ -14,15 +17,11 @@ en   sn 0 vd 0 -0.5
 ccp  sp rf_p {ccoup}
 ccn  sn rf_n {ccoup}
 
-* load of the mixer at each output
-ccl_p out_p sw_p {cc_load}
-rbl_p sw_p 0 {rb_load}
-cpl_p sw_p 0 {cp_load}
-rsl_p sw_p 0 {rsw_load}
-ccl_n out_n sw_n {cc_load}
-rbl_n sw_n 0 {rb_load}
-cpl_n sw_n 0 {cp_load}
-rsl_n sw_n 0 {rsw_load}
+* LO pins at their DC bias through the 50 ohm source, IF load
+rlop lo_p 0 {rs_half}
+rlon lo_n 0 {rs_half}
+clp  if_p 0 {cl_if}
+cln  if_n 0 {cl_if}
 
 .control
 * ngspice sets two OpenMP threads itself and ignores OMP_NUM_THREADS
@@ -30,7 +29,7 @@ set num_threads=1
 op
 let idd_ma = -i(vdd) * 1e3
 print idd_ma
-noise v(out_p, out_n) vin lin 1 10meg 10meg
+noise v(gm_p, gm_n) vin lin 1 10meg 10meg
 setplot noise1
 let vn_in_nv = inoise_spectrum * 1e9
 print vn_in_nv

@@ -47,7 +47,7 @@ let gm_n  = @n.xdut.xmna.nsg13_lv_nmos[gm]
 let gm_p  = @n.xdut.xmpa.nsg13_lv_pmos[gm]
 let rf_ohm = -1 / i(vrf)
 print gm_n gm_p rf_ohm
-noise v(out_p, out_n) vin lin 1 10meg 10meg 1
+noise v(gm_p, gm_n) vin lin 1 10meg 10meg 1
 setplot noise1
 print all
 .endc

@@ -1,8 +1,8 @@
-# Sizing of the transconductor
+# Sizing of the mixer
 
 ## 1 Origin
 
-The sizing in design/mixer.json was set without the sizer, which is not built yet. Its key origin is "hand". It sizes only the transconductor cell mixer_gm, and the sizer will replace it.
+The sizing in design/mixer.json was set without the sizer, which is not built yet. Its key origin is "hand", and the sizer will replace it. The transconductor cell mixer_gm was sized first (sections 2 to 5). The switch quad, the loads, the coupling, the LO bias and the replica were then sized by hand around it (sections 6 to 8).
 
 ## 2 Choice
 
@@ -22,25 +22,25 @@ The PMOS bulk is tied to vloc, so the PMOS threshold does not rise with the drop
 
 ## 3 Figures on the schematic
 
-The transconductor current and noise on the schematic are listed below for each corner point. They were printed by `signoff sim signoff/mixer.toml noise --schematic`, whose noise bench also prints the DC supply current of mixer_gm (idd_ma). The current is the transconductor alone, without the switch quad and the bias.
+The transconductor current and noise on the schematic are listed below for each corner point. They were printed by `signoff sim signoff/mixer.toml noise --schematic`, at the corner and supply of each line. The noise bench loads the outputs of mixer_gm with the rest of the mixer (section 6) and holds the LO pins at their DC bias through 50 ohm, so the current it prints (idd_ma) is the DC supply current of the whole mixer with the LO off. The transconductor alone draws that current less the switch quad and the replica, whose currents with the LO off are in section 7.
 
-| Corner | VDD (V) | Current (mA) | Noise (nV/rtHz) |
+| Corner | VDD (V) | Mixer current, LO off (mA) | Noise (nV/rtHz) |
 |---|---|---|---|
-| tt | 1.08 | 1.20 | 1.54 |
-| tt | 1.2 | 1.59 | 1.42 |
-| tt | 1.32 | 2.00 | 1.34 |
-| ss | 1.08 | 0.85 | 1.70 |
-| ss | 1.2 | 1.19 | 1.54 |
-| ss | 1.32 | 1.55 | 1.44 |
-| ff | 1.08 | 1.62 | 1.40 |
-| ff | 1.2 | 2.07 | 1.32 |
-| ff | 1.32 | 2.53 | 1.25 |
+| tt | 1.08 | 1.58 | 1.54 |
+| tt | 1.2 | 2.02 | 1.42 |
+| tt | 1.32 | 2.48 | 1.34 |
+| ss | 1.08 | 1.18 | 1.70 |
+| ss | 1.2 | 1.57 | 1.54 |
+| ss | 1.32 | 1.97 | 1.44 |
+| ff | 1.08 | 2.08 | 1.40 |
+| ff | 1.2 | 2.57 | 1.32 |
+| ff | 1.32 | 3.09 | 1.25 |
 
-The worst noise is 1.70 nV/rtHz at ss and 1.08 V, 15% inside the 2 nV/rtHz row. The current at ff and 1.2 V is 2.07 mA, inside the 2.2 mA budget. The supply current row itself is judged on the whole mixer by the gain bench, which is not built yet. The gate capacitance of these wide devices loads the RF pins and the Miller capacitance loads the outputs at 2.44 GHz, which lowers the share of RF current that reaches the switches (architecture section 4.3). The gain of this sizing is therefore open until the full mixer is simulated.
+The worst noise is 1.70 nV/rtHz at ss and 1.08 V, 15% inside the 2 nV/rtHz row. An earlier bench, which loaded each output with a stand-in of 2 pF, 500 ohm, 100 fF and 100 ohm, gave the same worst figure to three digits. At ff and 1.2 V the transconductor draws 2.07 mA with the LO off (2.57 mA less 0.43 mA of quad and 0.07 mA of replica), inside its 2.2 mA budget. The supply current row is judged with the LO on by the gain bench (section 8).
 
 ## 4 Figures after extraction
 
-The layout drawn by layout/build.py passes DRC and LVS in the whole `signoff run signoff/mixer.toml` of the present work. That run gives an area of 1650 um2, and its extraction with wire resistance (parasitics = "rc") adds 372 fF of wiring capacitance and 1168 wire resistors. The noise at each corner point of the extracted cell is listed below beside the schematic figure. The extracted column comes from the same run (build/signoff/mixer/spec/values.csv, netlist "layout"), and the schematic column from the run of section 3.
+The layout drawn by layout/build.py passes DRC and LVS in the whole `signoff run signoff/mixer.toml` of the present work. That run gives an area of 1650 um2, and its extraction with wire resistance (parasitics = "rc") adds 372 fF of wiring capacitance and 1168 wire resistors. The noise at each corner point of the extracted cell is listed below beside the schematic figure. The extracted column comes from the whole run of the present work (build/signoff/mixer/spec/values.csv, netlist "layout"), in which the noise bench loads the extracted mixer_gm with the schematic of the rest of the mixer (section 6), and the schematic column from the runs of section 3.
 
 | Corner | VDD (V) | Schematic (nV/rtHz) | Extracted (nV/rtHz) |
 |---|---|---|---|
@@ -54,7 +54,7 @@ The layout drawn by layout/build.py passes DRC and LVS in the whole `signoff run
 | ff | 1.2 | 1.32 | 1.35 |
 | ff | 1.32 | 1.25 | 1.29 |
 
-The worst point stays at ss and 1.08 V, where extraction raises the noise by 2%, to 1.73 nV/rtHz, 13% inside the row. An earlier whole run of the same layout with capacitance alone (parasitics = "c") gave 1.70 nV/rtHz at that point, equal to the schematic, so the rise comes from the wire resistance and not from the wiring capacitance.
+The worst point stays at ss and 1.08 V, where extraction raises the noise by 2%, to 1.73 nV/rtHz, 13% inside the row. An earlier whole run of the same layout with capacitance alone (parasitics = "c") and the stand-in load gave 1.70 nV/rtHz at that point, equal to the schematic, so the rise comes from the wire resistance and not from the wiring capacitance.
 
 ## 5 Nets at the rppd bodies
 
@@ -92,3 +92,52 @@ C32 a_n2384_8534# label5x 1.1086f
 ```
 
 rc/flat.spice holds the same three nodes with the same capacitors to vss (its lines C24 to C26). On the chip each body is the resistor itself and is joined to both of its terminals through its own resistance, so nothing is to be tied. The artefact is in the netlist only: the body capacitance hangs on a node with no path to the terminals, and the extracted netlist leaves it out of the load on them. Half of each body's capacitance would sit at each end. The body of RF adds about 0.55 fF at each end, next to a gate capacitance of about 1.5 pF per inverter input (200 um at 2.44 fF/um and 400 um at 2.62 fF/um, from `alymixsizer gmid` at tt, L = 0.3 um and gm/ID = 12). The body of Rdd adds about 4.2 fF at each end, at vdd and at vloc, which the 30 um by 30 um cap_cmim decouples. Both are well under 1% of the capacitance already at those nodes, so by this estimate the missing load moves the extracted figures of section 4 far less than their 2% rise over the schematic. The estimate uses table values at one bias and was not checked by a simulation with the body capacitance restored.
+
+## 6 Switch quad, loads, coupling and LO bias
+
+The rest of the mixer follows architecture section 1. Each transconductor output drives the common source of one switch pair through a cap_cmim Cc, and each common source returns to vss through an rppd RB. The quad drains meet the rppd loads RL, which go to vdd. The LO reaches the switch gates through a cap_cmim Clo on each side, and the gates are biased through an rppd RG from the node vbias. vbias is the drain and gate of a diode-connected replica NMOS, fed from vdd through an rppd Rrep, so the gate bias follows the NMOS threshold over process and supply. The chosen sizes are listed in the following table. The resistances and capacitances at tt are those of an ngspice operating point or AC run of each element alone with the typical passive models (res_typ, cap_typ).
+
+| Element | Cell and instances | Size | Value at tt |
+|---|---|---|---|
+| Switch | mixer_switch, xm1a to xm4b | W = 20 um, L = 0.13 um, 4 fingers of 5 um, drawn as two units of 10 um and 2 fingers | |
+| Switch dummies | mixer_switch, xdal, xdar, xdbl, xdbr | one finger of 5 um at each end of each row, every terminal on vss | |
+| Load segment | mixer_load, xrlpa, xrlpb, xrlna, xrlnb | rppd, w = 1 um, l = 8 um, two in parallel for each RL | 2.13 kohm, so RL = 1.06 kohm |
+| Load dummies | mixer_load, xrdl, xrdr | rppd as a segment, both ends on vss | |
+| Cc | mixer, xccp, xccn | cap_cmim, 26 um by 26 um | 1.02 pF |
+| RB | mixer, xrbp, xrbn | rppd, w = 1 um, l = 5 um | 1.35 kohm |
+| Clo | mixer, xclp, xcln | cap_cmim, 18 um by 18 um | 0.49 pF |
+| RG | mixer, xrgp, xrgn | rppd, w = 0.5 um, l = 20 um | 10.3 kohm |
+| Rrep | mixer, xrrep | rppd, w = 0.5 um, l = 15 um | 7.76 kohm |
+| Replica NMOS | mixer, xmrep | W = 1 um, L = 0.13 um, one finger | |
+
+The quad is drawn in two rows of four units, switches 1, 2, 3 and 4 in the first row and 4, 3, 2 and 1 in the second, so every switch has its centroid at the middle of the array. Switches 1 and 2 form the pair on src_p and switches 3 and 4 the pair on src_n. The loads are one row of four segments in the order of if_p, if_n, if_n and if_p between two dummies. The schematic carries the dummies as the layout will draw them.
+
+Cc is 64 ohm at 2.44 GHz, well below the switch-pair input of about 330 ohm (1/gm of a pair at 3.0 mS at tt and 1.2 V with the LO off), and RB of 1.35 kohm takes about a fifth of the arriving current away from the switches. The gates carry 8 fF each at the operating point, so Clo passes more than 90% of the LO to them even when the switches conduct and their capacitance grows several times. RG with Clo sets the gate bias time constant at 10.3 kohm times 0.5 pF, about 5 ns, inside the 10 ns of the risk table of architecture section 10. The replica runs at gm/ID of 6.7 and sets vbias at 0.73 V at tt and 1.2 V, where the switches sit at 20 mV above their threshold of 0.46 V.
+
+## 7 Switch current and P1dB
+
+Architecture section 4.2 holds the DC current of each switch pair at no less than 0.75 times the peak RF current that arrives at the pair at -20 dBm, so the ratio of the arriving peak to the pair current must be 1.333 or less. Both figures were taken at every corner point from the mixer schematic with the bench source of benches/gain.sp at -20 dBm: the pair current as the sum of the drain currents of switches 1 and 2 at the operating point with the LO off, and the arriving current from an AC run at 2.44 GHz as the current through Cc less the current through RB. The runs were one-off decks built from benches/gain.sp by the tool's deck composer (alymixsizer.ngspice.compose) on the committed cells/*.spice, and their script was not kept. The results are listed in the following table, together with the transconductance of one inverter (gmn + gmp), the pin amplitude at -20 dBm and the share of the inverter's RF current that arrives at the pair.
+
+| Corner | VDD (V) | gmn + gmp (mS) | Pin peak (mV) | Arriving peak (uA) | Share | Pair current, LO off (uA) | Ratio | Replica (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.08 | 19.1 | 24.1 | 180 | 0.39 | 170 | 1.06 | 48 |
+| tt | 1.2 | 23.1 | 22.9 | 210 | 0.40 | 188 | 1.12 | 60 |
+| tt | 1.32 | 26.8 | 21.9 | 238 | 0.41 | 205 | 1.16 | 72 |
+| ss | 1.08 | 15.1 | 25.9 | 154 | 0.39 | 146 | 1.06 | 40 |
+| ss | 1.2 | 19.0 | 24.4 | 186 | 0.40 | 163 | 1.14 | 51 |
+| ss | 1.32 | 22.7 | 23.2 | 215 | 0.41 | 179 | 1.20 | 62 |
+| ff | 1.08 | 23.6 | 22.5 | 208 | 0.39 | 196 | 1.06 | 58 |
+| ff | 1.2 | 27.7 | 21.4 | 237 | 0.40 | 216 | 1.10 | 71 |
+| ff | 1.32 | 31.6 | 20.6 | 264 | 0.41 | 235 | 1.12 | 85 |
+
+The rule holds at every point, worst at ss and 1.32 V with a ratio of 1.20, 10% inside the bound. A first choice of RB with l = 10 um (2.6 kohm) gave ratios of 1.46 to 1.59, and l = 7 um still gave 1.43 at ss and 1.32 V, so RB was shortened to 5 um. A shorter RB raises the pair current and lowers the share that arrives, and both lower the ratio. The end that binds is ss at 1.32 V rather than ff at 1.32 V, because the replica current, and with it the pair current, spreads less over process than gm does.
+
+With the LO on, commutation rectifies part of the LO at the common sources, and the mean pair current rises. The gain bench at tt and 1.2 V (`signoff sim signoff/mixer.toml gain --schematic --corner tt`) gives a mean of 0.353 V at src_p over the last IF period, which is 261 uA through RB, against 188 uA with the LO off. A pair loses 1 dB of fundamental when the arriving peak reaches about 1.5 times its current, so by hand the P1dB at tt and 1.2 V lies at -20 dBm + 20 log10(1.5 x 261 uA / 210 uA) = -14.6 dBm. benches/p1db.sp takes -14.5 dBm as its predicted P1dB and sets its six levels at -3.75 dB, -2.25 dB, -0.75 dB, +0.75 dB, +2.25 dB and +3.75 dB from it. The bench reads -14.5 dBm at that point (section 8), and the prediction with the LO-off current (-17.4 dBm) would have been 3 dB low.
+
+The quad draws 0.59 mA at ff and 1.2 V with the LO on (293 uA in each pair from the gain bench), against the 0.4 mA of the budget of architecture section 4.1. The transconductor (2.07 mA) and the replica (0.07 mA) stay inside their budgets, and the sum with the LO on is 2.73 mA, 9% inside the 3 mA row. The margin line of the budget (0.3 mA) therefore holds the excess of the quad.
+
+## 8 Gain by hand
+
+The square-wave gain of architecture section 4.3 is CG = 20 log10((2/pi)(gmn + gmp) RL). At tt and 1.2 V, gmn + gmp is 23.1 mS and RL is 1.06 kohm, so the bare formula gives 20 log10(0.637 x 23.1 mS x 1.06 kohm) = 23.9 dB. The share in the table of section 7 says that only 0.40 of the inverter's RF current reaches the pair, which takes 8.0 dB off, to 15.9 dB. The gain bench reads 15.35 dB at that point (`signoff sim signoff/mixer.toml gain --schematic --corner tt`). The remaining 0.5 dB is the finite slope of the 0.3 V sine LO, which commutes the pair more slowly than a square wave. The share of 0.40 is lower than the plan expected, because the Miller capacitance of the wide inverters and their drain junctions load each output, by 0.2 pF to 0.3 pF at 2.44 GHz according to architecture section 4.3. The sizer will weigh that against the noise row, which the wide inverters hold.
+
+The lowest gain of the nine corner points is 12.63 dB at ss and 1.08 V, 4.6 dB above the 8 dB row. At 1.0 V and tt the 40 Monte Carlo samples read 12.18 dB to 12.40 dB, well above the 7 dB median of architecture section 4.4.
