@@ -46,12 +46,12 @@ RPPD_W_UM = (0.5, 50.0)
 CMIM_UM   = (1.14, 200.0)
 
 BOUNDS = {
-    "l_um": {"nmos": MOS_L_UM, "pmos": MOS_L_UM, "nrep": MOS_L_UM},
-    "w_um": {"rf": RPPD_W_UM, "rdd": RPPD_W_UM, "rl": RPPD_W_UM, "rb": RPPD_W_UM,
-             "rg": RPPD_W_UM, "rrep": RPPD_W_UM,
-             "cdec": CMIM_UM, "cc": CMIM_UM, "clo": CMIM_UM},
+    "l_um": {"nmos": MOS_L_UM, "pmos": MOS_L_UM, "nrep": MOS_L_UM,
+             "cdec": CMIM_UM,  "cc":   CMIM_UM,  "clo":  CMIM_UM},
+    "w_um": {"rf":   RPPD_W_UM, "rdd": RPPD_W_UM, "rl":   RPPD_W_UM,
+             "rb":   RPPD_W_UM, "rg":  RPPD_W_UM, "rrep": RPPD_W_UM,
+             "cdec": CMIM_UM,   "cc":  CMIM_UM,   "clo":  CMIM_UM},
 }
-BOUNDS["l_um"].update({name: CMIM_UM for name in ("cdec", "cc", "clo")})
 
 FINGER_MIN_UM = 0.3
 LENGTH_GRID_UM = 0.005
@@ -87,6 +87,40 @@ def _section(path, data, key):
     if not isinstance(data[key], dict):
         raise DesignError(f"{path}: key {key}: expected a table")
     return data[key]
+
+
+def _lookup(result, key):
+    section, device = key.split(".")
+    return result[section][device]
+
+
+def _device(path, section, key, device, fields):
+    if device not in section:
+        raise DesignError(f"{path}: key {key}: missing")
+    table = section[device]
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: key {key}: expected a table")
+    entry = {}
+    for field, kind in fields.items():
+        name = f"{key}.{field}"
+        if field not in table:
+            raise DesignError(f"{path}: key {name}: missing")
+        entry[field] = _number(path, name, table[field], kind)
+        low, high = BOUNDS.get(field, {}).get(device, (0.0, float("inf")))
+        if not low <= entry[field] <= high:
+            raise DesignError(f"{path}: key {name}: {entry[field]} lies outside {low} to {high}")
+    return entry
+
+
+def _fingers(path, key, sizes):
+    finger = sizes["w_um"] / sizes["ng"]
+    if finger < FINGER_MIN_UM - 1e-9:
+        raise DesignError(f"{path}: key {key}.ng: finger width {finger:.3f} um is under {FINGER_MIN_UM} um")
+    if abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise DesignError(f"{path}: key {key}.ng: finger width {finger:.4f} um is off the 10 nm grid")
+    steps = sizes["l_um"] / LENGTH_GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise DesignError(f"{path}: key {key}.l_um: {sizes['l_um']} um is off the 5 nm grid")
 
 
 def load(path):
@@ -129,37 +163,3 @@ def load(path):
         raise DesignError(f"{path}: key switch.nmos.ng: must be even to split each switch into two units, found {switch['ng']}")
 
     return result
-
-
-def _lookup(result, key):
-    section, device = key.split(".")
-    return result[section][device]
-
-
-def _device(path, section, key, device, fields):
-    if device not in section:
-        raise DesignError(f"{path}: key {key}: missing")
-    table = section[device]
-    if not isinstance(table, dict):
-        raise DesignError(f"{path}: key {key}: expected a table")
-    entry = {}
-    for field, kind in fields.items():
-        name = f"{key}.{field}"
-        if field not in table:
-            raise DesignError(f"{path}: key {name}: missing")
-        entry[field] = _number(path, name, table[field], kind)
-        low, high = BOUNDS.get(field, {}).get(device, (0.0, float("inf")))
-        if not low <= entry[field] <= high:
-            raise DesignError(f"{path}: key {name}: {entry[field]} lies outside {low} to {high}")
-    return entry
-
-
-def _fingers(path, key, sizes):
-    finger = sizes["w_um"] / sizes["ng"]
-    if finger < FINGER_MIN_UM - 1e-9:
-        raise DesignError(f"{path}: key {key}.ng: finger width {finger:.3f} um is under {FINGER_MIN_UM} um")
-    if abs(finger * 100 - round(finger * 100)) > 1e-6:
-        raise DesignError(f"{path}: key {key}.ng: finger width {finger:.4f} um is off the 10 nm grid")
-    steps = sizes["l_um"] / LENGTH_GRID_UM
-    if abs(steps - round(steps)) > 1e-6:
-        raise DesignError(f"{path}: key {key}.l_um: {sizes['l_um']} um is off the 5 nm grid")

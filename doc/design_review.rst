@@ -22,7 +22,7 @@ simulated values that it quotes.
 Findings R1 to R9 came from the first reading. R10 and R11 came from a
 second reading of the plan after the first extracted cell, and R12 to R16
 from a reading of the rewritten run-time budget (architecture section 4.5)
-against the budgets. Each fix tightens the plan or the specification, and no
+against the budgets, and R17 from the first schematic of the full mixer. Each fix tightens the plan or the specification, and no
 limit was eased. Section numbers refer to the architecture unless another document
 is named.
 
@@ -33,7 +33,7 @@ is named.
 The findings are listed in the table below with the failing case, its
 severity, the fix and the test or run that covers it, or the pending row of
 signoff/pending that holds it until its part is built. R1 to R9 stand most
-serious first, and R10 to R16 follow them in the order of their reading.
+serious first, and R10 to R17 follow them in the order of their reading.
 
 .. list-table::
    :header-rows: 1
@@ -61,11 +61,16 @@ serious first, and R10 to R16 follow them in the order of their reading.
        1.32 V and ss at 1.08 V as the binding ends. It weighs more switch
        current against a smaller arriving current with a larger RL
        (section 4.2). The quad budget is raised to 0.4 mA (section 4.1).
-     - The sizer issue (worst-corner sizing, switch-current rule) adds a
-       test of the rule just inside and just past its bound. The full-mixer
-       schematic issue (gain, P1dB, isolation and Monte Carlo benches) runs
-       the P1dB bench at ss and 1.08 V before layout. Row p1db then gates
-       sign-off. None of this is built yet.
+     - The first hand sizing of the full mixer meets the rule at every
+       corner point, worst at ss and 1.32 V with the arriving peak 1.20
+       times the pair current against the bound of 1.333 (design note
+       Sizing of the mixer, section 7). The P1dB bench runs at all nine
+       corner points on the schematic and reads -14.25 dBm at ss and
+       1.08 V and -15 dBm at worst (First schematic results of the mixer,
+       section 2). The sizer issue adds the test of the rule just inside
+       and just past its bound; it is not built yet. Row p1db stands in
+       signoff/pending for its extracted item until the top cell is laid
+       out.
    * - R2 The current and noise rows do not close at the probed point
      - The Rdd probe of section 4.1 draws 3.47 mA at ff and 1.2 V, above
        the 3 mA row before the quad and bias are counted. Scaled to the
@@ -87,8 +92,9 @@ serious first, and R10 to R16 follow them in the order of their reading.
        bench of mixer_gm, which came with the transconductor cell. The
        sign-off run of that work reads it on the RC-extracted cell at all
        nine corner points, at 1.73 nV/rtHz or less (ss, 1.08 V). Row
-       supply_current needs the gain bench of the full-mixer schematic
-       issue.
+       supply_current is read by the gain bench of the full mixer with the
+       LO on, 2.73 mA at ff and 1.2 V on the schematic (First schematic
+       results of the mixer, section 2).
    * - R3 The gain prediction leaves out the output capacitance
      - The plan divided the RF current between ROUT, RB, Cp and the switch
        1/gm only. At 2.44 GHz the inverter output also carries Cgd with its
@@ -127,10 +133,15 @@ serious first, and R10 to R16 follow them in the order of their reading.
        which takes 40 fixed-seed samples at tt and 1.08 V, 1.2 V and
        1.32 V and requires 40 dB in each sample (section 3). The row adds
        a limit and relaxes none.
-     - Row lo_rf_isolation_mc, whose isolation bench comes with the
-       full-mixer schematic issue, and the AC cross-check of the isolation
-       figure in the RF trade study of the sizer issue (section 6.3).
-       Neither is built yet.
+     - Row lo_rf_isolation_mc, read by the isolation bench at 40 samples
+       and three supplies, 58.7 dB at worst on the schematic (First
+       schematic results of the mixer, section 3). The test
+       tests/test_mixer_benches.py holds the transient figure against an
+       AC run of the LO-to-RF transfer with the switches at their
+       operating point, with 20 fF added from lo_p to rf_p so that the
+       matched quad does not cancel it: 41.32 dB against 41.58 dB at tt
+       and 1.2 V, within the 3 dB of the test. The AC cross-check inside
+       the RF trade study of the sizer issue is not built yet.
    * - R5 The P1dB bench misses its resolution and run-time caps
      - A bisection with one reference point, two bracket ends and five
        halvings spans only 8 dB at 0.25 dB resolution, and a search over
@@ -152,8 +163,14 @@ serious first, and R10 to R16 follow them in the order of their reading.
        After RC extraction it is 363 ms/ns on one thread (alymixsizer
        runtime on the extracted netlist), five to eight times the cost
        that the plan expected, so the bench counts of the full mixer must
-       be set from the measured figure. The P1dB grid comes with the
-       full-mixer schematic issue.
+       be set from the measured figure. The P1dB bench runs the reference
+       at prf_ss_dbm and six levels 1.5 dB apart, 3.75 dB at most from the
+       predicted -14.5 dBm of design note Sizing of the mixer, section 7,
+       each for 25 ns of settling and one IF period. It interpolates the
+       1 dB crossing on a straight line in dB, rounds it down to 0.25 dB
+       and fails when the curve never reaches 1 dB on the grid or has
+       already passed it at the lowest level; tests/test_measure.py holds
+       those cases.
    * - R6 The sizing would differ between machines
      - With trials spread over a pool of nproc workers, each TPE suggestion
        depends on which trials have already finished. The 2-core CI machine
@@ -180,7 +197,8 @@ serious first, and R10 to R16 follow them in the order of their reading.
        parameter ccoup.
      - tests/test_noise_bench.py scales ccoup by 10 and checks that the
        reading at 10 MHz moves by less than 0.1 dB. The test came with
-       the transconductor cell.
+       the transconductor cell and runs on the bench as it now stands,
+       with the rest of the mixer as the load of mixer_gm.
    * - R8 The noise figure bench is not repeatable
      - An ngspice transient carries no device noise, a deck cannot place
        sources inside the extracted cell, and trnoise does not repeat.
@@ -232,8 +250,10 @@ serious first, and R10 to R16 follow them in the order of their reading.
      - The cost per ns of mixer_gm is in the run-time note (Run time of the
        benches, section 1), and the 2-core fresh-clone CI run with its
        command and wall times is in section 5 of that note. The cost with
-       the LO on needs the switch quad and the top cell, which the rows
-       todo:cell:mixer_switch and todo:cell:mixer hold.
+       the LO on is 29.4 ms/ns on the top-cell schematic (section 6 of
+       that note). On the extracted cells it needs the layouts of the
+       quad and the top cell, which the rows todo:cell:mixer_switch and
+       todo:cell:mixer hold.
    * - R12 The isolation window leaks the DC level and left out settling
      - A 40 ns window holds 97.2 LO periods, so the 0.5 V DC level of the
        rf pins leaks about 1.9 mV into the 2.43 GHz sum. A design with
@@ -243,10 +263,13 @@ serious first, and R10 to R16 follow them in the order of their reading.
      - The window is 97 LO periods (39.92 ns) after the settling time, the
        mean is removed before the sum (section 2), and the budget counts
        settling plus window.
-     - The isolation bench, its AC cross-check (R4) and a Fourier test with
-       a DC offset on the node come with the full-mixer schematic issue.
-       None is built yet; the rows mixer:spec:lo_rf_isolation and
-       mixer:spec:lo_rf_isolation_mc hold it.
+     - The isolation bench sums over the 97 LO periods that follow 20 ns
+       of settling and removes the mean first. Its AC cross-check is the
+       test of R4, and tests/test_mixer_benches.py reads a 3 mV LO tone
+       on a 0.6 V level from an ngspice record within 0.5%.
+       tests/test_measure.py shows that over a part period the plain sum
+       reads the level into the tone and the sum with the mean removed
+       does not.
    * - R13 The noise-figure bench was missing from the budget
      - signoff measures the stretch row dsb_nf in every full run. At 3
        corners with a band-times-record product of at least 30 (R8) it
@@ -268,8 +291,11 @@ serious first, and R10 to R16 follow them in the order of their reading.
        5 um, and the cost is measured with the LO at lo_vpk and the RF at
        prf_ss_dbm, on the top-cell schematic and on the first extracted
        quad.
-     - Not measured yet, because the top cell and the quad are not built.
-       The rows todo:cell:mixer_switch and todo:cell:mixer hold it.
+     - The cost with the LO at lo_vpk and the RF at prf_ss_dbm is
+       29.4 ms/ns on the top-cell schematic, 4.7 times the 6.2 ms/ns of
+       the transconductor schematic without LO (Run time of the benches,
+       section 6). The extracted quad is not drawn yet, and the row
+       todo:cell:mixer_switch holds that measurement.
    * - R15 The settling check could not pass and did not bound drift
      - The means over two consecutive half-periods differ by up to 0.38 V
        on the AC-coupled switch gates at 0.3 V of LO, so no settling time
@@ -280,11 +306,14 @@ serious first, and R10 to R16 follow them in the order of their reading.
        the end of settling with the same interval 100 ns later (97 LO
        periods for isolation), under 1 mV, at every point and sample that
        a bench runs.
-     - A bench test with a known exponential drift that must fail and one
-       with pure tones that must pass. The check comes with the benches of
-       the full-mixer schematic issue, whose spec rows (mixer:spec:*
-       except gm_noise) hold it; it has no pending row of its own, because
-       the locked pending list admits no new row.
+     - Every transient bench checks each node voltage it writes, and a
+       drift of 1 mV or more voids the run. tests/test_mixer_benches.py
+       runs a deck with an RC drift of 20 ns that must fail and one with
+       pure tones that must pass, and tests/test_measure.py holds the
+       1 mV limit just inside and just past it. The settling times (20 ns
+       for the gain, Monte Carlo and isolation benches, 25 ns for P1dB)
+       are the shortest of a 5 ns grid that passed at every point and
+       sample (Run time of the benches, section 6).
    * - R16 The fault line counted a transient for an LVS fault and left the
        catching row open
      - rf_short_layout is caught by LVS and runs no transient, while
@@ -297,8 +326,29 @@ serious first, and R10 to R16 follow them in the order of their reading.
        Builds and re-extraction of faults are measured on 2 cores within
        the 10 min of the sign-off step that are not transients.
      - The faults check of signoff with the row named in each [[fault]]
-       entry. No fault is listed yet; todo:fault:nmos_w_quarter and
-       todo:fault:rf_short_layout hold them.
+       entry. nmos_w_quarter is listed with fails = "spec:gm_noise" and is
+       caught at 2.36 nV/rtHz at ss and 1.08 V on the extracted mixer_gm,
+       while its lowest gain stays inside the gain row (First schematic
+       results of the mixer, section 4). todo:fault:rf_short_layout holds
+       the other.
+   * - R17 The switch-current rule is read with the LO off
+     - The rule of section 4.2 compares the peak arriving RF current with
+       the DC current of a pair, and the sizer can only take that current
+       from the tables, with the LO off. With the LO on, commutation
+       rectifies part of the LO at the common sources and the mean pair
+       current rises by about 40% (188 uA to 261 uA at tt and 1.2 V). A
+       P1dB predicted from the LO-off current was 3 dB below the bench,
+       and the quad draws 0.59 mA at ff and 1.2 V against its budget line
+       of 0.4 mA.
+     - Low
+     - The rule stays on the LO-off current, which errs on the safe side.
+       The P1dB grid is centred on a prediction from the LO-on current of
+       the gain bench, and the total current, which the row judges, is
+       read with the LO on. The margin line of the current budget holds
+       the excess of the quad.
+     - Design note Sizing of the mixer, section 7, and row supply_current
+       (2.73 mA at ff and 1.2 V on the schematic). The sizer issue must
+       either model the rectified current or keep the 40% in hand.
 
 
 3 Coming work
@@ -332,17 +382,17 @@ the pending rows that each item closes.
        isolation and Monte Carlo benches at schematic level, the isolation
        window, the settling check, the cost with the LO on and the
        quarter-width fault.
-     - R1, R2, R4, R5, R12, R14, R15, R16
-     - mixer:spec:p1db, mixer:spec:supply_current,
-       mixer:spec:lo_rf_isolation, mixer:spec:lo_rf_isolation_mc,
-       todo:fault:nmos_w_quarter
+     - R1, R2, R4, R5, R12, R14, R15, R16, R17
+     - todo:fault:nmos_w_quarter (closed); the mixer:spec rows narrowed to
+       their extracted items
    * - Layout of the full mixer
      - The layouts of mixer_switch, mixer_load and the top cell, their
        extraction, the RF-short fault caught by LVS, and the builds and
        re-extraction of faults measured on 2 cores.
-     - R11, R16
+     - R11, R14, R16
      - todo:cell:mixer_switch, todo:cell:mixer_load, todo:cell:mixer,
-       todo:fault:rf_short_layout
+       todo:fault:rf_short_layout, and the extracted items of the six
+       mixer:spec rows
    * - Sizer issue
      - Worst-corner sizing with the feed as a variable, the switch-current
        rule, the current division, the prediction check, the RF trade

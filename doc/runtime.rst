@@ -134,10 +134,13 @@ these is chosen yet.
 ==============
 
 The whole ``signoff run signoff/mixer.toml`` of the present configuration
-(mixer_gm with DRC, LVS, RC extraction and the noise bench at nine corner
-points) took 6.3 s of wall time on this machine with 8 cores, measured with
-``/usr/bin/time -f "wall %e s" signoff run signoff/mixer.toml`` on a quiet
-machine. CI prints the wall time of its own sign-off run with the core count
+(mixer_gm with DRC, LVS and RC extraction, the noise bench at nine corner
+points, the gain, P1dB, isolation and Monte Carlo benches of the full mixer
+on its schematic, and the quarter-width fault) took 2 min 37 s of wall time
+and 14 min 31 s of user time on this machine with 8 cores, measured with
+``time signoff run signoff/mixer.toml`` while nothing else ran. The spec
+check alone took 141 s of it. The same run of the transconductor alone took
+6.3 s. CI prints the wall time of its own sign-off run with the core count
 of the machine that ran it.
 
 
@@ -190,48 +193,176 @@ gm/ID along the whole VGS axis before it solves.
 =====================
 
 Architecture section 4.5 asks every issue that adds a bench or a cell to
-measure the whole CI on 2 cores. The measurement below was made on a fresh
-clone of project commit 31f2ee4 (mixer_gm with DRC, LVS, RC extraction and
-its noise bench at nine corner points, the device tables, 182 tests),
-cloned beside ../shared, with an empty HOME, on this machine restricted to
-cores 0 and 1, by the following command from the clone's root:
+measure the whole CI on 2 cores. The latest measurement was made on a fresh
+clone of project commit e909e75 (the full mixer on its schematic with the
+gain, P1dB, isolation and Monte Carlo benches, mixer_gm with DRC, LVS, RC
+extraction and its noise bench, the quarter-width fault, the device tables,
+303 tests), cloned beside ../shared, with an empty HOME, on this machine
+restricted to cores 0 and 1, by the following command from the clone's
+root:
 
 .. code-block:: sh
 
    HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0,1 bash .ci/run
 
 It ended green, with SIGNOFF OPEN as its verdict because the spec rows of
-the unbuilt full mixer are pending. Its figures are listed in the following
-table, beside those of an earlier fresh clone of commit 1a7e9ad, which ran
+the full mixer stay pending for their extracted items. Its figures are
+listed in the following table, beside those of the earlier fresh clones of
+commit 31f2ee4 (the same command) and commit 1a7e9ad, which ran
 ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on the same
-machine. How the total wall time of that earlier run was taken is not
-recorded.
+machine. How the total wall time of the 1a7e9ad run was taken is not
+recorded, and the time of ``make tables`` was not taken apart in the run of
+e909e75.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 46 18 18 18
 
    * - Step
+     - e909e75 (s)
      - 31f2ee4 (s)
      - 1a7e9ad (s)
    * - Whole .ci/run, wall time
+     - 563.6
      - 96.3
      - 84.5
    * - ``make tables``, 18 tables with 2 workers
+     - not taken
      - 8.4
      - 7.3
    * - ``make test`` in all (venv, tables, netlists, layouts, tests)
+     - 102
      - 81
      - 69
    * - The tests alone (pytest)
+     - 62.9
      - 39.8
      - 32.6
    * - ``signoff run signoff/mixer.toml``, wall time
+     - 458
      - 12
      - 14
+   * - The spec check inside it
+     - 444
+     -
+     -
 
-The whole CI uses under 3% of its 60 min. The sign-off run holds no
-extracted transient yet: its noise bench is a ``.noise`` analysis. It
-therefore spends none of the 3000 core-s of extracted transients of
-architecture section 4.5; the cost of section 2 comes with the gain, P1dB,
-isolation and Monte Carlo benches of the full mixer.
+The whole CI uses 16% of its 60 min. The sign-off run now holds the
+schematic transients of section 6, about 630 core-s, which on 2 cores take
+most of the 444 s of the spec check. It still holds no extracted transient:
+the noise bench, the only one run on an extracted netlist, is a ``.noise``
+analysis. The 3000 core-s of extracted transients of architecture section
+4.5 are therefore still unspent, and section 6 shows that the windows of
+the present benches would take 2.6 times that at the transconductor's
+extracted cost.
+
+
+6 Full mixer on the schematic
+=============================
+
+The cost of a transient of the full mixer with the LO on was measured on
+the top-cell schematic, as architecture section 4.5 asks. The deck is the
+gain bench at tt and 1.2 V as signoff wrote it (the LO at lo_vpk, the RF at
+prf_ss_dbm, ``tran 10p 125n 0 10p`` with 25 ns of settling at the time,
+the waveforms written with wrdata). It was copied with its cells.spice and
+the kit's .spiceinit into build/runtime/lo_on/ and run three times by
+``/usr/bin/time -f "%e s %P" env PDK=ihp-sg13g2 ngspice -b run.sp``, with
+3.68 s, 3.57 s and 3.77 s of wall time at 99% of one core. The median,
+3.68 s over 125 ns, is 29.4 ms per simulated ns, 4.7 times the 6.2 ms/ns
+of the transconductor schematic without LO in section 1. The first
+extracted quad, the second measurement that section 4.5 asks for, is not
+drawn yet.
+
+The schematic transients of one whole sign-off run are listed in the
+following table, each bench with its settling time and window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 16 16 16
+
+   * - Bench
+     - Runs
+     - Settling (ns)
+     - Window (ns)
+     - Simulated (ns)
+   * - gain
+     - 9 corner points
+     - 20
+     - 100
+     - 1080
+   * - p1db
+     - 9 points, reference and six levels
+     - 25
+     - 100
+     - 7875
+   * - isolation
+     - 9 points and 40 samples at 3 supplies
+     - 20
+     - 39.92
+     - 7730
+   * - mc
+     - 40 samples at 1.0 V
+     - 20
+     - 100
+     - 4800
+   * - Total
+     -
+     -
+     -
+     - 21485
+
+At 29.4 ms/ns the table costs about 630 core-s on the schematic. The same
+windows on extracted netlists at the 363 ms/ns of the transconductor alone
+would cost about 7800 core-s, 2.6 times the 3000 core-s of architecture
+section 4.5, before the quad and the top cell add their own devices. The
+levers of section 4.5 (time step, finger width, KLU, a reference and four
+P1dB levels, an own merged netlist) are therefore needed when the layouts
+exist.
+
+The settling times were set by the study mode of the post script, which
+reads every waveform that a run folder holds and gives, for settling
+times of 10 ns to 25 ns in steps of 5 ns, the worst drift over all node
+voltages, records and samples. It was run on the folders of a whole
+sign-off run in which every bench settled for 25 ns, with
+``python3 -m alymixsizer.measure settle if build/signoff/mixer/spec/BENCH``
+for gain, p1db and mc, and ``python3 -m alymixsizer.measure settle isolation
+build/signoff/mixer/spec/isolation``. The worst drifts are listed in the
+following table against the 1 mV of the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Bench (records)
+     - 10 ns (mV)
+     - 15 ns (mV)
+     - 20 ns (mV)
+     - 25 ns (mV)
+   * - gain (9)
+     - 3.71
+     - 1.06
+     - 0.26
+     - 0.12
+   * - mc (40)
+     - 2.52
+     - 0.68
+     - 0.17
+     - 0.07
+   * - p1db (63)
+     - 21.5
+     - 5.88
+     - 1.46
+     - 0.36
+   * - isolation (129)
+     - 3.61
+     - 1.04
+     - 0.26
+     - 0.12
+
+The gain deck serves both the gain and the Monte Carlo bench, so its
+settling time is the shortest that passes both, 20 ns. The P1dB levels
+need 25 ns, because the largest level, -10.75 dBm at ss and 1.08 V, moves
+the self-bias of the inverter outputs most. The isolation bench passes at
+20 ns. Every drift of the table was seen on the output nodes of mixer_gm or
+on the switch gates. Each bench checks its own settling in every run, so a
+design that settles more slowly voids its runs rather than passing them.

@@ -2,9 +2,12 @@
 # test_measure.py    Bench figures from synthetic ngspice waveforms
 # ==============================================================================
 
+import ast
 import math
 import random
 import re
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -599,3 +602,15 @@ def test_settling_study_command(tmp_path, capsys):
     assert "settle  25 ns: worst" in out
     assert measure.main(["settle", "sideways", str(tmp_path)]) == 2
     assert measure.main(["settle", "if", str(tmp_path / "absent")]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Imports
+# ------------------------------------------------------------------------------
+
+def test_post_script_imports_only_the_standard_library():
+    # signoff runs the post script with the machine's python3, outside the venv
+    tree = ast.parse(Path(measure.__file__).read_text())
+    names = {alias.name.split(".")[0] for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names}
+    names |= {node.module.split(".")[0] for node in ast.walk(tree) if isinstance(node, ast.ImportFrom) and node.level == 0}
+    assert names and names <= sys.stdlib_module_names, names - sys.stdlib_module_names

@@ -4,9 +4,9 @@ alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4
 
 ## 1 Status
 
-The transconductor cell mixer_gm is built. Its sizing in design/mixer.json was set without the sizer, which is not built yet (see the note Sizing of the transconductor), its schematic cells/mixer_gm.spice is generated from that file, and its layout is drawn by layout/build.py. In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted netlist at all nine corner points, at 1.73 nV/rtHz or less against the 2 nV/rtHz row (Sizing of the transconductor, section 4).
+The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. Its sizing in design/mixer.json was set by hand, without the sizer, which is not built yet (see the note Sizing of the mixer), and the netlists in cells/ are generated from that file. Only mixer_gm is laid out so far (layout/build.py). In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.73 nV/rtHz or less against the 2 nV/rtHz row. Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples (First schematic results of the mixer), and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
 
-The device tables of sg13_lv_nmos and sg13_lv_pmos and the mixer equations (input impedance, its inverse, the square-wave gain and the current division) are built, as described in the note Device tables and mixer equations. The sizer does not use them yet. The switch quad, the loads, the top cell, the sizer and every other row still stand in signoff/pending, each with its reason.
+The device tables of sg13_lv_nmos and sg13_lv_pmos and the mixer equations (input impedance, its inverse, the square-wave gain and the current division) are built, as described in the note Device tables and mixer equations. The sizer does not use them yet. The layouts of the other cells, the sizer and every other open item stand in signoff/pending, each with its reason.
 
 ## 2 Set-up and use
 
@@ -25,7 +25,7 @@ The following tools must be on the path. They are part of the machine image and 
 | ngspice 45 | simulation, with the kit's OSDI models |
 | KLayout 0.30 | layout generation (`klayout -zz`) with the SG13_dev PCells |
 | Magic and Netgen | used by signoff for LVS and extraction |
-| python3 (3.11 or later) | the tool and its tests |
+| python3 (3.11 or later) | the tool and its tests, and the post script of the benches, which signoff runs outside the virtual environment and which therefore imports only the standard library |
 
 The kit is read from $PDK_ROOT/ihp-sg13g2 (default /opt/pdk). The machine sets PDK to another kit, so the Makefile and the tool set PDK=ihp-sg13g2 for every run. Only a run whose last line is SIGNOFF PASS is signed off. While signoff/pending holds rows, the verdict is SIGNOFF OPEN at best, and no release is cut.
 
@@ -36,12 +36,13 @@ The stages below each write their output under build/, except the committed netl
 | Command | Writes |
 |---|---|
 | `make tables` (`alymixsizer tables`) | build/tables/*.npz, the gm/ID tables of both devices at tt, ss and ff and at -40 C, 27 C and 85 C |
-| `make netlist` (`alymixsizer netlist`) | cells/*.spice from design/mixer.json |
+| `make netlist` (`alymixsizer netlist`) | cells/*.spice from design/mixer.json, and benches/gm_load.spice, the load of mixer_gm in the noise bench |
 | `make layout` | build/gds/*.gds |
 | `alymixsizer runtime CELL ...` | build/runtime/, and prints the transient cost per simulated ns (Run time of the benches) |
 | `make signoff` | build/signoff/mixer/report.json, spec/table.md |
 | `make test` | builds the tables, netlists and layouts and runs the tests in tests/ |
 | `make bench-tables` | build/bench/, and prints the table build time and the lookup rate (Run time of the benches) |
+| `python3 -m alymixsizer.measure settle if FOLDER...` | nothing; prints the worst settling drift of the waveforms of a sign-off run for settling times of 10 ns to 25 ns (Run time of the benches, section 6) |
 
 Two commands read the tables and the equations without writing anything. The first prints the feedback resistor RF for each wanted input impedance, and the second prints the device figures at a gm/ID. Values take SPICE suffixes, and a bad argument gives a one-line error and exit code 2.
 
@@ -60,8 +61,8 @@ The Python packages come from PyPI as named in pyproject.toml (numpy, scipy, opt
 | layout/ | the layout generator, run by klayout -zz |
 | design/ | the sizing file and its note |
 | cells/ | cell netlists, generated from the sizing file |
-| benches/ | ngspice decks for signoff |
+| benches/ | ngspice decks for signoff; their post script is alymixsizer/measure.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, device tables and run-time notes |
-| tests/ | tests, their inputs in tests/cases/ |
+| doc/ | design review, device tables, run-time and schematic-result notes |
+| tests/ | tests, their inputs in tests/cases/, and the deliberate test bugs of the faults in tests/faults/ |
 | .ci/run | CI |
