@@ -8,10 +8,10 @@ import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-LIMITS            = Path("signoff/mixer.limits.toml")
+from .limits import LIMITS, LimitsError, conditions
+
 SETTLE_LIMIT_V    = 1e-3
 ISOLATION_PERIODS = 97
 P1DB_STEP_DB      = 0.25
@@ -129,13 +129,17 @@ def drift(time, values, settle, later, period):
                mean(time, values, settle + later - period, settle + later))
 
 
-def check_settled(waves, settle, later, period, path="waveform", limit=SETTLE_LIMIT_V):
-    """Worst drift of every node voltage; raises when one has not settled."""
-    time = waves["time"]
+def node_drifts(waves, settle, later, period, path="waveform"):
+    """Drift of every node voltage of a record, by name."""
     nodes = [name for name in waves if name.startswith("v(")]
     if not nodes:
         raise MeasureError(f"{path}: no node voltage to check the settling on")
-    worst = max(((name, drift(time, waves[name], settle, later, period)) for name in nodes), key=lambda item: item[1])
+    return {name: drift(waves["time"], waves[name], settle, later, period) for name in nodes}
+
+
+def check_settled(waves, settle, later, period, path="waveform", limit=SETTLE_LIMIT_V):
+    """Worst drift of every node voltage; raises when one has not settled."""
+    worst = max(node_drifts(waves, settle, later, period, path).items(), key=lambda item: item[1])
     if worst[1] >= limit:
         raise MeasureError(f"{path}: {worst[0]} moved {worst[1] * 1e3:.3f} mV between the period ending at "
                            f"{settle * 1e9:.2f} ns and the one {later * 1e9:.2f} ns later, "
@@ -243,15 +247,18 @@ def _run_folder():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def post_gain():
+def _tran_conversion():
     path = _run_folder() / "tran.txt"
-    result = conversion(read_waves(path), _parameter("f_rf"), _parameter("f_lo"), path)
+    return conversion(read_waves(path), _parameter("f_rf"), _parameter("f_lo"), path)
+
+
+def post_gain():
+    result = _tran_conversion()
     return {"vcg_db": result["vcg_db"], "idd_ma": result["idd_ma"]}
 
 
 def post_mc():
-    path = _run_folder() / "tran.txt"
-    result = conversion(read_waves(path), _parameter("f_rf"), _parameter("f_lo"), path)
+    result = _tran_conversion()
     passed = mc_pass(result["vcg_db"], result["offset_mv"],
                      _parameter("mc_gain_min_db"), _parameter("mc_offset_max_mv"))
     return {"gain_db": result["vcg_db"], "offset_mv": result["offset_mv"], "pass": passed}
@@ -301,20 +308,19 @@ def settling_study(paths, later, period, candidates_ns=SETTLE_CANDIDATES_NS):
             if settle + later > time[-1] + 1e-15:
                 raise MeasureError(f"{path}: the record ends at {time[-1] * 1e9:.2f} ns, "
                                    f"before {candidate} ns plus {later * 1e9:.2f} ns")
-            for name, values in waves.items():
-                if name.startswith("v("):
-                    change = drift(time, values, settle, later, period)
-                    if change > worst[candidate][0]:
-                        worst[candidate] = (change, str(path), name)
+            for name, change in node_drifts(waves, settle, later, period, path).items():
+                if change > worst[candidate][0]:
+                    worst[candidate] = (change, str(path), name)
     return worst
 
 
 def _typical_conditions(limits):
     try:
-        data = tomllib.loads(Path(limits).read_text())
-        params = next(corner["params"] for corner in data["corner"] if corner["name"] == "tt")
+        params = conditions("tt", limits)
         return float(params["f_rf"]), float(params["f_lo"])
-    except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration, TypeError, ValueError) as error:
+    except LimitsError as error:
+        raise MeasureError(str(error)) from None
+    except (KeyError, TypeError, ValueError) as error:
         raise MeasureError(f"{limits}: no f_rf and f_lo at the corner tt ({error!r})") from None
 
 

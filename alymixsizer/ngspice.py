@@ -5,10 +5,11 @@
 import os
 import re
 import shutil
-import tomllib
 from pathlib import Path
 
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from . import limits as limits_file
 
 KIT = "ihp-sg13g2"
 
@@ -23,7 +24,7 @@ CORNERS = {
 }
 
 ROOT   = Path(__file__).resolve().parents[1]
-LIMITS = Path("signoff/mixer.limits.toml")
+LIMITS = limits_file.LIMITS
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ONE_THREAD = re.compile(r"^\.control\s*$(?:\n\*.*$)*\nset\s+num_threads\s*=\s*1\s*$", re.MULTILINE | re.IGNORECASE)
@@ -45,13 +46,9 @@ def kit_root(kit=KIT):
 
 def conditions(corner, limits=LIMITS):
     try:
-        data = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SimulationError(f"{limits}: cannot be read ({error})") from None
-    for entry in data.get("corner", []):
-        if entry.get("name") == corner:
-            return dict(entry.get("params", {}))
-    raise SimulationError(f"{limits}: no corner named {corner!r}")
+        return limits_file.conditions(corner, limits)
+    except limits_file.LimitsError as error:
+        raise SimulationError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------

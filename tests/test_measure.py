@@ -608,9 +608,23 @@ def test_settling_study_command(tmp_path, capsys):
 # Imports
 # ------------------------------------------------------------------------------
 
-def test_post_script_imports_only_the_standard_library():
-    # signoff runs the post script with the machine's python3, outside the venv
-    tree = ast.parse(Path(measure.__file__).read_text())
+def _imports(path):
+    tree = ast.parse(path.read_text())
     names = {alias.name.split(".")[0] for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names}
     names |= {node.module.split(".")[0] for node in ast.walk(tree) if isinstance(node, ast.ImportFrom) and node.level == 0}
+    local = {node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom) and node.level == 1}
+    return names, local
+
+
+def test_post_script_imports_only_the_standard_library():
+    # signoff runs the post script with the machine's python3, outside the venv
+    package = Path(measure.__file__).parent
+    pending, seen, names = ["measure"], set(), set()
+    while pending:
+        module = pending.pop()
+        seen.add(module)
+        found, local = _imports(package / f"{module}.py")
+        names |= found
+        pending += sorted(local - seen)
+    assert seen == {"measure", "limits"}
     assert names and names <= sys.stdlib_module_names, names - sys.stdlib_module_names

@@ -42,7 +42,7 @@ The stages below each write their output under build/, except the committed netl
 | `make signoff` | build/signoff/mixer/report.json, spec/table.md |
 | `make test` | builds the tables, netlists and layouts and runs the tests in tests/ |
 | `make bench-tables` | build/bench/, and prints the table build time and the lookup rate (Run time of the benches) |
-| `python3 -m alymixsizer.measure settle if FOLDER...` | nothing; prints the worst settling drift of the waveforms of a sign-off run for settling times of 10 ns to 25 ns (Run time of the benches, section 6) |
+| `python3 -m alymixsizer.measure settle if FOLDER...` | nothing; prints the worst settling drift of the waveforms of a sign-off run for settling times of 10 ns to 25 ns, from records that run at least 25 ns plus their window (Run time of the benches, section 6) |
 
 Two commands read the tables and the equations without writing anything. The first prints the feedback resistor RF for each wanted input impedance, and the second prints the device figures at a gm/ID. Values take SPICE suffixes, and a bad argument gives a one-line error and exit code 2.
 
