@@ -12,8 +12,9 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 CELLS   := mixer_gm
 DESIGN  := design/mixer.json
+TT      := build/tables/sg13_lv_nmos_tt_27C.npz build/tables/sg13_lv_pmos_tt_27C.npz
 
-.PHONY: all venv tables bench-tables netlist layout signoff-setup signoff test clean
+.PHONY: all venv tables bench-tables netlist layout study check-prediction signoff-setup signoff test clean
 
 all: signoff
 
@@ -39,6 +40,9 @@ tables: venv
 bench-tables: venv
 	$(PY) tests/bench_tables.py --out build/bench
 
+$(TT) &: | venv
+	$(PY) -m alymixsizer tables --out build/tables
+
 # ------------------------------------------------------------------------------
 # Netlists and layouts
 # ------------------------------------------------------------------------------
@@ -51,6 +55,17 @@ layout: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: $(DESIGN) $(wildcard layout/*.py) alymixsizer/design.py alymixsizer/files.py
 	mkdir -p build/gds
 	$(KLAYOUT) -rd design=$(DESIGN) -rd cell=$* -rd out=$@ -r layout/build.py
+
+# ------------------------------------------------------------------------------
+# RF study and the gain prediction
+# ------------------------------------------------------------------------------
+
+study: venv
+	$(PY) -m alymixsizer study --design $(DESIGN) --out design
+
+check-prediction: venv netlist $(TT)
+	$(PY) -m alymixsizer predict --design $(DESIGN) --cells cells --out build/check/prediction.json
+	$(PY) -m alymixsizer check-prediction --record build/check/prediction.json
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import design, equations, netlist, ngspice, runtime, tables
+from . import design, equations, netlist, ngspice, passives, predict, runtime, study, tables
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -100,6 +100,34 @@ def _gmid(args):
     return 0
 
 
+def _study(args):
+    points, rule = study.simulate(args.design, args.folder, jobs=args.jobs)
+    print(study.table(points, rule, study.COMMAND), end="")
+    chosen, written = study.write(points, rule, args.out)
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def _predict(args):
+    cells = [Path(args.cells) / f"{cell}.spice" for cell in netlist.WRITERS]
+    record = predict.build(args.design, cells, args.folder, args.tables)
+    predict.write(record, args.out)
+    print(f"wrote {args.out}")
+    return 0
+
+
+def _check_prediction(args):
+    record = predict.read(args.record)
+    try:
+        lines = predict.check(record)
+    except predict.PredictionError as error:
+        print(f"alymixsizer: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv=None):
     parser = Parser(prog="alymixsizer")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -138,10 +166,30 @@ def main(argv=None):
     cmd.add_argument("--tables", default=str(tables.FOLDER))
     cmd.set_defaults(run=_gmid)
 
+    cmd = commands.add_parser("study", help="RF trade study of isolation under mismatch against noise")
+    cmd.add_argument("--design", default="design/mixer.json")
+    cmd.add_argument("--folder", default=str(study.FOLDER), help="run folders")
+    cmd.add_argument("--out", default=str(study.OUTPUT), help="folder of the table, record and plot")
+    cmd.add_argument("--jobs", type=positive_int, default=None, help="parallel ngspice runs, at most the core count")
+    cmd.set_defaults(run=_study)
+
+    cmd = commands.add_parser("predict", help="predicted and simulated gain at tt and 1.2 V into a record")
+    cmd.add_argument("--design", default="design/mixer.json")
+    cmd.add_argument("--cells", default="cells", help="folder of the cell netlists written from the design")
+    cmd.add_argument("--tables", default=str(tables.FOLDER))
+    cmd.add_argument("--folder", default="build/check/predict", help="run folder")
+    cmd.add_argument("--out", default=str(predict.RECORD))
+    cmd.set_defaults(run=_predict)
+
+    cmd = commands.add_parser("check-prediction", help="predicted against simulated gain, within the limit")
+    cmd.add_argument("--record", default=str(predict.RECORD))
+    cmd.set_defaults(run=_check_prediction)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (design.DesignError, ngspice.SimulationError, tables.TableError, equations.EquationError) as error:
+    except (design.DesignError, ngspice.SimulationError, tables.TableError, equations.EquationError,
+            passives.PassiveError, predict.PredictionError, study.StudyError) as error:
         print(f"alymixsizer: {error}", file=sys.stderr)
         return 2
 

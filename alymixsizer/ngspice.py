@@ -55,20 +55,34 @@ def conditions(corner, limits=LIMITS):
 # Decks
 # ------------------------------------------------------------------------------
 
-def header(corner, vdd, temp=27, kit=KIT, limits=LIMITS):
+def header(corner, vdd, temp=27, kit=KIT, limits=LIMITS, seed=None, changes=None):
+    """Models, temperature and conditions; a seed of 1 or more draws that mismatch sample, as signoff numbers them.
+
+    changes replaces conditions of the limits file by name, for studies away from the locked values.
+    """
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise SimulationError(f"a mismatch seed is a whole number of one or more, found {seed!r}")
     models = kit_root(kit) / "libs.tech" / "ngspice" / "models"
     libs = CORNERS[corner]
+    end = "_mismatch" if seed else ""
     lines = [
-        f"* run at {corner}, {vdd} V, {temp} C",
-        f".lib {models / 'cornerMOSlv.lib'} {libs['mos']}",
-        f".lib {models / 'cornerRES.lib'} {libs['res']}",
-        f".lib {models / 'cornerCAP.lib'} {libs['cap']}",
+        f"* run at {corner}, {vdd} V, {temp} C" + (f", mismatch sample {seed}" if seed else ""),
+        f".lib {models / 'cornerMOSlv.lib'} {libs['mos']}{end}",
+        f".lib {models / 'cornerRES.lib'} {libs['res']}{end}",
+        f".lib {models / 'cornerCAP.lib'} {libs['cap']}{end}",
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
-    lines += [f".param {name}={value}" for name, value in conditions(corner, limits).items()]
+    if seed:
+        lines.insert(4, f".option seed={seed}")
+    values = conditions(corner, limits)
+    unknown = sorted(set(changes or {}) - set(values))
+    if unknown:
+        raise SimulationError(f"no condition named {', '.join(unknown)} at the corner {corner}")
+    values.update(changes or {})
+    lines += [f".param {name}={value}" for name, value in values.items()]
     return lines
 
 
@@ -80,7 +94,9 @@ def override(text, name, value):
     return result
 
 
-def compose(bench, cells, corner, vdd, params=None, temp=27, kit=KIT, limits=LIMITS):
+def compose(bench, cells, corner, vdd, params=None, temp=27, kit=KIT, limits=LIMITS, seed=None, root=ROOT,
+            changes=None):
+    """A deck as signoff writes it; root stands for $ROOT, where a run keeps its own generated bench files."""
     text = Path(bench).read_text()
     lines = text.splitlines()
     if not lines or not lines[0].startswith("*"):
@@ -89,9 +105,9 @@ def compose(bench, cells, corner, vdd, params=None, temp=27, kit=KIT, limits=LIM
     for name, value in (params or {}).items():
         body = override(body, name, value)
     # signoff reads $ROOT in a deck as the project's root
-    body = body.replace("$ROOT", ROOT.as_posix())
+    body = body.replace("$ROOT", Path(root).resolve().as_posix())
     includes = [f".include {Path(cell).resolve()}" for cell in cells]
-    return "\n".join([lines[0]] + header(corner, vdd, temp, kit, limits) + includes + [body]) + "\n"
+    return "\n".join([lines[0]] + header(corner, vdd, temp, kit, limits, seed, changes) + includes + [body]) + "\n"
 
 
 # ------------------------------------------------------------------------------

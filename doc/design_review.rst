@@ -115,10 +115,13 @@ serious first, and R10 to R17 follow them in the order of their reading.
        tests/test_equations.py compares it with one AC run of an inverter
        of the widths of mixer_gm into Cc, RB, Cp and a resistor for the
        switch input at 2.44 GHz: the division was 0.19 dB from the run and
-       the bare formula 5.28 dB (same document, section 5). The sizer
-       issue adds make check-prediction, which must agree within 1.5 dB at
-       tt and 1.2 V on the full mixer; it is not built yet and stands as
-       todo:check:prediction.
+       the bare formula 5.28 dB (same document, section 5). make
+       check-prediction holds the divided prediction of the full mixer at
+       tt and 1.2 V against the gain bench on the schematic within 1.5 dB:
+       16.23 dB against 15.31 dB, with the bare formula at 23.86 dB (RF
+       study and the gain prediction, section 3). The fault
+       doubled_gm_prediction, which doubles gm in the prediction, is
+       caught by it in the whole sign-off run.
    * - R4 The isolation row cannot fail without mismatch
      - Exchanging lo_p with lo_n together with if_p and if_n leaves the
        switch source nodes unchanged. With zero RF those nodes carry only
@@ -140,8 +143,14 @@ serious first, and R10 to R17 follow them in the order of their reading.
        AC run of the LO-to-RF transfer with the switches at their
        operating point, with 20 fF added from lo_p to rf_p so that the
        matched quad does not cancel it: 41.32 dB against 41.58 dB at tt
-       and 1.2 V, within the 3 dB of the test. The AC cross-check inside
-       the RF trade study of the sizer issue is not built yet.
+       and 1.2 V, within the 3 dB of the test. The RF study runs the same
+       40 samples at the three supplies for ten values of RF from 100 ohm
+       to 3 kohm and finds 56.1 dB at worst, at 100 ohm. Its figure is held
+       against an AC analysis of the same sample with the switches at
+       their bias: within 0.01 dB with a 10 mV LO, and 6.43 dB below the
+       transient figure with the bench's 0.3 V LO, which misses the 6 dB
+       asked of that comparison and is a listed miss (RF study and the
+       gain prediction, sections 1 and 2).
    * - R5 The P1dB bench misses its resolution and run-time caps
      - A bisection with one reference point, two bracket ends and five
        halvings spans only 8 dB at 0.25 dB resolution, and a search over
@@ -393,13 +402,18 @@ the pending rows that each item closes.
      - todo:cell:mixer_switch, todo:cell:mixer_load, todo:cell:mixer,
        todo:fault:rf_short_layout, and the extracted items of the six
        mixer:spec rows
+   * - RF study and gain prediction
+     - The RF trade study with its AC cross-check, the divided gain
+       prediction against the schematic gain, and the doubled-gm fault.
+     - R3, R4
+     - todo:tool:rf_study, todo:check:prediction,
+       todo:fault:doubled_gm_prediction (all closed)
    * - Sizer issue
      - Worst-corner sizing with the feed as a variable, the switch-current
-       rule, the current division, the prediction check, the RF trade
-       study, sequential trials and the re-sizing comparison in CI.
-     - R1, R2, R3, R4, R6
-     - todo:tool:sizer, todo:tool:rf_study, todo:check:prediction,
-       todo:fault:doubled_gm_prediction
+       rule, sequential trials and the re-sizing comparison in CI, with the
+       finger-width axis of the tables.
+     - R1, R2, R6
+     - todo:tool:sizer
    * - Noise-figure bench issue
      - The trrandom command bench, its comparison with the .noise hand
        estimate, and its cost per ns with the sources inserted.

@@ -7,7 +7,9 @@ sections 6 to 8) was simulated at schematic level at all nine corner points
 of the locked specification and with its Monte Carlo samples. The top cell
 and the cells mixer_switch and mixer_load are not laid out yet, so every
 row except gm_noise stands in signoff/pending for its extracted item, and
-the figures below are those of the ROW/schematic items.
+the figures below are those of the ROW/schematic items. They were taken
+with RF = 1.61 kohm, before the RF study chose 1.50 kohm. The note RF study
+and the gain prediction, section 4, lists the figures that moved with it.
 
 
 1 Runs

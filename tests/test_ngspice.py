@@ -35,6 +35,29 @@ def test_header_reads_locked_conditions():
     assert ".param f_rf=2440000000.0" in lines
 
 
+def test_header_with_a_seed_loads_the_mismatch_sections():
+    lines = ngspice.header("tt", 1.08, limits=LIMITS, seed=27)
+    assert any(line.endswith("cornerMOSlv.lib mos_tt_mismatch") for line in lines)
+    assert any(line.endswith("cornerRES.lib res_typ_mismatch") for line in lines)
+    assert any(line.endswith("cornerCAP.lib cap_typ_mismatch") for line in lines)
+    assert ".option seed=27" in lines
+    assert not any("mismatch" in line or "seed" in line for line in ngspice.header("tt", 1.08, limits=LIMITS))
+
+
+@pytest.mark.parametrize("seed", [0, -1, 2.0, True, "27"])
+def test_header_refuses_a_bad_seed(seed):
+    with pytest.raises(ngspice.SimulationError, match="mismatch seed is a whole number"):
+        ngspice.header("tt", 1.2, limits=LIMITS, seed=seed)
+
+
+def test_header_changes_a_condition_and_refuses_an_unknown_one():
+    lines = ngspice.header("tt", 1.2, limits=LIMITS, changes={"lo_vpk": 0.01})
+    assert ".param lo_vpk=0.01" in lines
+    assert ".param lo_vpk=0.3" not in lines
+    with pytest.raises(ngspice.SimulationError, match="no condition named lo_vrms"):
+        ngspice.header("tt", 1.2, limits=LIMITS, changes={"lo_vrms": 0.2})
+
+
 def test_unknown_corner_and_kit_fail():
     with pytest.raises(ngspice.SimulationError, match="unknown corner 'sf'"):
         ngspice.header("sf", 1.2, limits=LIMITS)

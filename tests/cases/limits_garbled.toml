@@ -1,0 +1,4 @@
+# Limits file whose TOML does not parse
+kind = "analog"
+[[spec]
+name = "lo_rf_isolation_mc"

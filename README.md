@@ -4,7 +4,9 @@ alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4
 
 ## 1 Status
 
-The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. Its sizing in design/mixer.json was set by hand, without the sizer, which is not built yet (see the note Sizing of the mixer), and the netlists in cells/ are generated from that file. Only mixer_gm is laid out so far (layout/build.py). In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.73 nV/rtHz or less against the 2 nV/rtHz row. Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples (First schematic results of the mixer), and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
+The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. Its sizing in design/mixer.json was set by hand, without the sizer, which is not built yet (see the note Sizing of the mixer), except for the feedback resistor RF, which the RF study chose. The netlists in cells/ are generated from that file. Only mixer_gm is laid out so far (layout/build.py). In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.74 nV/rtHz or less against the 2 nV/rtHz row. Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples (First schematic results of the mixer), and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
+
+The RF study (`alymixsizer study`) chose RF = 1.50 kohm from a sweep of 100 ohm to 3 kohm, trading the isolation in the 40 mismatch samples of the isolation row against the noise at ss and 1.08 V. `make check-prediction` holds the gain predicted from the tables and the current division against the gain simulated on the schematic at tt and 1.2 V within 1.5 dB, and the doubled-gm fault is caught by it. Both are described in the note RF study and the gain prediction.
 
 The device tables of sg13_lv_nmos and sg13_lv_pmos and the mixer equations (input impedance, its inverse, the square-wave gain and the current division) are built, as described in the note Device tables and mixer equations. The sizer does not use them yet. The layouts of the other cells, the sizer and every other open item stand in signoff/pending, each with its reason.
 
@@ -39,6 +41,8 @@ The stages below each write their output under build/, except the committed netl
 | `make netlist` (`alymixsizer netlist`) | cells/*.spice from design/mixer.json, and benches/gm_load.spice, the load of mixer_gm in the noise bench |
 | `make layout` | build/gds/*.gds |
 | `alymixsizer runtime CELL ...` | build/runtime/, and prints the transient cost per simulated ns (Run time of the benches) |
+| `make study` (`alymixsizer study`) | build/study/, and design/rf_study.md, rf_study.json and rf_study.png, the RF trade study; about 7 min on 8 cores, not run by CI |
+| `make check-prediction` | build/check/prediction.json (`alymixsizer predict`), then judges it (`alymixsizer check-prediction`): predicted against simulated gain within 1.5 dB |
 | `make signoff` | build/signoff/mixer/report.json, spec/table.md |
 | `make test` | builds the tables, netlists and layouts and runs the tests in tests/ |
 | `make bench-tables` | build/bench/, and prints the table build time and the lookup rate (Run time of the benches) |
@@ -51,7 +55,7 @@ alymixsizer zin --gm 48.31m --rout 105.4 --zin 25,100
 alymixsizer gmid --device sg13_lv_nmos --l 0.3u --gmid 15 --vds 0.6
 ```
 
-The Python packages come from PyPI as named in pyproject.toml (numpy, scipy, optuna, spicelib, klayout and pytest), and all of them are served there under those names.
+The Python packages come from PyPI as named in pyproject.toml (numpy, scipy, optuna, spicelib, klayout, matplotlib and pytest), and all of them are served there under those names.
 
 ## 4 Files
 
@@ -59,10 +63,10 @@ The Python packages come from PyPI as named in pyproject.toml (numpy, scipy, opt
 |---|---|
 | alymixsizer/ | the Python tool |
 | layout/ | the layout generator, run by klayout -zz |
-| design/ | the sizing file and its note |
+| design/ | the sizing file and its note, and the generated table, record and plot of the RF study |
 | cells/ | cell netlists, generated from the sizing file |
 | benches/ | ngspice decks for signoff; their post script is alymixsizer/measure.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, device tables, run-time and schematic-result notes |
+| doc/ | design review, device tables, run-time, schematic-result, and RF study and prediction notes |
 | tests/ | tests, their inputs in tests/cases/, and the deliberate test bugs of the faults in tests/faults/ |
 | .ci/run | CI |

@@ -14,11 +14,11 @@ The chosen sizes are listed in the following table. The resistances are those of
 |---|---|---|
 | NMOS of each inverter | xmna, xmnb | W = 200 um, L = 0.3 um, 40 fingers of 5 um |
 | PMOS of each inverter | xmpa, xmpb | W = 400 um, L = 0.3 um, 80 fingers of 5 um, bulk at vloc |
-| Feedback resistor RF | xrfa, xrfb | rppd, w = 1 um, l = 6 um, 1.61 kohm at tt |
+| Feedback resistor RF | xrfa, xrfb | rppd, w = 1 um, l = 5.565 um, 1.50 kohm at tt, chosen by the RF study |
 | Supply resistor Rdd | xrdd | rppd, w = 10 um, l = 8 um, 215 ohm at tt |
 | Decoupling of vloc | xcdec | cap_cmim, 30 um by 30 um |
 
-The PMOS bulk is tied to vloc, so the PMOS threshold does not rise with the drop across Rdd. The PMOS current source feed of architecture section 4.1 is not used in this first sizing. RF was set near the middle of the range of the folded mixer reference, and the RF study of the sizer will choose it.
+The PMOS bulk is tied to vloc, so the PMOS threshold does not rise with the drop across Rdd. The PMOS current source feed of architecture section 4.1 is not used in this first sizing. RF was first set near the middle of the range of the folded mixer reference, at l = 6 um (1.61 kohm). The RF study (`alymixsizer study`, note RF study and the gain prediction) then chose 1.50 kohm, and the design file took that size. The figures of sections 3 to 8 were taken at l = 6 um, before that change, and section 4 of that note lists those that moved.
 
 ## 3 Figures on the schematic
 
