@@ -194,12 +194,12 @@ gm/ID along the whole VGS axis before it solves.
 
 Architecture section 4.5 asks every issue that adds a bench or a cell to
 measure the whole CI on 2 cores. The latest measurement was made on a fresh
-clone of project commit e909e75 (the full mixer on its schematic with the
+clone of project commit 781ecbb (the full mixer on its schematic with the
 gain, P1dB, isolation and Monte Carlo benches, mixer_gm with DRC, LVS, RC
-extraction and its noise bench, the quarter-width fault, the device tables,
-303 tests), cloned beside ../shared, with an empty HOME, on this machine
-restricted to cores 0 and 1, by the following command from the clone's
-root:
+extraction and its noise bench, the quarter-width and doubled-gm faults,
+``make check-prediction``, the device tables, 374 tests), cloned beside
+../shared, with an empty HOME, on this machine restricted to cores 0 and 1,
+by the following command from the clone's root:
 
 .. code-block:: sh
 
@@ -208,46 +208,58 @@ root:
 It ended green, with SIGNOFF OPEN as its verdict because the spec rows of
 the full mixer stay pending for their extracted items. Its figures are
 listed in the following table, beside those of the earlier fresh clones of
-commit 31f2ee4 (the same command) and commit 1a7e9ad, which ran
+commits e909e75 and 31f2ee4 (the same command) and commit 1a7e9ad, which ran
 ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on the same
 machine. How the total wall time of the 1a7e9ad run was taken is not
 recorded, and the time of ``make tables`` was not taken apart in the run of
-e909e75.
+e909e75. The RF study of commit 781ecbb is not part of CI.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 36 16 16 16 16
 
    * - Step
+     - 781ecbb (s)
      - e909e75 (s)
      - 31f2ee4 (s)
      - 1a7e9ad (s)
    * - Whole .ci/run, wall time
+     - 611.3
      - 563.6
      - 96.3
      - 84.5
    * - ``make tables``, 18 tables with 2 workers
+     - 9.4
      - not taken
      - 8.4
      - 7.3
    * - ``make test`` in all (venv, tables, netlists, layouts, tests)
+     - 128
      - 102
      - 81
      - 69
    * - The tests alone (pytest)
+     - 76.2
      - 62.9
      - 39.8
      - 32.6
    * - ``signoff run signoff/mixer.toml``, wall time
+     - 471
      - 458
      - 12
      - 14
    * - The spec check inside it
+     - 447
      - 444
      -
      -
+   * - The faults check inside it
+     - 24
+     - not taken
+     -
+     -
 
-The whole CI uses 16% of its 60 min. The sign-off run now holds the
+The whole CI of 781ecbb uses 17% of its 60 min, and the run of e909e75 used 16%. The sign-off run now holds the
 schematic transients of section 6, about 630 core-s, which on 2 cores take
 most of the 444 s of the spec check. It still holds no extracted transient:
 the noise bench, the only one run on an extracted netlist, is a ``.noise``
