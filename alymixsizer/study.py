@@ -143,18 +143,19 @@ def cells(folder):
     return [Path(folder) / "cells" / f"{cell}.spice" for cell in netlist.WRITERS]
 
 
-def noise(folder):
+def noise(folder, limits_path=limits.LIMITS):
     deck = ngspice.compose(NOISE_BENCH, [Path(folder) / "cells" / "mixer_gm.spice"], NOISE_CORNER, NOISE_VDD,
-                           root=folder)
+                           limits=limits_path, root=folder)
     return ngspice.run(deck, Path(folder) / "noise", expect=["vn_in_nv"])["vn_in_nv"]
 
 
-def isolation(folder, corner, vdd, seed, run=None, changes=None):
+def isolation(folder, corner, vdd, seed, run=None, changes=None, limits_path=limits.LIMITS):
     """The isolation bench's figure in one sample, measured as its post script does."""
-    deck = ngspice.compose(ISOLATION_BENCH, cells(folder), corner, vdd, seed=seed, root=folder, changes=changes)
+    deck = ngspice.compose(ISOLATION_BENCH, cells(folder), corner, vdd, limits=limits_path, seed=seed, root=folder,
+                           changes=changes)
     run = Path(folder) / (run or f"isolation_{vdd:g}_{seed}")
     ngspice.run(deck, run)
-    params = ngspice.conditions(corner)
+    params = ngspice.conditions(corner, limits_path)
     params.update(changes or {})
     path = run / "tran.txt"
     try:
@@ -171,8 +172,9 @@ def simulate(design_path, folder=FOLDER, sweep=SWEEP_OHM, jobs=None, limits_path
 
     # Runs share the pool and are joined by key, so the result does not depend on the order they finish in
     with ThreadPoolExecutor(max_workers=tables.workers(jobs)) as pool:
-        noises = {ohms: pool.submit(noise, folder / f"rf_{ohms:g}") for ohms in sweep}
-        leaks = {(ohms, seed, vdd): pool.submit(isolation, folder / f"rf_{ohms:g}", corner, vdd, seed)
+        noises = {ohms: pool.submit(noise, folder / f"rf_{ohms:g}", limits_path) for ohms in sweep}
+        leaks = {(ohms, seed, vdd): pool.submit(isolation, folder / f"rf_{ohms:g}", corner, vdd, seed,
+                                                limits_path=limits_path)
                  for ohms in sweep for vdd in supplies for seed in seeds}
         for ohms, point in points.items():
             point.noise_nv = noises[ohms].result()
