@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+import isolation_ac
 from alymixsizer import measure, ngspice
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -91,30 +92,9 @@ def test_amplitude_without_mean_over_97_lo_periods(tmp_path):
 # Isolation against an AC analysis
 # ------------------------------------------------------------------------------
 
-AC_CONTROL = f"""
-.control
-set num_threads=1
-ac lin 1 {F_LO:.6g} {F_LO:.6g}
-let leak_p = mag(v(rf_p))
-let leak_n = mag(v(rf_n))
-print leak_p leak_n
-.endc
-"""
-
-
 def _with_leak(text):
     # The matched mixer cancels the LO at the RF pins, which leaves the capacitor as the leak.
     text, count = re.subn(r"^\.control\s*$", f"cleak lo_p rf_p {LEAK_CAP}\n\n.control", text, count=1, flags=re.MULTILINE)
-    assert count == 1
-    return text
-
-
-def _as_ac(text):
-    text, count = re.subn(r"^(vlo[pn]\s+elo_[pn]\s+0\s+dc 0)\s+sin\(0 \{(-?)lo_vpk\} \{f_lo\}\)\s*$",
-                          lambda match: f"{match.group(1)} ac {{lo_vpk}}" + (" 180" if match.group(2) else ""),
-                          text, flags=re.MULTILINE)
-    assert count == 2, "expected the two LO sources of the bench"
-    text, count = re.subn(r"^\.control\s*$.*?^\.endc\s*$", AC_CONTROL.strip(), text, flags=re.DOTALL | re.MULTILINE)
     assert count == 1
     return text
 
@@ -131,10 +111,10 @@ def test_isolation_matches_ac_within_3_db(tmp_path):
     transient = measure.isolation(measure.read_waves(path), F_LO, LO_VPK, path)
 
     bench = tmp_path / "isolation_ac.sp"
-    bench.write_text(_as_ac(text))
+    bench.write_text(isolation_ac.as_ac(text, F_LO))
     deck = ngspice.compose(bench, CELLS, "tt", 1.2, limits=LIMITS)
-    values = ngspice.run(deck, tmp_path / "ac", expect=["leak_p", "leak_n"])
-    ac = 20 * math.log10(LO_VPK / max(values["leak_p"], values["leak_n"]))
+    values = ngspice.run(deck, tmp_path / "ac", expect=isolation_ac.LEAKS)
+    ac = isolation_ac.isolation_db(values, LO_VPK)
 
     print(f"\nLO-to-RF isolation with {LEAK_CAP}F lo_p to rf_p: transient {transient:.2f} dB, AC {ac:.2f} dB")
     assert abs(transient - ac) < 3, (transient, ac)

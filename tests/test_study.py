@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+import isolation_ac
 from alymixsizer import design, ngspice, passives, study
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -151,30 +152,6 @@ def test_read_choice_refuses_a_missing_or_garbled_record(tmp_path):
 # Isolation of the study against an AC analysis with the switches held static
 # ------------------------------------------------------------------------------
 
-AC_CONTROL = """
-.control
-set num_threads=1
-ac lin 1 {f_lo} {f_lo}
-let leak_p = mag(v(rf_p))
-let leak_n = mag(v(rf_n))
-print leak_p leak_n
-.endc
-"""
-
-
-def _ac_bench(path, f_lo):
-    text = (ROOT / study.ISOLATION_BENCH).read_text()
-    text, count = re.subn(r"^(vlo[pn]\s+elo_[pn]\s+0\s+dc 0)\s+sin\(0 \{(-?)lo_vpk\} \{f_lo\}\)\s*$",
-                          lambda match: f"{match.group(1)} ac {{lo_vpk}}" + (" 180" if match.group(2) else ""),
-                          text, flags=re.MULTILINE)
-    assert count == 2, "expected the two LO sources of the bench"
-    text, count = re.subn(r"^\.control\s*$.*?^\.endc\s*$", AC_CONTROL.strip().format(f_lo=f"{f_lo:.6g}"), text,
-                          flags=re.DOTALL | re.MULTILINE)
-    assert count == 1
-    path.write_text(text)
-    return path
-
-
 @pytest.fixture(scope="module")
 def worst_point(tmp_path_factory):
     """The chosen RF in its worst sample of the committed study, with the AC isolation of that sample."""
@@ -186,10 +163,11 @@ def worst_point(tmp_path_factory):
     folder = tmp_path_factory.mktemp("study")
     study.prepare(design.load(DESIGN), chosen["ohms"], folder)
     f_lo, lo_vpk = ngspice.conditions("tt", LIMITS)["f_lo"], ngspice.conditions("tt", LIMITS)["lo_vpk"]
-    bench = _ac_bench(folder / "isolation_ac.sp", f_lo)
+    bench = folder / "isolation_ac.sp"
+    bench.write_text(isolation_ac.as_ac((ROOT / study.ISOLATION_BENCH).read_text(), f_lo))
     deck = ngspice.compose(bench, study.cells(folder), "tt", worst["vdd"], seed=worst["seed"], root=folder)
-    values = ngspice.run(deck, folder / "ac", expect=["leak_p", "leak_n"])
-    ac_db = 20 * math.log10(lo_vpk / max(values["leak_p"], values["leak_n"]))
+    values = ngspice.run(deck, folder / "ac", expect=isolation_ac.LEAKS)
+    ac_db = isolation_ac.isolation_db(values, lo_vpk)
     return folder, worst, ac_db
 
 
