@@ -4,7 +4,7 @@ alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4
 
 ## 1 Status
 
-The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. Its sizing in design/mixer.json was set by hand, without the sizer, which is not built yet (see the note Sizing of the mixer), except for the feedback resistor RF, which the RF study chose. The netlists in cells/ are generated from that file. Only mixer_gm is laid out so far (layout/build.py). In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.74 nV/rtHz or less against the 2 nV/rtHz row. Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples (First schematic results of the mixer), and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
+The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. Its sizing in design/mixer.json was set by hand, without the sizer, which is not built yet (see the note Sizing of the mixer), except for the feedback resistor RF, which the RF study chose. The netlists in cells/ are generated from that file. Only mixer_gm is laid out so far (layout/build.py). In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.74 nV/rtHz or less against the 2 nV/rtHz row (note RF study and the gain prediction, section 4). Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples (First schematic results of the mixer), and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
 
 The RF study (`alymixsizer study`) chose RF = 1.50 kohm from a sweep of 100 ohm to 3 kohm, trading the isolation in the 40 mismatch samples of the isolation row against the noise at ss and 1.08 V. `make check-prediction` holds the gain predicted from the tables and the current division against the gain simulated on the schematic at tt and 1.2 V within 1.5 dB, and the doubled-gm fault is caught by it. Both are described in the note RF study and the gain prediction.
 
