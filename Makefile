@@ -12,9 +12,10 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 CELLS   := mixer_gm
 DESIGN  := design/mixer.json
+SPEC    := spec/mixer.toml
 TT      := build/tables/sg13_lv_nmos_tt_27C.npz build/tables/sg13_lv_pmos_tt_27C.npz
 
-.PHONY: all venv tables bench-tables netlist layout study check-prediction signoff-setup signoff test clean
+.PHONY: all venv tables bench-tables size check-size samplers netlist layout study check-prediction signoff-setup signoff test clean
 
 all: signoff
 
@@ -42,6 +43,22 @@ bench-tables: venv
 
 $(TT) &: | venv
 	$(PY) -m alymixsizer tables --out build/tables
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+size: venv $(TT)
+	$(PY) -m alymixsizer size $(SPEC) --out design
+
+# Sizes again into build/ and compares; the committed sizing is never overwritten
+check-size: venv $(TT)
+	$(PY) -m alymixsizer size $(SPEC) --out build/sizing/out
+	diff -u design/mixer.json build/sizing/out/mixer.json
+	diff -u design/sizing.md build/sizing/out/sizing.md
+
+samplers: venv $(TT)
+	$(PY) -m alymixsizer samplers $(SPEC)
 
 # ------------------------------------------------------------------------------
 # Netlists and layouts

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import design, equations, netlist, ngspice, passives, predict, runtime, study, tables
+from . import design, equations, netlist, ngspice, passives, predict, runtime, sizing, spec, study, tables
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -79,7 +79,7 @@ def _zin(args):
 
 def _gmid(args):
     table = tables.load(args.device, args.corner, args.temp, args.tables)
-    point = table.at_gmid(args.l, args.gmid, args.vds)
+    point = table.at_gmid(args.l, args.gmid, args.vds, args.finger)
     rows = [
         ("VGS", f"{point['vgs']:.4f} V"),
         ("gm/ID", f"{point['gm_id']:.3f} 1/V"),
@@ -94,7 +94,8 @@ def _gmid(args):
         ("Cdg/W", f"{point['cdg'] * 1e9:.4f} fF/um"),
         ("Cdb/W", f"{point['cdb'] * 1e9:.4f} fF/um"),
     ]
-    print(f"{args.device} at {args.corner}, {args.temp} C, L = {args.l * 1e6:g} um, VDS = {args.vds:g} V")
+    print(f"{args.device} at {args.corner}, {args.temp} C, L = {args.l * 1e6:g} um, {args.finger:g} um fingers, "
+          f"VDS = {args.vds:g} V")
     for name, value in rows:
         print(f"  {name:<7} {value}")
     return 0
@@ -106,6 +107,25 @@ def _study(args):
     chosen, written = study.write(points, rule, args.out)
     for path in written:
         print(f"wrote {path}")
+    return 0
+
+
+def _size(args):
+    outcome = sizing.run(args.spec, args.folder, jobs=args.jobs, table_folder=args.tables)
+    command = f"{sizing.COMMAND} {args.spec}"
+    text, written = sizing.write(outcome, args.out, command)
+    if not written:
+        print(text, end="")
+        print("alymixsizer: no design closed every judgement; design/ is left as it was", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def _samplers(args):
+    rows = sizing.benchmark(args.spec, args.folder, jobs=args.jobs, table_folder=args.tables, trials=args.trials)
+    print(sizing.benchmark_table(rows), end="")
     return 0
 
 
@@ -161,6 +181,7 @@ def main(argv=None):
     cmd.add_argument("--l", type=spice_number, required=True, help="channel length in m, such as 0.3u")
     cmd.add_argument("--gmid", type=spice_number, required=True, help="gm/ID in 1/V")
     cmd.add_argument("--vds", type=spice_number, required=True, help="|VDS| in V")
+    cmd.add_argument("--finger", type=float, required=True, choices=tables.FINGERS_UM, help="finger width in um")
     cmd.add_argument("--corner", default="tt", choices=tables.CORNERS)
     cmd.add_argument("--temp", type=int, default=27)
     cmd.add_argument("--tables", default=str(tables.FOLDER))
@@ -172,6 +193,22 @@ def main(argv=None):
     cmd.add_argument("--out", default=str(study.OUTPUT), help="folder of the table, record and plot")
     cmd.add_argument("--jobs", type=positive_int, default=None, help="parallel ngspice runs, at most the core count")
     cmd.set_defaults(run=_study)
+
+    cmd = commands.add_parser("size", help="size the mixer from a spec file and verify it in ngspice")
+    cmd.add_argument("spec", help="spec file, such as spec/mixer.toml")
+    cmd.add_argument("--out", default=str(sizing.OUTPUT), help="folder of mixer.json and sizing.md")
+    cmd.add_argument("--folder", default=str(sizing.FOLDER), help="run folders")
+    cmd.add_argument("--tables", default=str(tables.FOLDER))
+    cmd.add_argument("--jobs", type=positive_int, default=None, help="parallel ngspice runs, at most the core count")
+    cmd.set_defaults(run=_size)
+
+    cmd = commands.add_parser("samplers", help="trials to the first feasible design, TPE against random")
+    cmd.add_argument("spec", help="spec file, such as spec/mixer.toml")
+    cmd.add_argument("--trials", type=positive_int, default=None, help="trial count, the spec's by default")
+    cmd.add_argument("--folder", default=str(sizing.FOLDER / "samplers"), help="run folders")
+    cmd.add_argument("--tables", default=str(tables.FOLDER))
+    cmd.add_argument("--jobs", type=positive_int, default=None, help="parallel ngspice runs, at most the core count")
+    cmd.set_defaults(run=_samplers)
 
     cmd = commands.add_parser("predict", help="predicted and simulated gain at tt and 1.2 V into a record")
     cmd.add_argument("--design", default="design/mixer.json")
@@ -189,7 +226,8 @@ def main(argv=None):
     try:
         return args.run(args)
     except (design.DesignError, ngspice.SimulationError, tables.TableError, equations.EquationError,
-            passives.PassiveError, predict.PredictionError, study.StudyError) as error:
+            passives.PassiveError, predict.PredictionError, study.StudyError, sizing.SizingError,
+            spec.SpecError) as error:
         print(f"alymixsizer: {error}", file=sys.stderr)
         return 2
 

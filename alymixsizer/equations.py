@@ -89,3 +89,24 @@ def division(f, gm, gds, cgd, cdg, cdb, rf, cc, rb, cp, gsw):
 
 def division_db(*args, **kwargs):
     return 20 * math.log10(abs(division(*args, **kwargs)))
+
+
+# ------------------------------------------------------------------------------
+# Input admittance of the inverter at its load
+# ------------------------------------------------------------------------------
+
+def voltage_gain(f, gm, gds, cgd, cdg, cdb, rf, load):
+    """vout over vin of an inverter driving the load admittance, with the charge model of division."""
+    _positive(f=f, gm=gm, gds=gds, rf=rf)
+    _not_negative(cgd=cgd, cdg=cdg, cdb=cdb)
+    omega = 2 * math.pi * f
+    output = gds + 1j * omega * (cgd + cdb) + 1 / rf + load
+    return -(gm - 1j * omega * cdg - 1 / rf) / output
+
+
+def input_admittance(f, gm, gds, cgg, cgd, cdg, cdb, rf, load):
+    """Gate charge through cgg and cgd, and the feedback resistor across input and output."""
+    _positive(cgg=cgg)
+    gain = voltage_gain(f, gm, gds, cgd, cdg, cdb, rf, load)
+    omega = 2 * math.pi * f
+    return 1j * omega * (cgg - cgd * gain) + (1 - gain) / rf

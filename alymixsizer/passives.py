@@ -1,5 +1,5 @@
 # ==============================================================================
-# passives.py    rppd and cap_cmim values at the typical corner
+# passives.py    rppd and cap_cmim values at the corners
 # ==============================================================================
 
 import math
@@ -18,6 +18,13 @@ RPPD_GRID_UM     = 0.005
 CMIM_AREA_F_UM2  = 1.5e-15   # cap_carea
 CMIM_EDGE_F_UM   = 40e-18    # CJSW of cmim_core
 
+# Sheet resistance of rppd and area factor of cap_cmim at res_ and cap_ corners
+RPPD_SHEET_BY_CORNER = {"tt": 260.0, "ss": 286.0, "ff": 234.0}
+CMIM_AREA_BY_CORNER  = {"tt": 1.0,   "ss": 1.1,   "ff": 0.9}
+
+# Salicided poly (rsh_rsil), the sheet of a drawn gate
+GATE_SHEET_BY_CORNER = {"tt": 7.0,   "ss": 7.98,  "ff": 6.02}
+
 
 class PassiveError(ValueError):
     pass
@@ -29,11 +36,18 @@ def _size(name, value, low):
     return float(value)
 
 
-def rppd_ohms(w_um, l_um):
-    """Low-field resistance of one rppd at res_typ and 27 C, heads included."""
+def _corner(corner, values):
+    if corner not in values:
+        raise PassiveError(f"unknown corner {corner!r}, expected one of {', '.join(values)}")
+    return values[corner]
+
+
+def rppd_ohms(w_um, l_um, corner="tt"):
+    """Low-field resistance of one rppd at 27 C, heads included; the corner pairs res_typ, res_wcs, res_bcs."""
     w = _size("rppd width (um)", w_um, RPPD_MIN_UM)
     length = _size("rppd length (um)", l_um, RPPD_MIN_UM)
-    return RPPD_SHEET_OHM * length / (w + RPPD_WIDEN_UM) + 2 * RPPD_HEAD_OHM_UM / w
+    sheet = _corner(corner, RPPD_SHEET_BY_CORNER)
+    return sheet * length / (w + RPPD_WIDEN_UM) + 2 * RPPD_HEAD_OHM_UM / w
 
 
 def rppd_geometry(ohms, widths=RPPD_WIDTHS_UM):
@@ -48,7 +62,29 @@ def rppd_geometry(ohms, widths=RPPD_WIDTHS_UM):
                        f"{RPPD_MIN_UM:g} um or more")
 
 
-def cmim_farads(w_um, l_um):
+def cmim_farads(w_um, l_um, corner="tt"):
+    """The cap_cmim subcircuit scales its area term by the corner and keeps its edge term."""
     w = _size("cap_cmim width (um)", w_um, 0.0)
     length = _size("cap_cmim length (um)", l_um, 0.0)
-    return CMIM_AREA_F_UM2 * w * length + CMIM_EDGE_F_UM * 2 * (w + length)
+    area = CMIM_AREA_F_UM2 * _corner(corner, CMIM_AREA_BY_CORNER)
+    return area * w * length + CMIM_EDGE_F_UM * 2 * (w + length)
+
+
+def cmim_side(farads, grid_um=0.05):
+    """Side of a square cap_cmim at cap_typ, on the grid, nearest to the capacitance."""
+    target = _size("capacitance (F)", farads, 0.0)
+    a, b = CMIM_AREA_F_UM2, 4 * CMIM_EDGE_F_UM
+    side = (-b + math.sqrt(b * b + 4 * a * target)) / (2 * a)
+    return round(round(side / grid_um) * grid_um, 3)
+
+
+def gate_ohms(finger_um, l_um, fingers, corner="tt"):
+    """Gate resistance of a device whose fingers are contacted at one end, all fingers in parallel.
+
+    A distributed gate contacted at one end acts as a third of its end-to-end resistance.
+    """
+    finger = _size("finger width (um)", finger_um, 0.0)
+    length = _size("gate length (um)", l_um, 0.0)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise PassiveError(f"finger count must be a whole number of one or more, found {fingers!r}")
+    return _corner(corner, GATE_SHEET_BY_CORNER) * finger / length / 3 / fingers

@@ -30,7 +30,7 @@ NODES = {
     "v_ifn":  "v(if_n)",
 }
 
-FIGURES = ("bare_db", "divided_db", "division_db", "simulated_db")
+FIGURES = ("bare_db", "divided_db", "division_db", "simulated_db", "lo_db")
 
 
 class PredictionError(RuntimeError):
@@ -80,24 +80,24 @@ def simulated_gain(cells, folder, corner=CORNER, vdd=VDD):
 
 def _finger(sizes, key):
     finger = sizes["w_um"] / sizes["ng"]
-    reference = tables.W_REF_UM / tables.NG_REF
-    if abs(finger - reference) > 1e-9:
-        raise PredictionError(f"{key} has {finger:g} um fingers, and the tables hold {reference:g} um fingers only")
+    try:
+        return tables.FINGERS_UM[tables.finger_index(finger)]
+    except tables.TableError:
+        axis = ", ".join(f"{width:g}" for width in tables.FINGERS_UM)
+        raise PredictionError(f"{key} has {finger:g} um fingers, off the table axis {axis} um") from None
 
 
 def _device(table, sizes, vgs, vds):
-    figures = table.at(sizes["l_um"] * 1e-6, vgs, vds)
+    figures = table.at(sizes["l_um"] * 1e-6, vgs, vds, sizes["w_um"] / sizes["ng"])
     width = sizes["w_um"] * 1e-6
-    return {name: width * figures[name] for name in ("gm", "gds", "gmb", "cgs", "cgd", "cdg", "cdb")}
+    return {name: width * figures[name] for name in ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdg", "cdb")}
 
 
-def predict(data, op, folder=tables.FOLDER, corner=CORNER):
-    """Bare and divided square-wave gain at the operating point, device figures from the tables."""
+def gain_at(data, op, nmos, pmos, corner=CORNER):
+    """Bare and divided square-wave gain at the operating point, with the passives of the corner."""
     gm_cell, switch, mixer = data["gm"], data["switch"]["nmos"], data["mixer"]
     for key, sizes in (("gm.nmos", gm_cell["nmos"]), ("gm.pmos", gm_cell["pmos"]), ("switch.nmos", switch)):
         _finger(sizes, key)
-    nmos = tables.load("sg13_lv_nmos", corner, 27, folder)
-    pmos = tables.load("sg13_lv_pmos", corner, 27, folder)
     params = ngspice.conditions(corner)
     f_rf, f_if = params["f_rf"], abs(params["f_rf"] - params["f_lo"])
 
@@ -107,7 +107,7 @@ def predict(data, op, folder=tables.FOLDER, corner=CORNER):
     inverter = {name: lower[name] + upper[name] for name in lower}
 
     # switch pair on src_p, its source junctions taken as drain junctions at the same reverse bias
-    rl = passives.rppd_ohms(**data["load"]["rl"]) / 2
+    rl = passives.rppd_ohms(**data["load"]["rl"], corner=corner) / 2
     pair = {"g": 0.0, "cp": 0.0, "cout": 0.0}
     for gate, drain in (("v_gp", "v_ifp"), ("v_gn", "v_ifn")):
         vgs, vds = op[gate] - op["v_src"], op[drain] - op["v_src"]
@@ -117,29 +117,55 @@ def predict(data, op, folder=tables.FOLDER, corner=CORNER):
         pair["cp"] += unit["cgs"] + junction
         pair["cout"] += unit["cdb"]
 
-    rf = passives.rppd_ohms(**gm_cell["rf"])
-    rb = passives.rppd_ohms(**mixer["rb"])
-    cc = passives.cmim_farads(**mixer["cc"])
+    rf = passives.rppd_ohms(**gm_cell["rf"], corner=corner)
+    rb = passives.rppd_ohms(**mixer["rb"], corner=corner)
+    cc = passives.cmim_farads(**mixer["cc"], corner=corner)
     ratio = equations.division(f_rf, inverter["gm"], inverter["gds"], inverter["cgd"], inverter["cdg"],
                                inverter["cdb"], rf, cc, rb, pair["cp"], pair["g"])
     load = abs(1 / (1 / rl + 2j * math.pi * f_if * (params["cl_if"] + pair["cout"])))
     bare = equations.gain_db(inverter["gm"], rl)
     return {
-        "gm_s":        inverter["gm"],
-        "gds_s":       inverter["gds"],
-        "cgd_f":       inverter["cgd"],
-        "cdg_f":       inverter["cdg"],
-        "cdb_f":       inverter["cdb"],
-        "gsw_s":       pair["g"],
-        "cp_f":        pair["cp"],
-        "rf_ohm":      rf,
-        "rb_ohm":      rb,
-        "cc_f":        cc,
-        "rl_ohm":      rl,
-        "bare_db":     bare,
-        "division_db": 20 * math.log10(abs(ratio)),
-        "divided_db":  equations.gain_db(inverter["gm"] * abs(ratio), load),
+        "gm_s":         inverter["gm"],
+        "gds_s":        inverter["gds"],
+        "cgg_f":        inverter["cgg"],
+        "cgd_f":        inverter["cgd"],
+        "cdg_f":        inverter["cdg"],
+        "cdb_f":        inverter["cdb"],
+        "gsw_s":        pair["g"],
+        "cp_f":         pair["cp"],
+        "rf_ohm":       rf,
+        "rb_ohm":       rb,
+        "cc_f":         cc,
+        "rl_ohm":       rl,
+        "load_s":       equations.switch_branch(f_rf, cc, rb, pair["cp"], pair["g"]),
+        "switch_ratio": abs(ratio),
+        "bare_db":      bare,
+        "division_db":  20 * math.log10(abs(ratio)),
+        "divided_db":   equations.gain_db(inverter["gm"] * abs(ratio), load),
     }
+
+
+def predict(data, op, folder=tables.FOLDER, corner=CORNER, vdd=VDD):
+    """The gain at the operating point, device figures from the tables of the corner.
+
+    The divided gain takes the LO's finite steering of the sizer's model on top
+    of the square-wave division.
+    """
+    from . import sizing
+
+    nmos = tables.load("sg13_lv_nmos", corner, 27, folder)
+    pmos = tables.load("sg13_lv_pmos", corner, 27, folder)
+    record = gain_at(data, op, nmos, pmos, corner)
+    try:
+        pair = sizing.switch_bias(lambda _: (nmos, pmos), data, corner, vdd, op["v_gp"])
+    except sizing.BiasError as error:
+        raise PredictionError(f"the switch pair has no bias on the tables ({error})") from None
+    factor = sizing.lo_factor(record, pair, ngspice.conditions(corner)["f_rf"])
+    record["square_db"] = record["divided_db"]
+    record["lo_db"] = 20 * math.log10(factor)
+    record["divided_db"] = record["square_db"] + record["lo_db"]
+    record["load_s"] = [record["load_s"].real, record["load_s"].imag]
+    return record
 
 
 # ------------------------------------------------------------------------------
@@ -219,6 +245,7 @@ def check(record, limit_db=LIMIT_DB):
     lines = [
         f"bare square-wave gain     {record['bare_db']:7.2f} dB",
         f"current division          {record['division_db']:7.2f} dB",
+        f"LO steering               {record['lo_db']:7.2f} dB",
         f"predicted, divided        {record['divided_db']:7.2f} dB",
         f"simulated, schematic      {record['simulated_db']:7.2f} dB",
         "extracted                 " + (f"{extracted:7.2f} dB" if extracted is not None else "no extracted run"),

@@ -14,10 +14,10 @@ alymixsizer/tables.py. The equations are in alymixsizer/equations.py.
 Each device is swept at the corners tt, ss and ff (mos_tt, mos_ss and
 mos_ff of cornerMOSlv.lib) and at 27 C, -40 C and 85 C, which gives nine
 tables a device. The temperatures other than 27 C serve the crossing study
-(architecture section 6.4). One ngspice run covers one device at one corner
-and temperature. It places one reference device for each length on a
-common gate and drain, with source and bulk at ground (VSB = 0), and runs a
-nested DC sweep of the gate and drain sources. The PMOS is swept with
+(architecture section 6.4). One ngspice run covers one device at one
+corner, temperature and finger width. It places one reference device for
+each length on a common gate and drain, with source and bulk at ground
+(VSB = 0), and runs a nested DC sweep of the gate and drain sources. The PMOS is swept with
 negative gate and drain voltages, and its table holds magnitudes.
 
 The grid is given in the following table.
@@ -28,6 +28,8 @@ The grid is given in the following table.
 
    * - Axis
      - Points
+   * - Finger width
+     - 5, 10 and 20 um
    * - L
      - 0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7, 0.8 and 1.0 um
    * - \|VGS\|
@@ -35,38 +37,78 @@ The grid is given in the following table.
    * - \|VDS\|
      - 0.05 V to 1.35 V in steps of 50 mV (27 points)
 
-The reference device has W = 10 um in two fingers of 5 um, as mixer_gm
-draws its transistors. With an even finger count the kit's model gives a
-drain area of W z2 / 2, which does not depend on the count, so the drain
-capacitance per width of the table holds for any even finger count of 5 um
-fingers. The sweep starts at 0.1 V because at VGS = 0 the gate-induced
-drain leakage makes gm negative at high VDS at ss and -40 C.
+The reference device of a finger width F has W = 2F in two fingers. With
+an even finger count the kit's model gives a drain area of W z2 / 2, which
+does not depend on the count, so the drain capacitance per width of the
+table holds for any even finger count of that finger width. The kit's PSP
+model gives a current per width that changes with the finger width, while
+the finger count at one finger width changes nothing. The finger width is
+therefore an axis of every stored quantity, the capacitances included,
+because the drain perimeter per width changes with it. At L = 0.3 um,
+\|VGS\| = 0.424 V, \|VDS\| = 0.6 V, tt and 27 C the NMOS tables give
+ID/W of 9.05, 11.03 and 13.47 uA/um at 5, 10 and 20 um fingers, as in
+architecture section 5.2. The PMOS gives 0.81 and 0.79 uA/um at 5 and
+10 um but 0.33 uA/um at 20 um, because its threshold voltage is 44 mV
+higher with 20 um fingers. The sweep starts at 0.1 V because at VGS = 0
+the gate-induced drain leakage makes gm negative at high VDS at ss and
+-40 C.
 
-Each run has its own folder under build/tables/runs/ with the kit's
-.spiceinit, PDK set to ihp-sg13g2 and one thread. The runs share the cores
-through a pool of at most as many workers as the process may use, which is
-the count that nproc prints and that taskset narrows; ``--jobs`` sets fewer.
+Each run has its own folder under build/tables/runs/ (for example
+sg13_lv_nmos_tt_27C_10um/) with the kit's .spiceinit, PDK set to
+ihp-sg13g2 and one thread. The runs share the cores through a pool of at
+most as many workers as the process may use, which is the count that nproc
+prints and that taskset narrows; ``--jobs`` sets fewer.
 A run is bounded by its point count, and a run whose output lacks a point, a
-column or a positive current fails the whole build, which then writes no
-table.
+column, a positive current or a positive noise density fails the whole
+build, which then writes no table. The tables are compressed in the same
+pool once every run has finished.
+
+One run takes about 0.8 s on one core, and a whole build of 54 runs costs
+about 50 core-seconds. The build times of the command below on this machine
+(8 cores, ngspice 45), as the command prints them, are listed in the
+following table for two builds each on four cores (taskset -c 4-7) and on
+two cores (taskset -c 0,1).
+
+.. code-block:: sh
+
+   .venv/bin/python -m alymixsizer tables --out build/tables --jobs 4
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cores
+     - Workers
+     - First build (s)
+     - Second build (s)
+   * - 4
+     - 4
+     - 15.1
+     - 14.8
+   * - 2
+     - 2
+     - 25.4
+     - 27.4
 
 Each table is a compressed NumPy archive build/tables/DEVICE_CORNER_TC.npz
-(for example sg13_lv_nmos_ss_-40C.npz). Beside the data it stores the grid,
-the device, the corner, the temperature, the reference width and finger
-count, and the kit version. The kit version is a digest of the model files
-that fix the tables (cornerMOSlv.lib, sg13g2_moslv_mod.lib,
-sg13g2_moslv_parm.lib and psp103.osdi), because the kit carries no version
-number of its own. A table whose digest differs from the installed kit is
-refused.
+(for example sg13_lv_nmos_ss_-40C.npz) of format 2. Every quantity is an
+array over finger width, L, VGS and VDS, in that order. Beside the data the
+archive stores the four axes (finger_um, l_um, vgs and vds), the device,
+the corner, the temperature, the finger count of the reference device and
+the kit version. The kit version is a digest of the model files that fix
+the tables (cornerMOSlv.lib, sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib
+and psp103.osdi), because the kit carries no version number of its own. A table whose digest differs from the installed kit is
+refused, and so is a table of another format, such as a table of format 1,
+which holds 5 um fingers only and has no finger axis.
 
 
 2 Quantities
 ============
 
 The quantities of every grid point are listed in the following table. The
-currents, conductances and capacitances are stored per metre of width. The
-capacitances are sums of PSP operating-point values, chosen so that each
-equals what an AC run sees at the terminals.
+currents, conductances, capacitances and noise densities are stored per
+metre of width. The capacitances are sums of PSP operating-point values,
+chosen so that each equals what an AC run sees at the terminals.
 
 .. list-table::
    :header-rows: 1
@@ -99,6 +141,12 @@ equals what an AC run sees at the terminals.
    * - cdb
      - F/m
      - cjd + cbd, the drain junction and the intrinsic drain-bulk term
+   * - sid
+     - A^2/(Hz m)
+     - sid, the white channel noise of the drain current
+   * - sfl
+     - A^2/(Hz m)
+     - sfl, the flicker noise of the drain current at 1 Hz
 
 PSP reports its intrinsic cgd and cdg without the overlap, so the overlap
 terms are added; without them the Miller capacitance of architecture
@@ -108,29 +156,49 @@ input, and cdg is the current that the input drives into the output. Both
 are kept for that reason. The lookups derive gm/ID, gm/gds and
 fT = gm / (2 pi cgg) from the stored values.
 
+The noise densities are one-sided. The drain current noise at a frequency
+f is sid + sfl / f, and the flicker corner lies at sfl / sid. A noise
+analysis of the NMOS with 10 um fingers at the bias of section 1, with the
+drain current read through a current-controlled voltage source, gave
+sid + sfl / f within 0.7% from 1 kHz to 1 GHz. At that bias the corner
+lies at 5.7 MHz for the NMOS and at 1.1 MHz for the PMOS, both with 10 um
+fingers. Both densities are positive at every grid point of both devices.
+
 
 3 Lookups
 =========
 
-``Table.at(l, vgs, vds)`` interpolates every quantity at a length in metres
-and at \|VGS\| and \|VDS\| in volts. The interpolation is cubic on the grid
-(scipy RegularGridInterpolator). Currents and conductances are interpolated
-on a log scale because they span decades in weak inversion. A point outside
-the swept grid is an error and is never extrapolated.
+``Table.at(l, vgs, vds, finger)`` interpolates every quantity at a length
+in metres, at \|VGS\| and \|VDS\| in volts and at a finger width in um.
+The interpolation is cubic over L, VGS and VDS within the finger width
+(scipy RegularGridInterpolator). The finger width is never interpolated. It
+must lie on the axis within 1e-6 um, and any other width is an error that
+names the width and the axis. Currents, conductances and noise densities
+are interpolated on a log scale because they span decades in weak
+inversion. A point outside the swept grid is an error and is never
+extrapolated. The spline of a quantity at a finger width is fitted when a
+lookup first needs it.
 
-``Table.at_gmid(l, gm_id, vds)`` finds the gate voltage at which gm/ID
-equals the target. It evaluates gm/ID along the VGS axis at the given
+``Table.values(name, finger, l, vgs, vds)`` returns one quantity at one
+length and finger width over arrays of \|VGS\| and \|VDS\|, which are
+broadcast against each other, in one call of the interpolator. It is meant
+for the inner loops of the sizer. Its values equal those of ``Table.at``,
+and it applies the same range checks to every element.
+
+``Table.at_gmid(l, gm_id, vds, finger)`` finds the gate voltage at which
+gm/ID equals the target. It evaluates gm/ID along the VGS axis at the given
 length and VDS, takes the branch above the peak, which falls with VGS, and
 solves for the target between the two grid points that bracket it. A
 target above the peak or below the lowest value of that branch is an
 error.
 
 From the command line, ``alymixsizer gmid`` prints the figures of one
-lookup, as in the example below.
+lookup, as in the example below. The finger width in um is required and
+must be one of the axis.
 
 .. code-block:: sh
 
-   alymixsizer gmid --device sg13_lv_nmos --l 0.3u --gmid 15 --vds 0.6
+   alymixsizer gmid --device sg13_lv_nmos --l 0.3u --gmid 15 --vds 0.6 --finger 10
 
 
 4 Equations
@@ -179,9 +247,9 @@ The figures below were printed by
 
 after ``make tables``, on this machine (8 cores, ngspice 45).
 
-The table lookups were compared with an operating point and with two AC
-runs at 1 MHz of the reference device (W = 10 um, two fingers), one with
-the AC source on the gate and one with it on the drain. The bias lies
+The table lookups at 5 um fingers were compared with an operating point
+and with two AC runs at 1 MHz of the reference device (W = 10 um, two
+fingers), one with the AC source on the gate and one with it on the drain. The bias lies
 between grid points in all three axes (L = 0.32 um, \|VGS\| = 0.612 V,
 \|VDS\| = 0.63 V); the capacitances were compared once more at a grid
 point (L = 0.3 um, \|VGS\| = \|VDS\| = 0.6 V). The errors of the table
@@ -248,10 +316,57 @@ against ngspice are listed in the following table.
      - not run
      - not run
 
-The tests allow 2% on gm, gds and ID and 5% on the capacitances. The NMOS
-cdg of the table lies 2.7% below the AC figure, and as much at the grid
-point, so the difference comes from the sum of operating-point values
-(cdg + cgdol) and not from the interpolation. Its cause was not found. It
+At the bias between grid points the noise densities of the table differ
+from the operating point by -0.015% (sid) and +0.084% (sfl) for the NMOS
+and by -0.013% and -0.014% for the PMOS.
+
+The lookups at 10 um fingers were compared with an operating point and the
+same two AC runs of a device with W = 20 um in two fingers, at the bias of
+section 1 (L = 0.3 um, \|VGS\| = 0.424 V, \|VDS\| = 0.6 V, tt and 27 C).
+The errors are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12 12
+
+   * - Device
+     - ID
+     - gm
+     - gds
+     - cgg
+     - cgd
+     - cdb
+     - sid
+     - sfl
+   * - NMOS
+     - +0.001%
+     - +0.002%
+     - 0.000%
+     - -0.001%
+     - 0.000%
+     - 0.000%
+     - +0.009%
+     - -0.005%
+   * - PMOS
+     - -0.001%
+     - -0.001%
+     - -0.005%
+     - -0.028%
+     - 0.000%
+     - 0.000%
+     - -0.011%
+     - -0.007%
+
+The test allows 0.5% on each of them. Read at 5 um or at 20 um fingers
+instead, the table misses the ID of that device by -18.0% and +22.1% for
+the NMOS and by +2.3% and -58.4% for the PMOS, and the test checks that
+the wrong finger width misses ID, gm and sfl by more than twice the limit.
+
+At 5 um fingers the tests allow 2% on gm, gds, ID and the noise densities
+and 5% on the capacitances. The NMOS cdg of the table lies 2.7% below the
+AC figure, and as much at the grid point, so the difference comes from the
+sum of operating-point values (cdg + cgdol) and not from the
+interpolation. Its cause was not found. It
 is within the 5% limit, and the division test below, which uses the table
 Cdg, agrees with its AC run within 0.2 dB.
 

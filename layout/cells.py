@@ -67,25 +67,27 @@ class Row:
 class Group:
     """Rows of one transistor type for the left half, right-aligned at the axis."""
 
-    def __init__(self, layout, kind, sizes, bottom):
+    def __init__(self, layout, kind, sizes):
         # design.load has checked the finger count and the finger width's grid
-        finger = round(sizes["w_um"] / sizes["ng"], 2)
-        counts = _split(sizes["ng"])
-        devices = {count: Mos(layout, kind, finger, sizes["l_um"], count) for count in sorted(set(counts))}
+        self.finger = round(sizes["w_um"] / sizes["ng"], 2)
+        self.counts = _split(sizes["ng"])
+        self.devices = {count: Mos(layout, kind, self.finger, sizes["l_um"], count)
+                        for count in sorted(set(self.counts))}
 
         self.kind = kind
-        self.finger = finger
-        self.sources, self.drains = _straps(finger)
-        below, self.side = (0.30, 0.18) if kind == "pmos" else (0.18, 0.0)
+        self.sources, self.drains = _straps(self.finger)
+        self.below, self.side = (0.30, 0.18) if kind == "pmos" else (0.18, 0.0)
+        self.width = max(device.width for device in self.devices.values())
 
-        y = bottom + below
+    def place(self, bottom, width):
+        """Stacks the rows from bottom, inside content that spans width from the axis."""
+        y = bottom + self.below
         self.rows = []
-        for count in counts:
-            device = devices[count]
+        for count in self.counts:
+            device = self.devices[count]
             self.rows.append(Row(device, -AXIS_GAP / 2 - device.width, snap(y)))
-            y += finger + ROW_GAP
-        self.width = max(device.width for device in devices.values())
-        reach = AXIS_GAP / 2 + self.width + self.side
+            y += self.finger + ROW_GAP
+        reach = AXIS_GAP / 2 + width + self.side
         self.content = box(-reach, bottom, reach, self.rows[-1].top + BAR_METAL[1])
 
 
@@ -169,19 +171,24 @@ def mixer_gm(layout, design):
     whole = Canvas(cell)
     halves = [(whole, "rf_p", "out_n"), (whole.mirror(), "rf_n", "out_p")]
 
+    # both rings span the wider group, so no line crosses a ring's Metal3 side
+    lower = Group(layout, "nmos", nmos)
+    upper = Group(layout, "pmos", pmos)
+    width = max(lower.width, upper.width)
+
     # NMOS group in the substrate ring
-    lower = Group(layout, "nmos", nmos, PSD_OVERHANG + RING_WIDTH + RING_CLEARANCE)
+    lower.place(PSD_OVERHANG + RING_WIDTH + RING_CLEARANCE, width)
     substrate = substrate_ring(whole, lower.content.enlarged(RING_CLEARANCE, RING_CLEARANCE))
 
     # PMOS group in the well ring
     well_bottom = substrate.outer.top + WELL_SPACE
-    upper = Group(layout, "pmos", pmos, well_bottom + WELL_OVERHANG + RING_WIDTH + RING_CLEARANCE)
+    upper.place(well_bottom + WELL_OVERHANG + RING_WIDTH + RING_CLEARANCE, width)
     well = well_ring(whole, upper.content.enlarged(RING_CLEARANCE, RING_CLEARANCE))
     if abs(well.edge.bottom - well_bottom) > 1e-6:
         raise LayoutError("the well ring does not sit where the floorplan put it")
     whole.box("pSD", upper.content)
 
-    lines = _lines(max(lower.width, upper.width))
+    lines = _lines(width)
     for group in (lower, upper):
         for canvas, _, _ in halves:
             for row in group.rows:

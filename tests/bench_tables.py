@@ -14,6 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from alymixsizer import tables    # noqa: E402
 
+FINGER = 5.0
+
 
 def build_time(folder, jobs):
     start = time.perf_counter()
@@ -29,14 +31,14 @@ def lookup_rate(table, count, seed):
 
     start = time.perf_counter()
     for length, vgs, vds in points:
-        table.at(length * 1e-6, vgs, vds)
+        table.at(length * 1e-6, vgs, vds, FINGER)
     plain = count / (time.perf_counter() - start)
 
     # gm/ID targets inside the falling branch of every length at VDS = 0.6 V
     targets = generator.uniform((6.0, 0.2), (18.0, 1.0), size=(count // 10, 2))
     start = time.perf_counter()
     for gm_id, length in targets:
-        table.at_gmid(length * 1e-6, gm_id, 0.6)
+        table.at_gmid(length * 1e-6, gm_id, 0.6, FINGER)
     inverse = len(targets) / (time.perf_counter() - start)
     return plain, inverse
 

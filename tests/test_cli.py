@@ -19,7 +19,7 @@ TABLES = ROOT / "build" / "tables"
 PYTHON = ROOT / ".venv" / "bin" / "python"
 
 ZIN    = ["zin", "--gm", "48.31m", "--rout", "105.4"]
-GMID   = ["--l", "0.3u", "--gmid", "15", "--vds", "0.6"]
+GMID   = ["--l", "0.3u", "--gmid", "15", "--vds", "0.6", "--finger", "10"]
 
 
 def outcome(argv, capsys):
@@ -54,12 +54,12 @@ def test_zin_prints_both_resistors(capsys):
 
 @pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
 def test_gmid_prints_the_table_vgs(capsys, device):
-    expected = table(device).at_gmid(0.3e-6, 15.0, 0.6)
+    expected = table(device).at_gmid(0.3e-6, 15.0, 0.6, 10.0)
 
     code, stdout, stderr = outcome(["gmid", "--device", device] + GMID + ["--tables", str(TABLES)], capsys)
     assert code == 0
     assert stderr == ""
-    assert stdout.startswith(f"{device} at tt, 27 C, L = 0.3 um, VDS = 0.6 V\n")
+    assert stdout.startswith(f"{device} at tt, 27 C, L = 0.3 um, 10 um fingers, VDS = 0.6 V\n")
     vgs = re.search(r"^\s*VGS\s+(\S+) V$", stdout, re.MULTILINE)
     gm_id = re.search(r"^\s*gm/ID\s+(\S+) 1/V$", stdout, re.MULTILINE)
     assert vgs and gm_id
@@ -70,7 +70,7 @@ def test_gmid_prints_the_table_vgs(capsys, device):
 # The units by hand: 1 A/m is 1 uA/um and 1 F/m is 1e9 fF/um
 @pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
 def test_gmid_prints_the_figures_in_their_units(capsys, device):
-    point = table(device).at_gmid(0.3e-6, 15.0, 0.6)
+    point = table(device).at_gmid(0.3e-6, 15.0, 0.6, 10.0)
     code, stdout, _ = outcome(["gmid", "--device", device] + GMID + ["--tables", str(TABLES)], capsys)
     assert code == 0
     printed = {name: float(value) for name, value in re.findall(r"^\s+(\S+)\s+(\S+)", stdout, re.MULTILINE)}
@@ -97,10 +97,13 @@ def check_one_line(code, stderr, words):
     (["zin", "--gm", "48.31x", "--rout", "105.4", "--zin", "25"], "'48.31x' is not a number"),
     (["zin", "--gm", "48.31m", "--zin", "25"],                    "required: --rout"),
     (["gmid", "--device", "nokit"] + GMID,                        "invalid choice: 'nokit'"),
+    (["gmid", "--device", "sg13_lv_nmos"] + GMID[:-1] + ["7"],    "invalid choice: 7.0 (choose from 5.0, 10.0, 20.0)"),
+    (["gmid", "--device", "sg13_lv_nmos"] + GMID[:-2],            "required: --finger"),
     (ZIN + ["--zin", "10"],                                       "needs RF = -"),
     (["tables", "--jobs", "0"],                                   "'0' is less than one"),
     (["tables", "--jobs", "two"],                                 "'two' is not a whole number"),
-], ids=["garbled-number", "missing-option", "unknown-device", "negative-rf", "zero-jobs", "garbled-jobs"])
+], ids=["garbled-number", "missing-option", "unknown-device", "finger-off-axis", "missing-finger", "negative-rf",
+        "zero-jobs", "garbled-jobs"])
 def test_bad_arguments_give_one_line_and_code_2(capsys, argv, words):
     code, stdout, stderr = outcome(argv, capsys)
     check_one_line(code, stderr, words)
@@ -108,7 +111,8 @@ def test_bad_arguments_give_one_line_and_code_2(capsys, argv, words):
 
 def test_gmid_above_the_peak_gives_one_line(capsys):
     table("sg13_lv_nmos")
-    argv = ["gmid", "--device", "sg13_lv_nmos", "--l", "0.3u", "--gmid", "40", "--vds", "0.6", "--tables", str(TABLES)]
+    argv = ["gmid", "--device", "sg13_lv_nmos", "--l", "0.3u", "--gmid", "40", "--vds", "0.6", "--finger", "5",
+            "--tables", str(TABLES)]
     code, stdout, stderr = outcome(argv, capsys)
     check_one_line(code, stderr, "gm/ID = 40 lies outside")
     assert stdout == ""

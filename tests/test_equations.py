@@ -202,8 +202,8 @@ def inverter_deck(title, widths, load, analysis):
 
 def table_figures(devices, widths, values):
     vin, vout = values["vin_op"], values["vout_op"]
-    nmos = devices["sg13_lv_nmos"].at(L, vin, vout)
-    pmos = devices["sg13_lv_pmos"].at(L, VDD - vin, VDD - vout)
+    nmos = devices["sg13_lv_nmos"].at(L, vin, vout, FINGER * 1e6)
+    pmos = devices["sg13_lv_pmos"].at(L, VDD - vin, VDD - vout, FINGER * 1e6)
     wn, wp = widths
     return {name: wn * nmos[name] + wp * pmos[name] for name in ("gm", "gds", "cgd", "cdg", "cdb")}
 

@@ -2,6 +2,7 @@
 # test_layout.py    Layout generator run under klayout -zz
 # ==============================================================================
 
+import json
 import os
 import subprocess
 from pathlib import Path
@@ -73,6 +74,22 @@ def test_same_design_gives_the_same_gds(gds, tmp_path):
     run = build(ROOT / "design" / "mixer.json", again)
     assert run.returncode == 0, run.stderr
     assert again.read_bytes() == gds.read_bytes()
+
+
+def test_lines_keep_their_space_when_the_nmos_rows_are_narrower(tmp_path):
+    design = json.loads((ROOT / "design" / "mixer.json").read_text())
+    design["gm"]["nmos"] = {"w_um": 200.0, "l_um": 0.3, "ng": 10}
+    design["gm"]["pmos"] = {"w_um": 400.0, "l_um": 0.3, "ng": 20}
+    path = tmp_path / "mixer.json"
+    path.write_text(json.dumps(design))
+    out = tmp_path / "mixer_gm.gds"
+    run = build(path, out)
+    assert run.returncode == 0, run.stderr
+
+    layout, top, _ = labels(out)
+    metal3 = db.Region(top.begin_shapes_rec(layout.layer(30, 0)))
+    # M3.b, 0.21 um in database units
+    assert metal3.space_check(210).is_empty()
 
 
 # ------------------------------------------------------------------------------

@@ -13,7 +13,8 @@ from design_cases import BAD_DESIGNS
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases"
-DESIGN = ROOT / "design" / "mixer.json"
+DESIGN = ROOT / "tests" / "cases" / "design_hand.json"
+SIZED  = ROOT / "design" / "mixer.json"
 
 CELLS = {
     "mixer_gm":     "vdd vss rf_p rf_n out_p out_n",
@@ -119,9 +120,16 @@ def test_no_project_subcircuit_instance_carries_m(written):
     assert found == PROJECT - {"mixer", "gm_load"}
 
 
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sized")
+    netlist.write(SIZED.relative_to(ROOT), folder / "cells", bench_dir=folder / "benches")
+    return folder
+
+
 @pytest.mark.parametrize("name", COMMITTED)
-def test_committed_netlist_matches_design(written, name):
-    assert (written / name).read_text().replace(str(ROOT) + "/", "") == (ROOT / name).read_text()
+def test_committed_netlist_matches_design(sized, name):
+    assert (sized / name).read_text() == (ROOT / name).read_text()
 
 
 @pytest.mark.parametrize("cell, copy", COPIES.items())

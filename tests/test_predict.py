@@ -14,6 +14,7 @@ from alymixsizer.cli import main
 RECORD = {
     "bare_db":      23.86,
     "division_db":  -7.59,
+    "lo_db":        -1.06,
     "divided_db":   16.27,
     "simulated_db": 15.35,
     "extracted_db": None,
@@ -71,6 +72,7 @@ def test_missing_record_fails(tmp_path):
     (json.dumps(record(divided_db="16.27")), "key divided_db: expected a finite number"),
     (json.dumps(record(division_db=True)), "key division_db: expected a finite number"),
     (json.dumps(record(bare_db=math.nan)), "key bare_db: expected a finite number"),
+    (json.dumps({k: v for k, v in RECORD.items() if k != "lo_db"}), "key lo_db: expected a finite number"),
     (json.dumps(record(extracted_db="13.65")), "key extracted_db: expected a finite number or null"),
 ])
 def test_garbled_record_fails(tmp_path, text, words):
@@ -131,6 +133,11 @@ def test_garbled_extracted_gain_fails(tmp_path, value):
 
 def test_prediction_refuses_fingers_the_tables_do_not_hold(tmp_path):
     data = design.load("design/mixer.json")
-    data["gm"]["nmos"]["ng"] = 20
-    with pytest.raises(predict.PredictionError, match="gm.nmos has 10 um fingers, and the tables hold 5 um fingers only"):
+    data["gm"]["nmos"].update(w_um=200.0, ng=25)
+    with pytest.raises(predict.PredictionError, match="gm.nmos has 8 um fingers, off the table axis 5, 10, 20 um"):
         predict.predict(data, {})
+
+
+@pytest.mark.parametrize("count, finger", [(40, 5.0), (20, 10.0), (10, 20.0)])
+def test_prediction_takes_every_finger_width_of_the_table_axis(count, finger):
+    assert predict._finger({"w_um": 200.0, "l_um": 0.3, "ng": count}, "gm.nmos") == finger

@@ -15,6 +15,7 @@ from alymixsizer import design, ngspice, passives, study
 ROOT    = Path(__file__).resolve().parents[1]
 LIMITS  = ROOT / "signoff" / "mixer.limits.toml"
 DESIGN  = ROOT / "design" / "mixer.json"
+STUDIED = ROOT / "tests" / "cases" / "design_hand.json"   # the sizing the study ran on
 RECORD  = ROOT / "design" / "rf_study.json"
 CASES   = ROOT / "tests" / "cases"
 
@@ -161,7 +162,7 @@ def worst_point(tmp_path_factory):
     worst = min(point["isolation"], key=lambda sample: sample["db"])
 
     folder = tmp_path_factory.mktemp("study")
-    study.prepare(design.load(DESIGN), chosen["ohms"], folder)
+    study.prepare(design.load(STUDIED), chosen["ohms"], folder)
     f_lo, lo_vpk = ngspice.conditions("tt", LIMITS)["f_lo"], ngspice.conditions("tt", LIMITS)["lo_vpk"]
     bench = folder / "isolation_ac.sp"
     bench.write_text(isolation_ac.as_ac((ROOT / study.ISOLATION_BENCH).read_text(), f_lo))
