@@ -17,7 +17,7 @@ TT      := build/tables/sg13_lv_nmos_tt_27C.npz build/tables/sg13_lv_pmos_tt_27C
 
 .PHONY: all venv tables bench-tables size check-size samplers netlist layout study check-prediction signoff-setup signoff test clean
 
-all: signoff
+all: check-size signoff
 
 # ------------------------------------------------------------------------------
 # Environment

@@ -122,9 +122,9 @@ def suggest(trial, spec):
     low_l, high_l = search["length_um"]
     fingers = list(search["finger_widths_um"])
 
-    def ranged(name, key, log=True):
+    def ranged(name, key):
         low, high = search[key]
-        return trial.suggest_float(name, low, high, log=log)
+        return trial.suggest_float(name, low, high, log=True)
 
     return {
         "feed":             trial.suggest_categorical("feed", list(search["feeds"])),
@@ -342,7 +342,7 @@ def emf_peak(power_dbm, rs_half):
 
 
 def figures(devices, data, corner, vdd, vbias, spec, op=None):
-    """Current, noise, gain, fT and the switch-current ratio at one corner point.
+    """The figures of every judgement at one corner point.
 
     op, when given, is an ngspice operating point with the keys of
     predict.NODES and idd; otherwise the bias comes from the tables.

@@ -22,7 +22,10 @@ simulated values that it quotes.
 Findings R1 to R9 came from the first reading. R10 and R11 came from a
 second reading of the plan after the first extracted cell, and R12 to R16
 from a reading of the rewritten run-time budget (architecture section 4.5)
-against the budgets, and R17 from the first schematic of the full mixer. Each fix tightens the plan or the specification, and no
+against the budgets, and R17 from the first schematic of the full mixer.
+R18 to R21 came from a reading of the changed sections 4.3, 4.5 and 5.2
+after the extracted transconductor was run with the LO on. Each fix
+tightens the plan or the specification, and no
 limit was eased. Section numbers refer to the architecture unless another document
 is named.
 
@@ -33,7 +36,7 @@ is named.
 The findings are listed in the table below with the failing case, its
 severity, the fix and the test or run that covers it, or the pending row of
 signoff/pending that holds it until its part is built. R1 to R9 stand most
-serious first, and R10 to R17 follow them in the order of their reading.
+serious first, and R10 to R21 follow them in the order of their reading.
 
 .. list-table::
    :header-rows: 1
@@ -67,10 +70,14 @@ serious first, and R10 to R17 follow them in the order of their reading.
        Sizing of the mixer, section 7). The P1dB bench runs at all nine
        corner points on the schematic and reads -14.25 dBm at ss and
        1.08 V and -15 dBm at worst (First schematic results of the mixer,
-       section 2). The sizer issue adds the test of the rule just inside
-       and just past its bound; it is not built yet. Row p1db stands in
-       signoff/pending for its extracted item until the top cell is laid
-       out.
+       section 2). The sizer judges the rule in every trial at ff and
+       1.32 V and at ss and 1.08 V, and tests/test_sizing.py holds it just
+       inside and just past its bound at both ends. The sized design meets
+       it at all nine corner points of the schematic verification, worst
+       0.778 at ss and 1.32 V (design/sizing.md section 3), and its P1dB
+       reads -15.75 dBm at worst on the schematic in the whole sign-off run
+       of that landing. Row p1db stands in signoff/pending for its
+       extracted item until the top cell is laid out.
    * - R2 The current and noise rows do not close at the probed point
      - The Rdd probe of section 4.1 draws 3.47 mA at ff and 1.2 V, above
        the 3 mA row before the quad and bias are counted. Scaled to the
@@ -87,14 +94,16 @@ serious first, and R10 to R17 follow them in the order of their reading.
        fT at least twice f_rf at ss, and must show a point that meets both
        rows with margin before layout (section 4.1). A row that cannot be
        met goes through the three recorded attempts of the specification.
-     - The sizing report of the sizer issue gives the worst-corner current
-       and noise with their margins. Row gm_noise is read by the noise
-       bench of mixer_gm, which came with the transconductor cell. The
-       sign-off run of that work reads it on the RC-extracted cell at all
-       nine corner points, at 1.73 nV/rtHz or less (ss, 1.08 V). Row
-       supply_current is read by the gain bench of the full mixer with the
-       LO on, 2.73 mA at ff and 1.2 V on the schematic (First schematic
-       results of the mixer, section 2).
+     - design/sizing.md gives the worst-corner current and noise with
+       their margins. No trial with the Rdd feed closed current and noise
+       together with fT of at least twice f_rf at ss, which is recorded as
+       the first of the three attempts (note Sizer of the mixer, section
+       5). The fallback design closes current and noise with margin and
+       leaves the fT rule unmet at 1.93 GHz. Row supply_current reads
+       2.79 mA at ff and 1.2 V on the schematic, and row gm_noise reads
+       1.80 nV/rtHz at ss and 1.08 V on the RC-extracted mixer_gm in the
+       whole sign-off run of the sizer landing. The PMOS current-source
+       feed is not built and stays for the second attempt.
    * - R3 The gain prediction leaves out the output capacitance
      - The plan divided the RF current between ROUT, RB, Cp and the switch
        1/gm only. At 2.44 GHz the inverter output also carries Cgd with its
@@ -190,9 +199,12 @@ serious first, and R10 to R17 follow them in the order of their reading.
        trial use the pool, with their results joined by corner name. CI
        re-sizes and fails on any difference from the committed
        design/mixer.json (section 5.3).
-     - A test in the sizer issue that sizing with one and with two workers
-       gives byte-identical output, and the re-sizing comparison that CI
-       gains with the sizer. Neither is built yet.
+     - tests/test_sizing.py sizes a short spec with one and with two
+       workers and requires byte-identical files, and ``make check-size``
+       in CI sizes again from spec/mixer.toml and compares design/mixer.json
+       and design/sizing.md. The BLAS thread count and the numpy, scipy and
+       optuna releases are fixed as well (note Sizer of the mixer,
+       section 4).
    * - R7 The noise bench source removes the self-bias or reads high
      - A DC-coupled ideal source holds the gate at the source's DC level
        and turns the NMOS off. A 10 pF coupling capacitor is 1.59 kohm at
@@ -355,9 +367,68 @@ serious first, and R10 to R17 follow them in the order of their reading.
        the gain bench, and the total current, which the row judges, is
        read with the LO on. The margin line of the current budget holds
        the excess of the quad.
-     - Design note Sizing of the mixer, section 7, and row supply_current
-       (2.73 mA at ff and 1.2 V on the schematic). The sizer issue must
-       either model the rectified current or keep the 40% in hand.
+     - The sizer models the rectified current, the mean pair current over
+       32 phases of the LO period, and its supply current agreed with the
+       gain bench within 0.2% at ff and 1.2 V (2.792 mA against 2.789 mA,
+       design/sizing.md section 5). The switch-current rule stays on the
+       LO-off current.
+   * - R18 The 2-core CI would pass 60 min between the top cell and the
+       closure
+     - With levers 1 and 3 alone, the 24635 ns of the full sign-off run at
+       the 166 ms/ns of the transconductor alone take 4089 core-s, 34 min
+       on 2 cores, before the top cell adds its own devices. The plan had
+       put off the finger-width lever to the closure after extraction.
+     - High (budget)
+     - Lever 2 moves before the top cell. The tables gain the finger-width
+       axis, the sizer chooses the finger width within the gate-resistance
+       bound, and mixer_gm is redrawn with it (section 9, step 4). No
+       landing may bring the 2-core CI to 60 min or more.
+     - The sizer judges the fingers of mixer_gm at 120 or fewer and the
+       gate-resistance noise at 0.5 nV/rtHz or less, both tested just
+       inside and just past the bound. The sized mixer_gm has 58 fingers of
+       20 um, passes DRC, LVS and PEX in the whole sign-off run, and its
+       extracted device count and cost per ns are in the note Run time of
+       the benches, section 7, with the 2-core CI time of the landing.
+   * - R19 The 1.0 V gain guard had no extraction allowance
+     - A design at the 7 dB median guard at tt and 1.0 V keeps about
+       5.3 dB after the 1.7 dB that the extracted transconductor alone
+       costs, so fewer than half of the 40 samples reach 6 dB and
+       mc_yield_1v0 reads at most 0.5.
+     - High
+     - The guard is 7 dB plus the extraction allowance, 3 dB until the
+       extracted top cell is measured (sections 4.3 and 4.4).
+     - tests/test_sizing.py holds the guard at 10 dB, just inside and just
+       past it. The sized design reads 11.19 dB at tt and 1.0 V on the
+       schematic (design/sizing.md section 3). The extracted Monte Carlo
+       run waits for the top cell in row mc_yield_1v0.
+   * - R20 The table row left out the capacitances and their finger-width
+       dependence
+     - The division of section 4.3 needs Cgd and the drain capacitances,
+       without which it predicts 1.4 dB to 4.9 dB high. The drain
+       perimeter per width changes with the finger width, so a
+       capacitance read at 5 um fingers is wrong at 10 um.
+     - Medium
+     - The tables hold Cgg, Cgs, Cgd, Cdg and Cdb per width, and the
+       finger-width axis of 5, 10 and 20 um covers every quantity.
+     - tests/test_tables.py holds a lookup at 10 um fingers against a
+       direct operating point of a device drawn with 10 um fingers at
+       architecture section 5.2's point, for ID, gm, gds, cgg, cgd, cdb,
+       sid and sfl, and the ID/W of all three finger widths against that
+       section (note Device tables and mixer equations, section 5).
+   * - R21 Figures and gates of the change disagreed with the rest of the
+       plan
+     - The tt loss was quoted at a step other than the one stated, the
+       lever gate named an isolation allowance that lever 1 did not have
+       and left out the KLU solver's own test, and section 4.2 still asked
+       for a gain product of 2.51, the bare 8 dB.
+     - Low
+     - Each figure names its step and solver, each lever has its own test
+       at its own corners, and section 4.2 asks for 3.55 (11 dB) while the
+       allowance is 3 dB.
+     - The sizer holds the gain at 8 dB plus the 3 dB allowance, 11 dB,
+       tested just inside and just past. The run-time note gives the step
+       and solver of every figure of the redrawn mixer_gm (section 7). The
+       shift tests of levers 1 and 3 come with the top cell.
 
 
 3 Coming work
@@ -411,9 +482,11 @@ the pending rows that each item closes.
    * - Sizer issue
      - Worst-corner sizing with the feed as a variable, the switch-current
        rule, sequential trials and the re-sizing comparison in CI, with the
-       finger-width axis of the tables.
-     - R1, R2, R6
-     - todo:tool:sizer
+       finger-width axis of the tables and mixer_gm redrawn at the chosen
+       finger width.
+     - R1, R2, R6, R17, R18, R19, R20, R21
+     - todo:tool:sizer (closed); the current-source feed stays for the
+       second attempt of R2
    * - Noise-figure bench issue
      - The trrandom command bench, its comparison with the .noise hand
        estimate, and its cost per ns with the sources inserted.

@@ -182,8 +182,11 @@ ngspice 45, load average below 1.3) are listed in the following table.
      - 194
      - 202
 
-One sweep takes about 0.8 s on one core, so the build costs about 15
-core-seconds and ``make tables`` adds under 10 s to CI on 2 cores. A sizing
+The figures above were taken before the tables gained the finger-width
+axis. One sweep takes about 0.8 s on one core, and the build now sweeps
+three finger widths, 54 runs of about 50 core-seconds in all. The 2-core
+CI of project commit 0561e1d printed "18 tables in 22.6 s with 2 workers
+on 2 cores" (section 5), against 9.4 s before the axis. A sizing
 pass that looks up a few hundred points spends about a second in
 ``Table.at``; ``Table.at_gmid`` is ten times slower because it evaluates
 gm/ID along the whole VGS axis before it solves.
@@ -194,74 +197,92 @@ gm/ID along the whole VGS axis before it solves.
 
 Architecture section 4.5 asks every issue that adds a bench or a cell to
 measure the whole CI on 2 cores. The latest measurement was made on a fresh
-clone of project commit 781ecbb (the full mixer on its schematic with the
-gain, P1dB, isolation and Monte Carlo benches, mixer_gm with DRC, LVS, RC
-extraction and its noise bench, the quarter-width and doubled-gm faults,
-``make check-prediction``, the device tables, 374 tests), cloned beside
-../shared, with an empty HOME, on this machine restricted to cores 0 and 1,
-by the following command from the clone's root:
+clone of project commit 0561e1d (the sizer with ``make check-size``, the
+tables with their finger-width axis, mixer_gm redrawn at 20 um fingers,
+and otherwise the content of commit 781ecbb below, with 573 tests), cloned
+beside ../shared, with an empty HOME, on this machine restricted to cores 0
+and 1, by the following command from the clone's root:
 
 .. code-block:: sh
 
-   HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0,1 bash .ci/run
+   HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c "time bash .ci/run"
 
 It ended green, with SIGNOFF OPEN as its verdict because the spec rows of
 the full mixer stay pending for their extracted items. Its figures are
 listed in the following table, beside those of the earlier fresh clones of
-commits e909e75 and 31f2ee4 (the same command) and commit 1a7e9ad, which ran
-``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on the same
-machine. How the total wall time of the 1a7e9ad run was taken is not
-recorded, and the time of ``make tables`` was not taken apart in the run of
-e909e75. The RF study of commit 781ecbb is not part of CI.
+commits 781ecbb, e909e75 and 31f2ee4, which ran
+``HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0,1 bash .ci/run``,
+and commit 1a7e9ad, which ran ``HOME=$(mktemp -d) CI=true taskset -c 0,1
+bash .ci/run`` on the same machine. How the total wall time of the 1a7e9ad
+run was taken is not recorded, and the time of ``make tables`` was not
+taken apart in the run of e909e75. The RF study of commit 781ecbb is not
+part of CI. Cores 5 to 7 of the machine ran other work during the run of
+0561e1d.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 16 16 16
+   :widths: 30 14 14 14 14 14
 
    * - Step
+     - 0561e1d (s)
      - 781ecbb (s)
      - e909e75 (s)
      - 31f2ee4 (s)
      - 1a7e9ad (s)
    * - Whole .ci/run, wall time
+     - 712.6
      - 611.3
      - 563.6
      - 96.3
      - 84.5
    * - ``make tables``, 18 tables with 2 workers
+     - 22.6
      - 9.4
      - not taken
      - 8.4
      - 7.3
    * - ``make test`` in all (venv, tables, netlists, layouts, tests)
+     - 167
      - 128
      - 102
      - 81
      - 69
    * - The tests alone (pytest)
+     - 113.9
      - 76.2
      - 62.9
      - 39.8
      - 32.6
+   * - ``make check-size``, the sizing again from the spec
+     - 143
+     -
+     -
+     -
+     -
    * - ``signoff run signoff/mixer.toml``, wall time
+     - 393
      - 471
      - 458
      - 12
      - 14
    * - The spec check inside it
+     - 370
      - 447
      - 444
      -
      -
    * - The faults check inside it
+     - 22
      - 24
      - not taken
      -
      -
 
-The whole CI of 781ecbb uses 17% of its 60 min, and the run of e909e75 used 16%. The sign-off run now holds the
+The whole CI of 0561e1d uses 20% of its 60 min, and that of 781ecbb used
+17%. The sizing adds 143 s. The spec check took 370 s against 447 s, a
+difference whose cause was not taken apart. The sign-off run holds the
 schematic transients of section 6, about 630 core-s, which on 2 cores take
-most of the 444 s of the spec check. It still holds no extracted transient:
+most of the spec check. It still holds no extracted transient:
 the noise bench, the only one run on an extracted netlist, is a ``.noise``
 analysis. The 3000 core-s of extracted transients of architecture section
 4.5 are therefore still unspent, and section 6 shows that the windows of
@@ -378,3 +399,290 @@ the self-bias of the inverter outputs most. The isolation bench passes at
 20 ns. Every drift of the table was seen on the output nodes of mixer_gm or
 on the switch gates. Each bench checks its own settling in every run, so a
 design that settles more slowly voids its runs rather than passing them.
+
+
+7 Transconductor at the sized finger width
+==========================================
+
+mixer_gm is now sized with 20 um fingers, lever 2 of architecture section
+4.5. Each inverter has an NMOS of 440 um in 22 fingers at L 0.265 um and a
+PMOS of 140 um in 7 fingers at L 0.34 um (design/mixer.json and
+design/sizing.md). The figures of this section were measured on that sizing
+in a scratch copy of the working tree that holds the sizing, the netlists
+and the layout generator of project commit 0561e1d, with its
+cells/mixer_gm.spice and build/gds/mixer_gm.gds. The LVS check of a
+whole sign-off run of the same sizing matches that layout to the schematic
+with 8 devices and 6 ports. The figures were made on this machine (8 cores,
+ngspice 45), with every run pinned to core 6 or core 7 and one ngspice run
+per core, while other work ran on the remaining cores. The load average
+stayed between 1.8 and 3.4 during the runs whose wall times are given
+below. Two runs were first started on core 5, which other work turned out
+to share. One of them ran at 39% of the core and the other was stopped.
+Both were run again on core 6 and core 7, and only those runs are given.
+
+The extracted netlist was written to build/extracted/mixer_gm.spice by
+``signoff extract signoff/mixer.toml mixer_gm`` in 3.2 s, with the
+``parasitics = "rc"`` of signoff/mixer.toml. Its subcircuit is named
+mixer_gm and has the ports of the schematic in the same order. It holds the
+same elements with the same values, and so the same 298.5 fF of wiring, as
+the netlist of the pex check of a whole sign-off run of the same sizing,
+and differs from it only in the numbering of internal nodes. Its contents
+are listed in the following table beside those of the earlier cell with
+5 um fingers of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Extracted netlist
+     - MOS instances
+     - Wire resistors
+     - Capacitors
+   * - Earlier cell, 5 um fingers (section 1)
+     - 240
+     - 1168
+     - 101
+   * - This sizing, 20 um fingers
+     - 58 (44 NMOS, 14 PMOS)
+     - 340
+     - 117
+
+Each MOS instance is one finger of 20 um, so the count is 2 x (22 + 7),
+24% of the earlier 240. The 117 capacitors hold 298.5 fF in all. The
+netlist also holds the three rppd resistors and the cap_cmim of the
+schematic, and it ties three floating nets to ground through 1e15 ohm each.
+
+The gain deck benches/gain.sp was composed by the project's deck composer
+with the extracted mixer_gm in place of its schematic and the rest of the
+mixer at schematic level. The composer writes the corner's .lib lines,
+.param vdd and the conditions of signoff/mixer.limits.toml, with the LO at
+lo_vpk and the RF at prf_ss_dbm. Only the tran line of the deck was changed
+for each variant, and the KLU variants have an ``option klu`` line before it
+in the .control block. ngspice then reports "Using KLU as Direct Linear
+Solver" in its log, and "Using SPARSE 1.3 as Direct Linear Solver" without
+it. The deck of the schematic was composed in the same way with
+cells/mixer_gm.spice. Each variant ran in its own folder with the kit's
+.spiceinit beside the deck. The gain is the ``vcg_db`` of the
+project's conversion function on the tran.txt that the deck writes, at f_rf
+2.44 GHz and f_lo 2.43 GHz, and every run passed its settling check. The
+run of the extracted netlist at ss, 1.08 V, 10 ps and the default solver was
+made by the following commands, from the scratch copy's root. The other runs
+differ only in the corner, the supply, the netlist of mixer_gm, the tran
+line with its solver option, and the core.
+
+.. code-block:: sh
+
+   signoff extract signoff/mixer.toml mixer_gm
+   run=build/runtime7/ss_1.08/ext_10p_default
+   mkdir -p $run
+   cp /opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit $run/
+   .venv/bin/python -c 'from alymixsizer import ngspice; print(ngspice.compose("benches/gain.sp", ["build/extracted/mixer_gm.spice", "cells/mixer_switch.spice", "cells/mixer_load.spice", "cells/mixer.spice"], "ss", 1.08), end="")' > $run/run.sp
+   (cd $run && taskset -c 6 /usr/bin/time -f "%e s %P" env PDK=ihp-sg13g2 ngspice -b run.sp > run.log)
+   .venv/bin/python -c 'from alymixsizer import measure; print(measure.conversion(measure.read_waves("'$run'/tran.txt"), 2.44e9, 2.43e9, "'$run'/tran.txt")["vcg_db"])'
+
+The wall time of a 120 ns transient, its cost per simulated ns and the gain
+of each run are listed in the following table. Every run used 99% or 100%
+of one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 16 16 16
+
+   * - Point
+     - Netlist, step, solver
+     - Wall time (s)
+     - Cost (ms/ns)
+     - Gain (dB)
+   * - tt, 1.2 V
+     - Schematic, 10 ps, default
+     - 4.14
+     - 34.5
+     - 14.838
+   * - tt, 1.2 V
+     - Extracted, 10 ps, default
+     - 20.96
+     - 174.7
+     - 13.121
+   * - tt, 1.2 V
+     - Extracted, 20 ps, default
+     - 10.44
+     - 87.0
+     - 13.156
+   * - tt, 1.2 V
+     - Extracted, 10 ps, KLU
+     - 18.03
+     - 150.2
+     - 13.121
+   * - tt, 1.2 V
+     - Extracted, 20 ps, KLU
+     - 8.81
+     - 73.4
+     - 13.156
+   * - ss, 1.08 V
+     - Schematic, 10 ps, default
+     - 4.12
+     - 34.3
+     - 11.649
+   * - ss, 1.08 V
+     - Extracted, 10 ps, default
+     - 21.58
+     - 179.8
+     - 10.047
+   * - ss, 1.08 V
+     - Extracted, 20 ps, default
+     - 10.40
+     - 86.7
+     - 10.088
+   * - ss, 1.08 V
+     - Extracted, 10 ps, KLU
+     - 16.86
+     - 140.5
+     - 10.047
+   * - ss, 1.08 V
+     - Extracted, 20 ps, KLU
+     - 9.15
+     - 76.2
+     - 10.088
+
+The schematic gain at ss and 1.08 V is the 11.649 dB that the spec check of
+the sign-off run of the same sizing gives as the worst conversion gain on
+the schematic. At 20 ps with KLU the extracted transconductor costs
+73.4 ms/ns at tt and 1.2 V, 56% less than the 166 ms/ns of the earlier cell
+in architecture section 4.5. At 10 ps with the default solver it costs
+174.7 ms/ns, 58% less than the earlier 418 ms/ns and 5.1 times its own
+schematic. Those earlier figures were made on the gain deck of project
+commit 3302d8c, an older commit. KLU gives the same gain to four decimals at
+both points and takes 14% to 22% off the cost at 10 ps and 12% to 16% at
+20 ps. The 20 ps step brings the cost down to between 48% and 54% of that
+at 10 ps, and raises the gain by 0.035 dB at tt and 0.041 dB at ss. At
+73 ms/ns to 76 ms/ns the transconductor alone stays under the 122 ms/ns cap
+that section 4.5 sets for the extracted top cell, which leaves about
+46 ms/ns to 49 ms/ns for the switch quad, the loads, the bias and the
+top-cell wiring.
+
+The following table sets the gain lost to extraction on this sizing, all at
+10 ps with the default solver, beside the figures of architecture section
+4.3, which were made on project commit 3302d8c at 10 ps with the default
+solver at tt and at 20 ps with KLU at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Point and cell
+     - Schematic (dB)
+     - Extracted (dB)
+     - Loss (dB)
+     - Extracted, wires at 1 mohm (dB)
+   * - tt, 1.2 V, 20 um fingers
+     - 14.838
+     - 13.121
+     - 1.717
+     - 13.646
+   * - tt, 1.2 V, 3302d8c
+     - 15.35
+     - 13.65
+     - 1.70
+     - not run
+   * - ss, 1.08 V, 20 um fingers
+     - 11.649
+     - 10.047
+     - 1.603
+     - 10.429
+   * - ss, 1.08 V, 3302d8c
+     - 12.67
+     - 10.92
+     - 1.75
+     - 11.15
+
+The last column comes from a copy of the extracted netlist with the value
+of each of its 340 wire resistors set to 1 mohm, run in the same way. The
+wire resistance therefore costs 0.52 dB of the 1.72 dB at tt and 0.38 dB of
+the 1.60 dB at ss, against 0.23 dB of 1.75 dB in the earlier cell. The other
+1.19 dB at tt and 1.22 dB at ss stay when the resistors are shorted, so
+they come with the wiring capacitance and the devices as extracted.
+
+The wire resistors were also set to 1 mohm net by net, at both points with
+20 ps and KLU, where all 340 together raise the gain by 0.527 dB at tt and
+0.384 dB at ss. At tt and 1.2 V the 14 resistors of the two input nets
+rf_p and rf_n, of 3.4 ohm to 85 ohm between each pin and the gates of its
+fingers, raise the gain from 13.156 dB to 13.550 dB, by 0.394 dB. The 90
+resistors of the outputs raise it by 0.075 dB, the 31 of vloc by 0.025 dB,
+the 204 of vss by 0.017 dB and the one of vdd by 0.017 dB. At ss and 1.08 V
+the input nets give 0.276 dB, the outputs 0.067 dB and each of the others
+0.021 dB or less. About three quarters of the loss from wire resistance
+thus sits in the input nets. A sizing with 10 um fingers, tried during the
+same work, cost 101.9 ms/ns at 20 ps with KLU and lost 2.95 dB to
+extraction at tt and 1.2 V in earlier runs of the same deck.
+
+At ss and 1.08 V the extracted gain of 10.047 dB clears the 8 dB of the
+conversion gain row by 2.05 dB. The loss of 1.72 dB at tt and 1.2 V stays
+1.28 dB inside the 3 dB extraction allowance of architecture section 4.3,
+and the loss of 1.60 dB at ss and 1.08 V stays 1.40 dB inside it. These
+losses are those of the transconductor alone. The loss of the extracted top
+cell will add that of the switch quad, the loads and the top-cell wiring.
+
+The kit's PSP instances carry no gate resistance, so none of these runs
+holds the resistance of the 20 um poly fingers. It is treated in
+design/sizing.md section 6. Each figure is a single run and not a median.
+Repeats of the extracted runs at 20 ps with KLU and at 10 ps with the
+default solver, by the same decks on core 6 or core 7, took 8.41 s and
+19.19 s at tt and 9.35 s and 21.79 s at ss. They differ from the first runs
+by 1% to 8% and gave the same gains. The step test of lever 1 on the
+schematic, the KLU test on the isolation bench, the transient of section 1
+(benches/tran_gm.sp) and the whole CI on 2 cores were not run for this
+sizing.
+
+
+8 Sizing
+========
+
+``make size`` runs ``alymixsizer size spec/mixer.toml`` (note Sizer of the
+mixer). On this machine restricted to cores 0 and 1 by
+``taskset -c 0,1 bash -c "time make size"``, with the tables already
+built, it took 2 min 49 s of wall time and 3 min 31 s of user time, inside
+the 5 min of architecture section 4.5. Its 600 trials (300 in each of the
+two searches) run on one core at about 0.17 s each, and the replica runs
+and the verification of two candidates at ten corner points use both. CI
+runs the same sizing again by ``make check-size``, and the 2-core CI of
+section 5 gives its time there.
+
+The search is the only part whose time grows with the trial count. The
+sampler benchmark ``alymixsizer samplers spec/mixer.toml`` (``make
+samplers``) runs both searches of a sizing with optuna's TPE sampler and
+with its random sampler, at the same seed and trial count, side by side in
+one run, and prints the trials up to the first design that meets every
+judgement on the tables and up to the first that holds the fallback margin
+of the spec. It is a benchmark, and no test checks its figures. Run once
+by ``taskset -c 5 .venv/bin/python -m alymixsizer samplers spec/mixer.toml``
+on the spec of this landing (3 min 29 s on one core, which another run
+shared for part of that time), it printed the figures of the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 24 24 16
+
+   * - Sampler
+     - Trials
+     - First that meets every judgement
+     - First that holds the fallback margin
+     - Trials that hold it
+   * - TPE, seed 1
+     - 600
+     - none
+     - 422
+     - 64
+   * - Random, seed 1
+     - 600
+     - none
+     - none
+     - 0
+
+Neither sampler found a design that meets every judgement, which is the
+result of design/sizing.md section 1. TPE found the first design that
+holds the fallback margin after 122 trials of the second search, and the
+random sampler found none in 600, so a sizing with random sampling at this
+trial count would write no design. The best fT margin of the held designs
+was -59.2% with TPE, that of trial 421, which the sizing verified first
+and which missed the gain on the schematic (design/sizing.md section 7).

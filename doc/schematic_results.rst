@@ -2,14 +2,16 @@
 First schematic results of the mixer
 =======================================
 
-The full mixer of design/mixer.json (design note Sizing of the mixer,
-sections 6 to 8) was simulated at schematic level at all nine corner points
+The full mixer of the hand sizing (design note Sizing of the mixer,
+sections 6 to 8, now tests/cases/design_hand.json) was simulated at schematic level at all nine corner points
 of the locked specification and with its Monte Carlo samples. The top cell
 and the cells mixer_switch and mixer_load are not laid out yet, so every
 row except gm_noise stands in signoff/pending for its extracted item, and
 the figures below are those of the ROW/schematic items. They were taken
 with RF = 1.61 kohm, before the RF study chose 1.50 kohm. The note RF study
 and the gain prediction, section 4, lists the figures that moved with it.
+The sizer has since replaced the hand sizing, and design/sizing.md gives
+the schematic figures of the present design.
 
 
 1 Runs

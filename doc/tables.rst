@@ -91,7 +91,7 @@ two cores (taskset -c 0,1).
      - 27.4
 
 Each table is a compressed NumPy archive build/tables/DEVICE_CORNER_TC.npz
-(for example sg13_lv_nmos_ss_-40C.npz) of format 2. Every quantity is an
+(for example ``sg13_lv_nmos_ss_-40C.npz``) of format 2. Every quantity is an
 array over finger width, L, VGS and VDS, in that order. Beside the data the
 archive stores the four axes (finger_um, l_um, vgs and vds), the device,
 the corner, the temperature, the finger count of the reference device and

@@ -1,0 +1,253 @@
+=====================
+Sizer of the mixer
+=====================
+
+The sizer sizes the whole mixer from the spec file spec/mixer.toml, the
+device tables and the equations, and proves the result on the schematic in
+ngspice. ``alymixsizer size spec/mixer.toml`` (``make size``) writes
+design/mixer.json and its report design/sizing.md. The code is in
+alymixsizer/sizing.py, and the spec file is read by alymixsizer/spec.py.
+The report holds the figures of the present design, and this note
+describes how they are made.
+
+
+1 Flow
+======
+
+A sizing run has four steps, each in its own folder under build/sizing/.
+
+1. The replica branch (Rrep and the diode-connected NMOS, fixed by the
+   spec) is simulated by one ngspice operating point at each corner point
+   that a judgement names. It gives the gate bias of the switches and the
+   replica current. These runs share a pool and are joined by corner name.
+2. The search runs a fixed count of optuna trials with the TPE sampler and
+   a fixed seed, one trial at a time, so that each suggestion depends only
+   on the trials before it. Each trial is judged on the tables and the
+   equations alone, at every corner point that its judgements name.
+3. The best distinct designs are verified on the schematic, best first,
+   until one closes. Each candidate runs the gain bench (transient with the
+   LO on), the noise bench and one operating point of the gain deck at the
+   nine corner points and at tt and 1.0 V, through the pool, joined by
+   corner name.
+4. design/mixer.json and design/sizing.md are written, each whole, only
+   when a candidate closed. A bad spec file, a failed run or a sizing
+   without a closing design writes nothing in design/.
+
+``make check-size`` sizes again into build/sizing/out/ and compares both
+files with the committed ones. CI runs it and fails on any difference, and
+it never writes into design/.
+
+The search space is given in the following table. Every finger width is
+one of the tables' axis, every length lies on the 5 nm grid, and each
+resistor and capacitor is drawn at the geometry that gives the drawn value
+at tt (alymixsizer/passives.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Variable
+     - Range in spec/mixer.toml
+     - Drawn as
+   * - Feed
+     - rdd
+     - Rdd of 10 um width, its length from the value
+   * - Inverter NMOS and PMOS width
+     - 60 um to 600 um and 120 um to 1200 um
+     - a whole number of fingers of the chosen finger width
+   * - Finger width of each device
+     - 5, 10 or 20 um
+     - the table of that finger width
+   * - Inverter NMOS and PMOS length
+     - 0.13 um to 1 um
+     - on the 5 nm grid
+   * - Rdd
+     - 50 ohm to 500 ohm
+     - rppd, 10 um wide
+   * - Cc
+     - 0.3 pF to 2 pF
+     - square cap_cmim, side on a 50 nm grid
+   * - RB, and RL of each side
+     - 300 ohm to 3 kohm, and 500 ohm to 4 kohm
+     - rppd; RL as two parallel segments
+   * - Switch width
+     - 10 um to 80 um
+     - an even number of fingers, two units per switch
+
+RF is not searched. It comes from the RF study (design/rf_study.json).
+The switch length, Cdec, the LO coupling, the gate-bias resistors and the
+replica are fixed by the spec.
+
+
+2 Model of a trial
+==================
+
+The operating point of a trial comes from the tables of its corner. The
+two inverters sit at their trip point, where the NMOS and PMOS currents
+are equal with input and output at one voltage, and the local supply
+settles where Rdd carries both inverter currents. The switch pair finds
+the source voltage at which RB carries the pair current. Its body effect
+is taken from gmb/gm at zero source bias with a 2 phi_F of 0.85 V, since
+the tables hold VSB = 0 only. With the LO on, the gate swing is the LO
+source through Clo into the gates of two switches and Rg, and the mean
+pair current over 32 phases of the LO period sets the source voltage.
+
+The figures follow from that point.
+
+- Supply current: both inverters, both pairs with the LO on, and the
+  replica current from ngspice.
+- Noise: the channel noise sid and the flicker noise sfl at 10 MHz of
+  both devices of an inverter and the noise of RF, over the net
+  transconductance gmn + gmp - 1/RF, times the square root of 2 for the
+  differential input.
+- Gain: the divided gain of architecture section 4.3 (alymixsizer/predict.py,
+  the function shared with the prediction check), times the LO factor. At
+  each LO phase the RF current divides with the pair conductance of that
+  phase and is steered by (gm1 - gm2)/(gm1 + gm2). The factor is the
+  fundamental of the product against that of a square wave at the static
+  division.
+- Arriving RF current: the inverter's input admittance at f_rf with its
+  load, the 50 ohm source at the P1dB level of the spec, and the division.
+- fT of the transconductor: (gmn + gmp) / (2 pi (Cggn + Cggp)).
+- Drain room: the drain-to-source voltage of the on switch at the LO peak,
+  less its saturation voltage from the tables, over the IF peak on each
+  side at the P1dB level.
+- Gate resistance: by hand, one-end contact of each finger, from the
+  salicided poly sheet of the corner.
+
+The judgements of a trial are listed in the following table. The corner
+points are those of spec/mixer.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Judgement
+     - Corner points
+     - Limit
+   * - Supply current
+     - ff, 1.2 V
+     - at most 3 mA
+   * - Noise
+     - ss, 1.08 V
+     - at most 2 nV/rtHz
+   * - Gate-resistance noise
+     - ss, 1.08 V
+     - at most 0.5 nV/rtHz, a quarter of the noise row
+   * - Conversion gain
+     - ss, 1.08 V
+     - at least 8 dB plus the extraction allowance of 3 dB
+   * - Gain at 1.0 V
+     - tt, 1.0 V
+     - at least 7 dB plus the allowance (design review R19)
+   * - fT
+     - ss, 1.08 V
+     - at least twice f_rf
+   * - Switch pair current
+     - ff, 1.32 V and ss, 1.08 V
+     - pair DC current with the LO off at least 0.75 times the arriving peak
+   * - Drain room
+     - ff, 1.08 V and ss, 1.08 V
+     - at least the IF peak
+   * - Fingers of mixer_gm
+     - the drawn cell
+     - at most 120, half of the 5 um cell's 240 extracted instances
+
+The margin of a judgement is relative to its limit, and a gain margin is
+taken as a voltage ratio. A trial scores the least margin of all its
+judgements, and the search maximises that score. A trial whose bias has
+no solution on the tables scores -10.
+
+The fT rule guides the design but belongs to no row of the
+specification. When no trial meets every judgement, a second search of
+the same count starts from the trials of the first and maximises the fT
+margin of the designs that hold the fallback margin of the spec (5%) on
+every other modelled judgement and the finger limit exactly. Its
+candidates must close every judgement but fT in the verification, and the
+report states the unmet fT.
+
+The verification judges every figure at the nine corner points, the
+current at 1.2 V only and the 1.0 V guard at its own point. The gain and
+the current come from the gain bench, the noise from the noise bench and
+the pair current from the operating point, and the arriving current, fT,
+drain room and gate-resistance noise come from the tables at that
+operating point.
+
+
+3 Checks of the model
+=====================
+
+Each modelled figure is held against a second simulation or a hand
+calculation by the tests and by the report. The points are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Reference
+   * - Current, noise, gain, pair ratio, drain room
+     - design/sizing.md section 5, the tables against the schematic
+       verification at the worst corner point of each judgement
+   * - Arriving RF current
+     - an AC analysis of the mixer with a probe between the common sources
+       and the switches of one pair, at tt and 1.2 V
+       (tests/test_sizing.py); the model read 302 uA against 292 uA, and
+       the test allows 15%
+   * - LO factor
+     - a square-wave steering at a constant conductance gives 1 within 0.2%
+   * - Gate resistance, EMF, drain room
+     - hand values in tests/test_sizing.py
+   * - Table lookups
+     - direct operating points at 10 um fingers (note Device tables and
+       mixer equations, section 5)
+
+In the present sizing the tables and the schematic agree within 0.2% for
+the current and the noise. The modelled gain lies 0.72 dB above the
+simulated gain at ss and 1.08 V and 0.84 dB above it at tt and 1.0 V
+(design/sizing.md section 5), which the gain limits absorb because the
+verification judges the simulated gain.
+
+The prediction check (note RF study and the gain prediction, section 3)
+uses the same gain model. With the LO factor, ``make check-prediction`` on
+the present design printed a bare gain of 21.87 dB, a division of
+-5.29 dB, an LO steering of -1.06 dB, a divided prediction of 15.53 dB and
+a simulated gain of 14.84 dB, 0.69 dB apart. Without the LO factor the
+prediction lay 1.75 dB above the simulation and the check failed.
+
+
+4 Reproducibility
+=================
+
+Trials run one at a time, and only the ngspice runs use the pool, joined
+by corner name, so the design does not depend on the core count. The
+numpy, scipy and optuna releases are pinned in pyproject.toml, and the
+package sets one BLAS thread before numpy loads, because the spline fits
+of the tables round differently with the number of threads.
+tests/test_sizing.py sizes the short spec tests/cases/sizing_small.toml
+with one and with two workers and requires byte-identical files.
+
+
+5 Present result
+================
+
+No trial of the first search met every judgement. Its best trial missed
+by 23.6% at worst, with the supply current, the gate-resistance noise,
+the gain at both points, the fT and the switch pair current all short
+(design/sizing.md section 1). A probe run during this work, with an
+earlier form of the trial model, 1000 trials and neither the drain-room
+nor the finger judgement, came no closer than 1.7% short on the current,
+the noise and the fT together. This is the first of the three
+recorded attempts of the specification to close the current and noise
+rows together with fT of at least twice f_rf at ss (design review R2),
+made with the Rdd feed. The fallback design closes every other judgement,
+with the supply current at 2.79 mA (7.0% margin) and the noise at
+1.74 nV/rtHz on the schematic, and its fT is 1.93 GHz against 4.88 GHz.
+The whole sign-off run of this landing read the noise of the RC-extracted
+mixer_gm at 1.80 nV/rtHz at ss and 1.08 V, the worst of the nine points.
+
+The PMOS current-source feed of architecture section 4.1 is not built, so
+the spec's feed list holds rdd alone. It is the lever left for the second
+attempt, because it narrows the current spread between ff at 1.2 V and ss
+at 1.08 V, which sets the trade of current, noise and fT.

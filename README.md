@@ -1,18 +1,18 @@
 # alymixsizer
 
-alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4 GHz wake-up receiver on IHP SG13G2. A differential RF signal drives two self-biased CMOS inverters, each with an rppd feedback resistor, whose output currents are AC-coupled through cap_cmim capacitors into an NMOS switch quad with rppd loads. The switch quad and the transconductor share no DC path, so each is biased on its own. The tool reads a sizing file, writes the cell netlists, draws the cells with KLayout and proves them in ngspice, DRC, LVS and extraction at the process corners.
+alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4 GHz wake-up receiver on IHP SG13G2. A differential RF signal drives two self-biased CMOS inverters, each with an rppd feedback resistor, whose output currents are AC-coupled through cap_cmim capacitors into an NMOS switch quad with rppd loads. The switch quad and the transconductor share no DC path, so each is biased on its own. The tool sizes the mixer from a spec file, the device tables and the equations, writes the cell netlists, draws the cells with KLayout and proves them in ngspice, DRC, LVS and extraction at the process corners.
 
 ## 1 Status
 
-The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. Its sizing in design/mixer.json was set by hand, without the sizer, which is not built yet (see the note Sizing of the mixer), except for the feedback resistor RF, which the RF study chose. The netlists in cells/ are generated from that file. Only mixer_gm is laid out so far (layout/build.py). In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.74 nV/rtHz or less against the 2 nV/rtHz row (note RF study and the gain prediction, section 4). Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples (First schematic results of the mixer), and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
+The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json and the report design/sizing.md from spec/mixer.toml, with RF from the RF study. No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 1.93 GHz. The netlists in cells/ are generated from the sizing file. Only mixer_gm is laid out so far (layout/build.py), at the sizer's 20 um fingers. In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.80 nV/rtHz or less against the 2 nV/rtHz row. Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples, and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
 
 The RF study (`alymixsizer study`) chose RF = 1.50 kohm from a sweep of 100 ohm to 3 kohm, trading the isolation in the 40 mismatch samples of the isolation row against the noise at ss and 1.08 V. `make check-prediction` holds the gain predicted from the tables and the current division against the gain simulated on the schematic at tt and 1.2 V within 1.5 dB, and the doubled-gm fault is caught by it. Both are described in the note RF study and the gain prediction.
 
-The device tables of sg13_lv_nmos and sg13_lv_pmos and the mixer equations (input impedance, its inverse, the square-wave gain and the current division) are built, as described in the note Device tables and mixer equations. The sizer does not use them yet. The layouts of the other cells, the sizer and every other open item stand in signoff/pending, each with its reason.
+The device tables of sg13_lv_nmos and sg13_lv_pmos, with a finger-width axis of 5, 10 and 20 um, and the mixer equations (input impedance, its inverse, the square-wave gain and the current division) are described in the note Device tables and mixer equations. The layouts of the other cells and every other open item stand in signoff/pending, each with its reason.
 
 ## 2 Set-up and use
 
-Two commands do all set-up on a fresh machine of this kind. The first installs the tool into a virtual environment, writes the netlists, draws the layouts and runs the sign-off on the default design. The second installs the same and runs the tests.
+Two commands do all set-up on a fresh machine of this kind. The first installs the tool into a virtual environment, sizes the mixer from the default spec spec/mixer.toml into build/ and checks the result against the committed design/mixer.json, writes the netlists, draws the layouts and runs the sign-off. The second installs the same and runs the tests.
 
 ```
 make
@@ -38,6 +38,9 @@ The stages below each write their output under build/, except the committed netl
 | Command | Writes |
 |---|---|
 | `make tables` (`alymixsizer tables`) | build/tables/*.npz, the gm/ID tables of both devices at tt, ss and ff and at -40 C, 27 C and 85 C |
+| `make size` (`alymixsizer size spec/mixer.toml`) | design/mixer.json and design/sizing.md, and build/sizing/; about 3 min on 2 cores |
+| `make check-size` | build/sizing/out/, and fails when the sizing differs from the committed design/mixer.json or design/sizing.md; CI runs it |
+| `make samplers` (`alymixsizer samplers spec/mixer.toml`) | nothing; prints the trials to the first feasible design for TPE and random sampling (Run time of the benches) |
 | `make netlist` (`alymixsizer netlist`) | cells/*.spice from design/mixer.json, and benches/gm_load.spice, the load of mixer_gm in the noise bench |
 | `make layout` | build/gds/*.gds |
 | `alymixsizer runtime CELL ...` | build/runtime/, and prints the transient cost per simulated ns (Run time of the benches) |
@@ -52,7 +55,7 @@ Two commands read the tables and the equations without writing anything. The fir
 
 ```
 alymixsizer zin --gm 48.31m --rout 105.4 --zin 25,100
-alymixsizer gmid --device sg13_lv_nmos --l 0.3u --gmid 15 --vds 0.6
+alymixsizer gmid --device sg13_lv_nmos --l 0.3u --gmid 15 --vds 0.6 --finger 10
 ```
 
 The Python packages come from PyPI as named in pyproject.toml (numpy, scipy, optuna, spicelib, klayout, matplotlib and pytest), and all of them are served there under those names.
@@ -63,10 +66,11 @@ The Python packages come from PyPI as named in pyproject.toml (numpy, scipy, opt
 |---|---|
 | alymixsizer/ | the Python tool |
 | layout/ | the layout generator, run by klayout -zz |
-| design/ | the sizing file and its note, and the generated table, record and plot of the RF study |
+| spec/ | the default spec file of the sizer |
+| design/ | the sizing file and its report, written by the sizer, the note of the earlier hand sizing, and the generated table, record and plot of the RF study |
 | cells/ | cell netlists, generated from the sizing file |
 | benches/ | ngspice decks for signoff; their post script is alymixsizer/measure.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, device tables, run-time, schematic-result, and RF study and prediction notes |
+| doc/ | design review, device tables, sizer, run-time, schematic-result, and RF study and prediction notes |
 | tests/ | tests, their inputs in tests/cases/, and the deliberate test bugs of the faults in tests/faults/ |
 | .ci/run | CI |

@@ -2,7 +2,7 @@
 
 ## 1 Origin
 
-The sizing in design/mixer.json was set without the sizer, which is not built yet. Its key origin is "hand", and the sizer will replace it. The transconductor cell mixer_gm was sized first (sections 2 to 5). The switch quad, the loads, the coupling, the LO bias and the replica were then sized by hand around it (sections 6 to 8).
+This note records the hand sizing that design/mixer.json held before the sizer was built, with its key origin "hand". The sizer (`alymixsizer size spec/mixer.toml`, note Sizer of the mixer) has replaced it, and design/sizing.md reports the present design. The hand sizing is kept as tests/cases/design_hand.json, because the RF study ran on it and the netlist tests read it. The transconductor cell mixer_gm was sized first (sections 2 to 5). The switch quad, the loads, the coupling, the LO bias and the replica were then sized by hand around it (sections 6 to 8). Every figure of this note belongs to the hand sizing.
 
 ## 2 Choice
 
