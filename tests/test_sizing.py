@@ -3,21 +3,20 @@
 # ==============================================================================
 
 import copy
-import json
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from alymixsizer import passives, sizing
+from alymixsizer import cli, design, equations, ngspice, passives, predict, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "mixer.toml"
 
 
 @pytest.fixture(scope="module")
-def spec(tmp_path_factory):
+def spec():
     return sizing.read_spec(SPEC, ROOT / "signoff" / "mixer.limits.toml")
 
 
@@ -222,8 +221,7 @@ def test_one_and_two_workers_size_the_same(tmp_path, monkeypatch):
     assert "mixer.json" in one[1]
 
 
-def _untouched(tmp_path, spec_text, message):
-    from alymixsizer import cli
+def _untouched(tmp_path, spec_text):
     out = tmp_path / "design"
     out.mkdir()
     (out / "mixer.json").write_text("kept\n")
@@ -234,7 +232,6 @@ def _untouched(tmp_path, spec_text, message):
     assert code == 2
     assert sorted(path.name for path in out.iterdir()) == ["mixer.json"]
     assert (out / "mixer.json").read_text() == "kept\n"
-    return message
 
 
 @pytest.mark.parametrize("change, words", [
@@ -251,7 +248,7 @@ def test_bad_spec_files_leave_the_design_untouched(tmp_path, monkeypatch, capsys
         text = SPEC.read_text()
         assert change[0] in text
         text = text.replace(change[0], change[1], 1)
-    _untouched(tmp_path, text, words)
+    _untouched(tmp_path, text)
     error = capsys.readouterr().err
     assert str(tmp_path / "bad.toml") in error and words in error
 
@@ -270,7 +267,6 @@ def test_lo_factor_of_a_square_wave_is_one():
     gain = {"gm_s": 0.03, "gds_s": 1e-3, "cgd_f": 1e-13, "cdg_f": 2e-13, "cdb_f": 1e-13, "rf_ohm": 1500.0,
             "cc_f": 1e-12, "rb_ohm": 1200.0, "cp_f": 4e-14}
     pair = {"phases": phases, "steering": np.sign(phases), "conductance": np.full(sizing.LO_PHASES, 5e-3)}
-    from alymixsizer import equations
     gain["switch_ratio"] = abs(equations.division(2.44e9, gain["gm_s"], gain["gds_s"], gain["cgd_f"],
                                                   gain["cdg_f"], gain["cdb_f"], gain["rf_ohm"], gain["cc_f"],
                                                   gain["rb_ohm"], gain["cp_f"], 5e-3))
@@ -306,7 +302,6 @@ print arriving
 
 
 def test_arriving_current_matches_an_ac_analysis(tmp_path, spec, monkeypatch):
-    from alymixsizer import design, netlist, ngspice, predict
     monkeypatch.chdir(ROOT)
     data = design.load(ROOT / "design" / "mixer.json")
     cells = sizing._write_candidate(data, tmp_path / "candidate")
