@@ -388,7 +388,8 @@ serious first, and R10 to R21 follow them in the order of their reading.
        inside and just past the bound. The sized mixer_gm has 58 fingers of
        20 um, passes DRC, LVS and PEX in the whole sign-off run, and its
        extracted device count and cost per ns are in the note Run time of
-       the benches, section 7, with the 2-core CI time of the landing.
+       the benches, section 7, and the 2-core CI time of the landing in its
+       section 5.
    * - R19 The 1.0 V gain guard had no extraction allowance
      - A design at the 7 dB median guard at tt and 1.0 V keeps about
        5.3 dB after the 1.7 dB that the extracted transconductor alone
