@@ -62,16 +62,20 @@ def operating_point(cells, folder, corner=CORNER, vdd=VDD):
     return ngspice.run(deck, Path(folder) / "op", expect=list(NODES) + ["idd"])
 
 
-def simulated_gain(cells, folder, corner=CORNER, vdd=VDD):
+def conversion_run(cells, run, corner=CORNER, vdd=VDD):
+    """The gain bench in the run folder, measured as its post script does."""
     deck = ngspice.compose(BENCH, cells, corner, vdd)
-    run = Path(folder) / "gain"
     ngspice.run(deck, run)
     params = ngspice.conditions(corner)
-    path = run / "tran.txt"
+    path = Path(run) / "tran.txt"
     try:
-        return measure.conversion(measure.read_waves(path), params["f_rf"], params["f_lo"], path)["vcg_db"]
+        return measure.conversion(measure.read_waves(path), params["f_rf"], params["f_lo"], path)
     except measure.MeasureError as error:
         raise PredictionError(str(error)) from None
+
+
+def simulated_gain(cells, folder, corner=CORNER, vdd=VDD):
+    return conversion_run(cells, Path(folder) / "gain", corner, vdd)["vcg_db"]
 
 
 # ------------------------------------------------------------------------------

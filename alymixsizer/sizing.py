@@ -15,7 +15,7 @@ import numpy as np
 import optuna
 from scipy.optimize import brentq
 
-from . import design, equations, measure, netlist, ngspice, passives, predict, spec as spec_file, study, tables
+from . import design, equations, netlist, ngspice, passives, predict, spec as spec_file, study, tables
 from .files import write_atomic
 
 FOLDER  = Path("build/sizing")
@@ -31,9 +31,7 @@ REJECTED       = -10.0     # objective of a trial whose bias cannot be solved
 LO_PHASES      = 32        # samples of one LO period
 LOCAL_STEP     = 0.05      # search step of the local supply, V
 
-GAIN_BENCH  = Path("benches/gain.sp")
-NOISE_BENCH = Path("benches/noise.sp")
-REPLICA     = "replica.sp"
+REPLICA = "replica.sp"
 
 
 class SizingError(RuntimeError):
@@ -722,24 +720,16 @@ def _write_candidate(data, folder):
     path = folder / "mixer.json"
     path.write_text(json.dumps(data, indent=2) + "\n")
     netlist.write(path, folder / "cells", bench_dir=folder / "benches")
-    return [folder / "cells" / f"{cell}.spice" for cell in netlist.WRITERS]
+    return study.cells(folder)
 
 
 def _gain_run(cells, folder, corner, vdd):
-    deck = ngspice.compose(GAIN_BENCH, cells, corner, vdd)
-    ngspice.run(deck, folder)
-    params = ngspice.conditions(corner)
-    path = Path(folder) / "tran.txt"
-    try:
-        result = measure.conversion(measure.read_waves(path), params["f_rf"], params["f_lo"], path)
-    except measure.MeasureError as error:
-        raise SizingError(str(error)) from None
+    result = predict.conversion_run(cells, folder, corner, vdd)
     return {"gain_db": result["vcg_db"], "idd_a": result["idd_ma"] * 1e-3}
 
 
 def _noise_run(folder, run, corner, vdd):
-    deck = ngspice.compose(NOISE_BENCH, [Path(folder) / "cells" / "mixer_gm.spice"], corner, vdd, root=folder)
-    return ngspice.run(deck, run, expect=["vn_in_nv"])["vn_in_nv"] * 1e-9
+    return study.noise(folder, corner=corner, vdd=vdd, run=run) * 1e-9
 
 
 def verification_points(spec):

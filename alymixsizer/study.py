@@ -143,10 +143,11 @@ def cells(folder):
     return [Path(folder) / "cells" / f"{cell}.spice" for cell in netlist.WRITERS]
 
 
-def noise(folder, limits_path=limits.LIMITS):
-    deck = ngspice.compose(NOISE_BENCH, [Path(folder) / "cells" / "mixer_gm.spice"], NOISE_CORNER, NOISE_VDD,
+def noise(folder, limits_path=limits.LIMITS, corner=NOISE_CORNER, vdd=NOISE_VDD, run=None):
+    """The noise bench's figure in nV/rtHz, on the netlists that the folder holds."""
+    deck = ngspice.compose(NOISE_BENCH, [Path(folder) / "cells" / "mixer_gm.spice"], corner, vdd,
                            limits=limits_path, root=folder)
-    return ngspice.run(deck, Path(folder) / "noise", expect=["vn_in_nv"])["vn_in_nv"]
+    return ngspice.run(deck, run or Path(folder) / "noise", expect=["vn_in_nv"])["vn_in_nv"]
 
 
 def isolation(folder, corner, vdd, seed, run=None, changes=None, limits_path=limits.LIMITS):
