@@ -10,7 +10,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-CELLS   := mixer_gm
+CELLS   := mixer_gm mixer_switch mixer_load
 DESIGN  := design/mixer.json
 SPEC    := spec/mixer.toml
 TT      := build/tables/sg13_lv_nmos_tt_27C.npz build/tables/sg13_lv_pmos_tt_27C.npz

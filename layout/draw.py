@@ -91,33 +91,14 @@ class Canvas:
 
     def cuts(self, layer, area, margin_x, margin_y=None):
         """Fills area with a centred array of cuts; returns how many."""
-        margin_y = margin_x if margin_y is None else margin_y
-        size, space, crowded, crowd = CUTS[layer]
-        width = area.width() - 2 * margin_x
-        height = area.height() - 2 * margin_y
+        found = cut_boxes(layer, area, margin_x, margin_y)
+        for cut in found:
+            self.box(layer, cut)
+        return len(found)
 
-        def count(span, gap):
-            return max(0, int(math.floor((span + gap) / (size + gap) + 1e-6)))
-
-        columns, rows = count(width, space), count(height, space)
-        gap = space
-        if crowd and columns > crowd and rows > crowd:
-            gap = crowded
-            columns, rows = count(width, gap), count(height, gap)
-        if not columns or not rows:
-            return 0
-
-        left = area.left + snap_down((area.width() - columns * size - (columns - 1) * gap) / 2)
-        bottom = area.bottom + snap_down((area.height() - rows * size - (rows - 1) * gap) / 2)
-        for i in range(columns):
-            for j in range(rows):
-                x = left + i * (size + gap)
-                y = bottom + j * (size + gap)
-                self.rect(layer, x, y, x + size, y + size)
-        return columns * rows
-
-    def place(self, cell, x, y):
-        at = self.trans * pya.DTrans(snap(x), snap(y))
+    def place(self, cell, x, y, flipped=False):
+        """Places cell at (x, y), flipped at the x axis first when asked."""
+        at = self.trans * pya.DTrans(pya.DTrans.M0 if flipped else pya.DTrans.R0, snap(x), snap(y))
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), at))
 
     def label(self, metal, text, x, y):
@@ -125,6 +106,35 @@ class Canvas:
         index = self.layout.layer(number, LABEL_PURPOSE)
         point = self.trans * pya.DPoint(snap(x), snap(y))
         self.cell.shapes(index).insert(pya.DText(text, pya.DTrans(point.x, point.y)))
+
+
+def cut_boxes(layer, area, margin_x, margin_y=None):
+    """The centred array of cuts that fills area inside its margins."""
+    margin_y = margin_x if margin_y is None else margin_y
+    size, space, crowded, crowd = CUTS[layer]
+    width = area.width() - 2 * margin_x
+    height = area.height() - 2 * margin_y
+
+    def count(span, gap):
+        return max(0, int(math.floor((span + gap) / (size + gap) + 1e-6)))
+
+    columns, rows = count(width, space), count(height, space)
+    gap = space
+    if crowd and columns > crowd and rows > crowd:
+        gap = crowded
+        columns, rows = count(width, gap), count(height, gap)
+    if not columns or not rows:
+        return []
+
+    left = area.left + snap_down((area.width() - columns * size - (columns - 1) * gap) / 2)
+    bottom = area.bottom + snap_down((area.height() - rows * size - (rows - 1) * gap) / 2)
+    found = []
+    for i in range(columns):
+        for j in range(rows):
+            x = left + i * (size + gap)
+            y = bottom + j * (size + gap)
+            found.append(box(x, y, x + size, y + size))
+    return found
 
 
 def box(left, bottom, right, top):

@@ -11,6 +11,8 @@ import klayout.db as db
 import pytest
 
 from design_cases import BAD_DESIGNS
+from layout.draw import LayoutError
+from layout.mixer_switch import _check_pairs
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases"
@@ -90,6 +92,129 @@ def test_lines_keep_their_space_when_the_nmos_rows_are_narrower(tmp_path):
     metal3 = db.Region(top.begin_shapes_rec(layout.layer(30, 0)))
     # M3.b, 0.21 um in database units
     assert metal3.space_check(210).is_empty()
+
+
+# ------------------------------------------------------------------------------
+# Switch quad and load pair
+# ------------------------------------------------------------------------------
+
+CELL_PORTS = {
+    "mixer_switch": {"vss", "src_p", "src_n", "gate_p", "gate_n", "if_p", "if_n"},
+    "mixer_load":   {"vdd", "vss", "if_p", "if_n"},
+}
+INSTANCES = {"mixer_switch": ("nmos", 12), "mixer_load": ("rppd", 6)}
+
+
+@pytest.fixture(scope="module", params=sorted(CELL_PORTS))
+def cell_gds(request, tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds") / f"{request.param}.gds"
+    run = build(ROOT / "design" / "mixer.json", out, cell=request.param)
+    assert run.returncode == 0, run.stderr
+    return request.param, out
+
+
+def cell_labels(path, name):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()
+    assert [cell.name for cell in top] == [name]
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype == 25:
+            found += [(shape.text_string, info.layer, shape.text_pos)
+                      for shape in top[0].shapes(index).each(db.Shapes.STexts)]
+    return layout, top[0], found
+
+
+def test_cell_labels_every_port_once_on_its_metal(cell_gds):
+    name, path = cell_gds
+    layout, top, found = cell_labels(path, name)
+    assert sorted(text for text, _, _ in found) == sorted(CELL_PORTS[name])
+    for text, number, point in found:
+        assert number in METALS, f"{text} is labelled on layer {number}, not on a metal"
+        metal = db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert not (probe & metal).is_empty(), f"{text} lies off {METALS[number]}"
+
+
+def test_cell_places_every_unit_and_dummy(cell_gds):
+    name, path = cell_gds
+    layout, top, _ = cell_labels(path, name)
+    pcell, count = INSTANCES[name]
+    placed = [inst for inst in top.each_inst() if inst.cell.name.split("$")[0] == pcell]
+    assert len(placed) == count
+
+
+def test_cell_gds_is_the_same_from_the_same_design(cell_gds, tmp_path):
+    name, path = cell_gds
+    again = tmp_path / f"{name}.gds"
+    run = build(ROOT / "design" / "mixer.json", again, cell=name)
+    assert run.returncode == 0, run.stderr
+    assert again.read_bytes() == path.read_bytes()
+
+
+def test_odd_switch_finger_count_stops_the_quad_with_the_key(tmp_path):
+    out = tmp_path / "mixer_switch.gds"
+    run = build(CASES / "design_odd_switch_fingers.json", out, cell="mixer_switch")
+    assert run.returncode != 0
+    assert "design_odd_switch_fingers.json: key switch.nmos.ng: must be even" in run.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("ng, finger", [(4, 5.0), (8, 10.0)])
+def test_quad_is_drawn_at_other_finger_counts(tmp_path, ng, finger):
+    design = json.loads((ROOT / "design" / "mixer.json").read_text())
+    design["switch"]["nmos"] = {"w_um": ng * finger, "l_um": 0.13, "ng": ng}
+    path = tmp_path / "mixer.json"
+    path.write_text(json.dumps(design))
+    out = tmp_path / "mixer_switch.gds"
+    run = build(path, out, cell="mixer_switch")
+    assert run.returncode == 0, run.stderr
+
+
+@pytest.mark.parametrize("length", [4.27, 8.0, 12.35])
+def test_load_is_drawn_at_other_segment_lengths(tmp_path, length):
+    design = json.loads((ROOT / "design" / "mixer.json").read_text())
+    design["load"]["rl"]["l_um"] = length
+    path = tmp_path / "mixer.json"
+    path.write_text(json.dumps(design))
+    out = tmp_path / "mixer_load.gds"
+    run = build(path, out, cell="mixer_load")
+    assert run.returncode == 0, run.stderr
+
+
+# ------------------------------------------------------------------------------
+# Wires of the two switches of a pair
+# ------------------------------------------------------------------------------
+
+STACK = ["Metal2", "Metal3", "Metal4"]
+
+
+def wires(drain_1=20.0, drain_2=20.0, layers_2=STACK):
+    # units a and b of each switch; the sums of a pair are compared
+    found = {}
+    for symbol, drain, layers in (("1", drain_1, STACK), ("2", drain_2, layers_2),
+                                  ("3", 20.0, STACK), ("4", 20.0, STACK)):
+        for unit, share in (("a", 0.25), ("b", 0.75)):
+            found[(symbol, symbol + unit, "drain")] = (round(drain * share, 4), layers)
+            found[(symbol, symbol + unit, "source")] = (10.0, STACK)
+    return found
+
+
+def test_pair_wires_of_equal_length_pass():
+    _check_pairs(wires())
+
+
+@pytest.mark.parametrize("drain_1, drain_2", [(20.002, 20.0), (20.0, 20.002)])
+def test_pair_wires_two_nm_apart_fail_in_either_order(drain_1, drain_2):
+    with pytest.raises(LayoutError, match="drain wires of switch 1 .* and switch 2 .* differ"):
+        _check_pairs(wires(drain_1, drain_2))
+
+
+def test_pair_wires_on_other_layers_fail():
+    with pytest.raises(LayoutError, match="drain wires of switch 1"):
+        _check_pairs(wires(layers_2=["Metal2", "Metal3", "Metal4", "Metal5"]))
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,353 @@
+# ==============================================================================
+# mixer_switch.py    Switch quad in common centroid with dummies
+# ==============================================================================
+
+import math
+
+from .draw import Canvas, LayoutError, box, cut_boxes
+from .guard import CORNER_SPACE, PSD_OVERHANG, RING_WIDTH, VIA_MARGIN, substrate_ring
+from .pcells import Mos, boxes
+from .placement import Template, place
+from .router import Router
+
+ORDER = "1234/4321"
+
+# Drain, gate and source of each switch (cells/mixer_switch.spice)
+NETS = {
+    "1": ("if_p", "gate_p", "src_p"),
+    "2": ("if_n", "gate_n", "src_p"),
+    "3": ("if_n", "gate_p", "src_n"),
+    "4": ("if_p", "gate_n", "src_n"),
+}
+PAIRS = (("1", "2"), ("3", "4"))
+
+# Tracks of a slot: the drain line on the first two, then the source stub of
+# the lower row and that of the upper row
+DRAIN_TRACK = 0
+STUB_TRACK  = {0: 2, 1: 3}
+GATE_TRACK  = 1
+SLOT_TRACKS = 4
+
+SLOT_GAP        = 0.60     # Activ to Activ of neighbouring slots, at least
+GATE_NODE       = 0.40     # gate access node beyond the Activ edge
+RING_CLEARANCE  = 0.60
+PORT_REACH      = 1.00     # ports beyond the ring's outer edge
+EDGE            = 0.50     # routing area beyond everything drawn
+STRAP_SPACE     = 0.24
+STRAP_MARGIN    = 0.03
+
+# Gate bar beyond the Activ edge
+BAR_POLY        = (0.13, 0.43)
+BAR_CONT        = (0.20, 0.36)
+BAR_METAL       = (0.20, 0.48)
+
+
+def _straps(finger):
+    """Source strap on the inner half and drain strap on the outer half, from the inner edge."""
+    height = math.floor(((finger - STRAP_MARGIN - STRAP_SPACE) / 2) / 0.005 + 1e-6) * 0.005
+    if height < 0.62:
+        raise LayoutError(f"fingers of {finger:g} um leave no room for a source and a drain strap")
+    return (0.0, round(height, 3)), (round(finger - STRAP_MARGIN - height, 3), round(finger - STRAP_MARGIN, 3))
+
+
+class Plan:
+    """Node rows and columns of the quad for a given first column and axis row."""
+
+    def __init__(self, router, unit, finger, slots, i0, jm):
+        self.r = router
+        self.i0, self.jm = i0, jm
+        self.tracks = max(SLOT_TRACKS, math.ceil((unit.width + SLOT_GAP) / router.pitch_um))
+        self.slot = round(self.tracks * router.pitch_um, 4)
+        self.slots = slots
+
+        # src_p above the axis and src_n below, two rows each
+        self.src = {"src_p": jm, "src_n": jm - 2}
+        self.axis = round(router.y(jm) - router.pitch_um / 2, 4)
+
+        # upper row: its Activ clear of the src_p trunk, gate node GATE_NODE above it
+        j = jm + 2
+        while router.y(j) - GATE_NODE - finger < router.y(jm + 1) + router.pitch_um / 2 - 1e-9:
+            j += 1
+        self.gate_row = {1: j, 0: 2 * jm - 1 - j}
+        self.bottom = {1: round(router.y(j) - GATE_NODE - finger, 4)}
+        self.bottom[0] = round(2 * self.axis - self.bottom[1] - finger, 4)
+
+        # gate trunks beyond each gate node, then the IF trunk of two rows
+        self.gate_trunk = {(1, "gate_p"): j + 1, (1, "gate_n"): j + 2,
+                           (0, "gate_p"): 2 * jm - 2 - j, (0, "gate_n"): 2 * jm - 3 - j}
+        self.if_trunk = {"if_p": j + 3, "if_n": 2 * jm - 5 - j}
+
+    def column(self, slot, track):
+        return self.i0 + slot * self.tracks + track
+
+    def slot_left(self, slot):
+        return round(self.r.x(self.column(slot, 0)) - self.r.pitch_um / 2, 4)
+
+    def content(self):
+        top = self.r.y(self.if_trunk["if_p"] + 1) + 0.19
+        bottom = self.r.y(self.if_trunk["if_n"]) - 0.19
+        return box(self.slot_left(0), bottom, self.slot_left(self.slots), top)
+
+
+def _template(device):
+    fingers = [(left, 0.0, right, device.finger_width) for left, right in device.gates]
+    return Template(device.width, device.finger_width, fingers)
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+def mixer_switch(layout, design):
+    sizes = design["switch"]["nmos"]
+    # design.load has checked that the finger count is even
+    per_unit = sizes["ng"] // 2
+    finger = round(sizes["w_um"] / sizes["ng"], 2)
+    unit = Mos(layout, "nmos", finger, sizes["l_um"], per_unit)
+    dummy = Mos(layout, "nmos", finger, sizes["l_um"], 1)
+    straps = _straps(finger)
+
+    cell = layout.create_cell("mixer_switch")
+    canvas = Canvas(cell)
+    slots = len(ORDER.split("/")[0]) + 2
+
+    # first pass for the extent, second with the margins that the ring and ports need
+    probe = Router(canvas, box(0, 0, 1, 1))
+    trial = Plan(probe, unit, finger, slots, 0, 0)
+    reach = RING_CLEARANCE + RING_WIDTH + PSD_OVERHANG + PORT_REACH + EDGE + 1.0
+    content = trial.content()
+    i0 = math.ceil((reach - content.left) / probe.pitch_um)
+    jm = math.ceil((reach - content.bottom) / probe.pitch_um)
+    width = content.width() + 2 * reach
+    height = content.height() + 2 * reach
+    router = Router(canvas, box(0, 0, width, height))
+    plan = Plan(router, unit, finger, slots, i0, jm)
+
+    placement = place(ORDER, _template(unit), _template(dummy), plan.slot, round(plan.bottom[1] - plan.bottom[0], 4),
+                      origin=(plan.slot_left(0), plan.bottom[0]), flipped=(0,))
+
+    ring = substrate_ring(canvas, plan.content().enlarged(RING_CLEARANCE, RING_CLEARANCE))
+    _register_ring(router, ring)
+
+    for name, placed in sorted(placement.units.items()):
+        device = unit if placed.symbol else dummy
+        canvas.place(device.cell, *placed.origin, flipped=placed.flipped)
+        if placed.symbol:
+            _unit(router, plan, placed, device, straps)
+        else:
+            _dummy(router, placed, device, ring)
+
+    trunks = _trunks(router, plan, ring)
+    lengths = _stubs(router, plan, placement, straps, trunks)
+    _check_pairs(lengths)
+    _gates(router, plan, placement, ring)
+
+    router.finish()
+    canvas.label("Metal2", "vss", ring.bottom.center().x, ring.bottom.center().y)
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# Ring
+# ------------------------------------------------------------------------------
+
+def _register_ring(router, ring):
+    for side in ring.sides():
+        router.shape("vss", "Metal1", side)
+        router.shape("vss", "Metal2", side)
+    for area in ring.cut_areas(CORNER_SPACE):
+        for cut in cut_boxes("Via1", area, VIA_MARGIN):
+            router.cut("vss", "Via1", cut)
+
+
+# ------------------------------------------------------------------------------
+# Units and dummies
+# ------------------------------------------------------------------------------
+
+def _strips(router, placed, device, nets):
+    """Registers the PCell strips and draws them wider to hold Via1."""
+    x, y = placed.x, placed.y
+    top = y + device.finger_width
+    for k, (strip, shape) in enumerate(zip(device.strips, boxes(device.cell, "Metal1"))):
+        net = nets[k % 2]
+        router.shape(net, "Metal1", box(x + shape.left, y, x + shape.right, top))
+        router.wire(net, "Metal1", box(x + strip - 0.105, y, x + strip + 0.105, top))
+
+
+def _bar(router, canvas, placed, device, net):
+    """Gate bar on the outer edge of the row; returns its Metal1 box."""
+    x = placed.x
+    outer = placed.y if placed.flipped else placed.y + device.finger_width
+    sense = -1 if placed.flipped else 1
+
+    def span(offsets):
+        low, high = (outer + sense * offset for offset in offsets)
+        return min(low, high), max(low, high)
+
+    centres = device.gate_centres
+    reach = max(0.15, device.length / 2)
+    low, high = span(BAR_POLY)
+    canvas.rect("GatPoly", x + centres[0] - reach, low, x + centres[-1] + reach, high)
+    low, high = span(BAR_CONT)
+    for centre in centres:
+        canvas.rect("Cont", x + centre - 0.08, low, x + centre + 0.08, high)
+    low, high = span(BAR_METAL)
+    return router.wire(net, "Metal1", box(x + centres[0] - 0.13, low, x + centres[-1] + 0.13, high))
+
+
+def _unit(router, plan, placed, device, straps):
+    drain, gate, source = NETS[placed.symbol]
+    x, y = placed.x, placed.y
+    _strips(router, placed, device, (source, drain))
+
+    # Via1 on each strip under its strap, straps across the slot
+    left = plan.slot_left(placed.column) + (router.pitch_um - 0.38) / 2
+    right = left + plan.slot - router.pitch_um + 0.38
+    placed.straps = {}
+    for net, strips, (low, high) in ((source, device.sources, straps[0]), (drain, device.drains, straps[1])):
+        if placed.flipped:
+            low, high = device.finger_width - high, device.finger_width - low
+        bottom, top = y + low, y + high
+        for strip in strips:
+            router.cuts(net, "Via1", box(x + strip - 0.105, bottom, x + strip + 0.105, top), 0.01, 0.05)
+        placed.straps[net] = router.wire(net, "Metal2", box(left, bottom, right, top))
+
+    _bar(router, router.canvas, placed, device, gate)
+
+
+def _dummy(router, placed, device, ring):
+    _strips(router, placed, device, ("vss", "vss"))
+    bar = _bar(router, router.canvas, placed, device, "vss")
+    plate = box(placed.x + 0.045, min(bar.bottom, placed.y), placed.x + device.width - 0.045,
+                max(bar.top, placed.y + device.finger_width))
+    router.wire("vss", "Metal1", plate)
+    middle = placed.y + device.finger_width / 2
+    if placed.column == 0:
+        router.wire("vss", "Metal1", box(ring.left.right - 0.01, middle - 1.0, plate.left + 0.01, middle + 1.0))
+    else:
+        router.wire("vss", "Metal1", box(plate.right - 0.01, middle - 1.0, ring.right.left + 0.01, middle + 1.0))
+
+
+# ------------------------------------------------------------------------------
+# Trunks and stubs
+# ------------------------------------------------------------------------------
+
+def _trunks(router, plan, ring):
+    """Source trunks leave on the left and IF trunks on the right, two tracks wide."""
+    pitch = router.pitch_um
+    left = router.x(math.floor((ring.edge.left - PORT_REACH - router.x0 / 1000) / pitch))
+    right = router.x(math.ceil((ring.edge.right + PORT_REACH - router.x0 / 1000) / pitch))
+    first = router.x(plan.column(1, DRAIN_TRACK))
+    last = router.x(plan.column(plan.slots - 2, STUB_TRACK[1]))
+    ports = {}
+    for net, row in plan.src.items():
+        y = router.y(row)
+        router.path(net, [("Metal4", left, y), ("Metal4", last, y)], span=2)
+        ports[net] = left
+        router.canvas.label("Metal4", net, left, y + pitch / 2)
+    for net, row in plan.if_trunk.items():
+        y = router.y(row)
+        router.path(net, [("Metal4", first, y), ("Metal4", right, y)], span=2)
+        ports[net] = right + pitch
+        router.canvas.label("Metal4", net, right + pitch, y + pitch / 2)
+    return ports
+
+
+def _rows_inside(router, low, high):
+    rows = [j for j in range(router.ny) if low + 0.19 <= router.y(j) <= high - 0.19]
+    if not rows:
+        raise LayoutError(f"a strap from {low:g} to {high:g} um holds no grid row")
+    return rows
+
+
+def _stubs(router, plan, placement, straps, ports):
+    """Source stubs and drain lines; returns the wire length of each unit to its ports."""
+    lengths = {}
+    pitch = router.pitch_um
+
+    # drain lines, one a slot, from the far unit's strap to the IF trunk
+    for column in range(1, plan.slots - 1):
+        units = sorted((u for u in placement.units.values() if u.column == column), key=lambda u: u.row)
+        net = NETS[units[0].symbol][0]
+        x = router.x(plan.column(column, DRAIN_TRACK))
+        upward = net == "if_p"
+        junction = plan.if_trunk[net] if upward else plan.if_trunk[net] + 1
+        far = units[0] if upward else units[1]
+        rows = _rows_inside(router, far.straps[net].bottom, far.straps[net].top)
+        start = rows[0] if upward else rows[-1]
+        path = router.path(net, [("Metal2", x, router.y(start)), ("Metal3", x, router.y(start)),
+                                 ("Metal3", x, router.y(junction)), ("Metal4", x, router.y(junction))], span=2)
+        for placed in units:
+            strap = placed.straps[net]
+            router.stitch(net, "Metal2", box(x - 0.01, strap.bottom, x + pitch + 0.01, strap.top))
+            centre = (strap.bottom + strap.top) / 2
+            lengths[(placed.symbol, placed.name, "drain")] = (
+                round(abs(router.y(junction) - centre) + abs(ports[net] - (x + pitch / 2)), 4), path.layers)
+
+    # source stubs, each from its unit's strap to its trunk
+    for placed in sorted(placement.units.values(), key=lambda u: u.name):
+        if not placed.symbol:
+            continue
+        net = NETS[placed.symbol][2]
+        x = router.x(plan.column(placed.column, STUB_TRACK[placed.row]))
+        strap = placed.straps[net]
+        rows = _rows_inside(router, strap.bottom, strap.top)
+        upward = placed.row == 0
+        start = rows[0] if upward else rows[-1]
+        junction = plan.src[net] if upward else plan.src[net] + 1
+        path = router.path(net, [("Metal2", x, router.y(start)), ("Metal3", x, router.y(start)),
+                                 ("Metal3", x, router.y(junction)), ("Metal4", x, router.y(junction))])
+        router.stitch(net, "Metal2", box(x - 0.01, strap.bottom, x + 0.01, strap.top))
+        centre = (strap.bottom + strap.top) / 2
+        lengths[(placed.symbol, placed.name, "source")] = (
+            round(abs(router.y(junction) - centre) + abs(x - ports[net]), 4), path.layers)
+    return lengths
+
+
+def _check_pairs(lengths):
+    """Each switch's wires to its drain and source ports match those of its pair partner."""
+    for kind in ("drain", "source"):
+        totals = {}
+        for (symbol, _, what), (length, layers) in lengths.items():
+            if what != kind:
+                continue
+            total, sequences = totals.get(symbol, (0.0, set()))
+            totals[symbol] = (round(total + length, 4), sequences | {tuple(layers)})
+        for first, second in PAIRS:
+            (a, la), (b, lb) = totals[first], totals[second]
+            if abs(a - b) > 0.001 or la != lb or len(la) != 1:
+                raise LayoutError(f"the {kind} wires of switch {first} ({a:g} um on {sorted(la)}) and switch "
+                                  f"{second} ({b:g} um on {sorted(lb)}) differ")
+
+
+# ------------------------------------------------------------------------------
+# Gates
+# ------------------------------------------------------------------------------
+
+def _gates(router, plan, placement, ring):
+    """Metal1 from each gate bar to its row's trunk, then the trunks joined to the ports."""
+    pitch = router.pitch_um
+    first = router.x(plan.column(0, 0))
+    last = router.x(plan.column(plan.slots - 1, plan.tracks - 1))
+
+    for (row, net), trunk in sorted(plan.gate_trunk.items()):
+        y = router.y(trunk)
+        router.path(net, [("Metal2", first, y), ("Metal2", last, y)])
+        router.pin(net, "Metal2", box(first - 0.19, y - 0.19, last + 0.19, y + 0.19))
+
+    for placed in sorted(placement.units.values(), key=lambda u: u.name):
+        if not placed.symbol:
+            continue
+        net = NETS[placed.symbol][1]
+        x = router.x(plan.column(placed.column, GATE_TRACK))
+        start, end = router.y(plan.gate_row[placed.row]), router.y(plan.gate_trunk[(placed.row, net)])
+        router.path(net, [("Metal1", x, start), ("Metal1", x, end), ("Metal2", x, end)])
+
+    top = math.ceil((ring.edge.top + PORT_REACH - router.y0 / 1000) / pitch)
+    for track, net in ((1, "gate_p"), (3, "gate_n")):
+        x = router.x(plan.column(0, track))
+        area = box(x - 0.19, router.y(top) - 0.19, x + 0.19, router.y(top) + 0.19)
+        router.wire(net, "Metal3", area)
+        router.pin(net, "Metal3", area)
+        router.canvas.label("Metal3", net, x, router.y(top))
+        router.route(net)
