@@ -471,9 +471,9 @@ the pending rows that each item closes.
        extraction, the RF-short fault caught by LVS, and the builds and
        re-extraction of faults measured on 2 cores.
      - R11, R14, R16
-     - todo:cell:mixer_switch, todo:cell:mixer_load, todo:cell:mixer,
-       todo:fault:rf_short_layout, and the extracted items of the six
-       mixer:spec rows
+     - todo:cell:mixer_switch, todo:cell:mixer_load and todo:tool:router
+       (closed), todo:cell:mixer, todo:fault:rf_short_layout, and the
+       extracted items of the six mixer:spec rows
    * - RF study and gain prediction
      - The RF trade study with its AC cross-check, the divided gain
        prediction against the schematic gain, and the doubled-gm fault.

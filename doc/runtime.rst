@@ -686,3 +686,142 @@ random sampler found none in 600, so a sizing with random sampling at this
 trial count would write no design. The best fT margin of the held designs
 was -59.2% with TPE, that of trial 421, which the sizing verified first
 and which missed the gain on the schematic (design/sizing.md section 7).
+
+
+9 Switch quad and load pair
+===========================
+
+mixer_switch and mixer_load are laid out (note Layout of the mixer cells).
+The figures of this section were made on this machine in a scratch copy of
+the working tree that was then committed as project commit c57531d, with
+the sizing of section 7. Its GDS of both cells equal those of that commit
+byte for byte. Each extraction and each ngspice run was pinned to core 6
+or core 7, one run per core, while other work ran on cores 0 to 5.
+
+Each cell was extracted by ``signoff extract signoff/mixer.toml CELL``
+with the ``parasitics = "rc"`` of signoff/mixer.toml, in 1.56 s for
+mixer_switch and 1.38 s for mixer_load. Both netlists carry the name and
+the port order of their schematic, and a second extraction gave the same
+files byte for byte. Their contents are listed in the following table, in
+which the wiring capacitance is the sum of the values of all capacitors of
+the netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 14 16 14 16
+
+   * - Extracted netlist
+     - Devices
+     - Wire resistors
+     - Capacitors
+     - Wiring (fF)
+     - Floating nets
+   * - mixer_switch
+     - 28 NMOS fingers
+     - 266
+     - 83
+     - 108.5
+     - none
+   * - mixer_load
+     - 6 rppd
+     - 76
+     - 66
+     - 17.2
+     - 6
+
+Each of the 28 MOS instances is one finger of 10 um, 24 for the eight
+switches and 4 for the dummies, whose terminals are all on vss. The six
+floating nets of mixer_load are named at one y coordinate and 2.48 um apart
+in x, one at each segment, as are the rppd bodies of mixer_gm (design note
+Sizing of the mixer, section 5). They hold 8.1 fF of the 17.2 fF and are
+tied to ground through 1e15 ohm each, so that capacitance loads none of
+the ports. In mixer_switch each source net carries 37.1 fF
+to 37.8 fF, each IF net 39.0 fF to 39.4 fF and each gate net 20.9 fF to
+21.1 fF, each the sum of all capacitors with one end on that net. The
+largest couplings lie between the sources and the drains of the switches,
+12.7 fF to 15.3 fF for each pair of a source net and an IF net, mostly in
+the interleaved strips of the fingers. gate_p and gate_n couple by
+11.3 fF, the gate nets to the IF nets by 1.1 fF to 2.0 fF each, and the
+gate nets to the source nets by 0.67 fF to 0.68 fF each. In mixer_load,
+if_p carries 5.3 fF and if_n 3.3 fF, because its trunk is longer.
+
+The gain deck was composed and run as in section 7 at tt and 1.2 V, with
+the LO at lo_vpk and the RF at prf_ss_dbm, once with the extracted mixer_gm
+and the extracted mixer_switch in place of their schematics and the rest
+of the mixer at schematic level, and for comparison on the same machine
+with the extracted mixer_gm alone and with the schematic. The run of both
+extracted cells at 10 ps with the default solver was made by the following
+commands from the scratch copy's root. The 20 ps runs replace the tran
+line ``tran 10p 120n 0 10p`` by ``tran 20p 120n 0 20p`` with an
+``option klu`` line before it, and the other runs differ in the netlist
+list and the core.
+
+.. code-block:: sh
+
+   signoff extract signoff/mixer.toml mixer_gm
+   signoff extract signoff/mixer.toml mixer_switch
+   run=build/runtime16/tt_1.2/gmsw_10p_default
+   mkdir -p $run
+   cp /opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit $run/
+   .venv/bin/python -c 'from alymixsizer import ngspice; print(ngspice.compose("benches/gain.sp", ["build/extracted/mixer_gm.spice", "build/extracted/mixer_switch.spice", "cells/mixer_load.spice", "cells/mixer.spice"], "tt", 1.2), end="")' > $run/run.sp
+   (cd $run && taskset -c 6 /usr/bin/time -o time.txt -f "%e s %P" env PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2> run.err)
+   .venv/bin/python -c 'from alymixsizer import measure; print(measure.conversion(measure.read_waves("'$run'/tran.txt"), 2.44e9, 2.43e9, "'$run'/tran.txt")["vcg_db"])'
+
+The wall time of the 120 ns transient, its cost per simulated ns and the
+gain of each run are listed in the following table. Every run used 99% of
+one core, passed its settling check with a worst drift of 0.40 mV, and
+its log names the solver that the deck asked for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 13 13 14
+
+   * - Netlists at tt, 1.2 V
+     - Step, solver
+     - Wall time (s)
+     - Cost (ms/ns)
+     - Gain (dB)
+   * - Schematic
+     - 10 ps, default
+     - 3.83
+     - 31.9
+     - 14.838
+   * - Extracted mixer_gm
+     - 10 ps, default
+     - 17.85
+     - 148.8
+     - 13.121
+   * - Extracted mixer_gm
+     - 20 ps, KLU
+     - 8.86
+     - 73.8
+     - 13.156
+   * - Extracted mixer_gm and mixer_switch
+     - 10 ps, default
+     - 23.21
+     - 193.4
+     - 12.531
+   * - Extracted mixer_gm and mixer_switch
+     - 20 ps, KLU
+     - 10.65
+     - 88.8
+     - 12.563
+
+The extracted switch quad costs a further 0.591 dB at 10 ps and 0.593 dB
+at 20 ps, so both cells extracted lose 2.308 dB against the schematic at
+tt and 1.2 V, 0.69 dB inside the 3 dB allowance of architecture section
+4.3. It raises the cost by a factor of 1.30 at 10 ps with the default
+solver and 1.20 at 20 ps with KLU. The gains equal those of section 7 to
+three decimals. The same decks run a second time with the cores swapped,
+while the load average rose from 5.4 to 6.5 against 2.1 to 4.4 in the
+first round, took 4% to 25% longer with the same gains, and the extracted
+pair then cost 102.4 ms/ns at 20 ps with KLU. Each figure of the table is
+therefore one run, good to about that spread. At 89 ms/ns to 102 ms/ns
+the two extracted cells with the rest at schematic level use 73% to 84% of
+the 122 ms/ns that architecture section 4.5 sets for the extracted top cell
+over the 24635 ns of the present benches, and reach the 99 ms/ns of its
+full bench table, with the loads, the coupling and the top-cell wiring
+still to come. Lever 6 of section 4.5 is therefore to be prepared with the
+top cell.
+
+The whole CI on 2 cores with both cells laid out is given in section 5.

@@ -2,7 +2,7 @@
 # guard.py    Substrate and N-well guard rings
 # ==============================================================================
 
-from .draw import box
+from .draw import box, cut_boxes
 
 RING_WIDTH     = 0.80
 CONT_MARGIN    = 0.14
@@ -65,3 +65,13 @@ def well_ring(canvas, inner):
     ring.edge = ring.outer.enlarged(WELL_OVERHANG, WELL_OVERHANG)
     canvas.box("NWell", ring.edge)
     return ring
+
+
+def register(router, ring, net="vss"):
+    """Hands the ring's metal and cuts to a router as the net's own."""
+    for side in ring.sides():
+        router.shape(net, "Metal1", side)
+        router.shape(net, "Metal2", side)
+    for area in ring.cut_areas(CORNER_SPACE):
+        for cut in cut_boxes("Via1", area, VIA_MARGIN):
+            router.cut(net, "Via1", cut)

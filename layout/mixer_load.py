@@ -4,8 +4,8 @@
 
 import math
 
-from .draw import Canvas, box, cut_boxes
-from .guard import CORNER_SPACE, PSD_OVERHANG, RING_WIDTH, VIA_MARGIN, substrate_ring
+from .draw import Canvas, box, snap
+from .guard import PSD_OVERHANG, RING_WIDTH, register, substrate_ring
 from .pcells import Resistor
 from .placement import Template, place
 from .router import Router
@@ -44,21 +44,17 @@ def mixer_load(layout, design):
     # bottom head centred on a grid row
     low_head, high_head = resistor.heads
     row = margin
-    y = round(router.y(row) - (low_head.bottom + low_head.top) / 2, 4)
-    left = round(router.x(margin) - pitch / 2, 4)
+    y = snap(router.y(row) - (low_head.bottom + low_head.top) / 2)
+    left = snap(router.x(margin) - pitch / 2)
     placement = place(ORDER, template, template, slot, 0.0, origin=(left, y))
 
     content = placement.extent()
     content = box(content[0] - (slot - sizes["w_um"]) / 2, router.y(row - CHANNEL_ROWS) - 0.19,
                   content[2] + (slot - sizes["w_um"]) / 2, y + high_head.top + CHANNEL_ROWS * pitch)
     ring = substrate_ring(canvas, content.enlarged(RING_CLEARANCE, RING_CLEARANCE))
+    register(router, ring)
     for side in ring.sides():
-        router.shape("vss", "Metal1", side)
-        router.shape("vss", "Metal2", side)
         router.pin("vss", "Metal1", side)
-    for area in ring.cut_areas(CORNER_SPACE):
-        for cut in cut_boxes("Via1", area, VIA_MARGIN):
-            router.cut("vss", "Via1", cut)
 
     # segments with their heads, Metal1 kept off their bodies
     heads = {}

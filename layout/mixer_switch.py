@@ -4,8 +4,8 @@
 
 import math
 
-from .draw import Canvas, LayoutError, box, cut_boxes
-from .guard import CORNER_SPACE, PSD_OVERHANG, RING_WIDTH, VIA_MARGIN, substrate_ring
+from .draw import Canvas, LayoutError, box
+from .guard import PSD_OVERHANG, RING_WIDTH, register, substrate_ring
 from .pcells import Mos, boxes
 from .placement import Template, place
 from .router import Router
@@ -127,7 +127,7 @@ def mixer_switch(layout, design):
                       origin=(plan.slot_left(0), plan.bottom[0]), flipped=(0,))
 
     ring = substrate_ring(canvas, plan.content().enlarged(RING_CLEARANCE, RING_CLEARANCE))
-    _register_ring(router, ring)
+    register(router, ring)
 
     for name, placed in sorted(placement.units.items()):
         device = unit if placed.symbol else dummy
@@ -145,19 +145,6 @@ def mixer_switch(layout, design):
     router.finish()
     canvas.label("Metal2", "vss", ring.bottom.center().x, ring.bottom.center().y)
     return cell
-
-
-# ------------------------------------------------------------------------------
-# Ring
-# ------------------------------------------------------------------------------
-
-def _register_ring(router, ring):
-    for side in ring.sides():
-        router.shape("vss", "Metal1", side)
-        router.shape("vss", "Metal2", side)
-    for area in ring.cut_areas(CORNER_SPACE):
-        for cut in cut_boxes("Via1", area, VIA_MARGIN):
-            router.cut("vss", "Via1", cut)
 
 
 # ------------------------------------------------------------------------------

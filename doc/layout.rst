@@ -1,0 +1,218 @@
+==========================
+Layout of the mixer cells
+==========================
+
+The cells are drawn by the layout generator in layout/, which runs under
+``klayout -zz`` and reads design/mixer.json (``make layout``, one GDS a cell
+in build/gds/). The transconductor mixer_gm is drawn with its guard rings
+without the router, and its extraction is given in the note Run time of
+the benches, section 7. This note covers the placement and the router, and
+the switch quad mixer_switch and the load pair mixer_load that are drawn
+with them. Each
+cell has a module of its own (layout/mixer_gm.py, layout/mixer_switch.py
+and layout/mixer_load.py), and layout/cells.py lists them.
+
+
+1 Placement
+===========
+
+layout/placement.py places the units of a cell in rows from an order such
+as "1234/4321" or "ABBA", one symbol a unit and one row between slashes.
+Every row has the same length, and every symbol occurs the same number of
+times, or the order is refused. Each row gets one dummy slot at each end.
+All slots have one fixed pitch, and every instance is centred in its slot,
+so a dummy of one finger sits at the centre of its slot too. A row can be
+flipped at its x axis, which the switch quad uses to turn the gate bars of
+its lower row outward.
+
+A unit is named by its symbol and the letter of its occurrence (1a and 1b
+for the two units of switch 1, pa and pb for the two if_p segments), and a
+dummy by d, its row letter when there are several rows, and l or r (dal,
+dbr, dl). These are the instance names of cells/mixer_switch.spice and
+cells/mixer_load.spice without their prefix. The placement returns the box
+of every finger (the gate over Activ of a MOS, the body of a resistor) by
+unit name, and the centroid of a unit or of all units of a symbol as the
+area-weighted mean of their finger centres. The array centre is the centre
+of the box around the fingers of all units but the dummies.
+
+tests/test_placement.py holds a small quad of 1 um units with two fingers
+at a 1.5 um pitch and a 3 um row pitch against hand values. Every switch
+of "1234/4321" has its centroid at the array centre (4.5 um, 2.5 um), and
+the broken order "1234/1234" puts switch 1 at 2.25 um and switch 4 at
+6.75 um, one and a half pitches off.
+
+
+2 Router
+========
+
+layout/router.py routes on a square grid over adjacent metals of the kit,
+Metal1 to Metal4 by default and up to Metal5 and TopMetal1 where a
+cap_cmim plate is to be reached. The track widths and the pitch follow from
+the kit's rules, as listed in the following table. A track must hold a
+0.19 um via cut with 0.05 um of metal all round and, as a lone via pad,
+the least area of its metal. The pitch holds a track beside a line wider
+than the wide-line width, so that a wire of several merged tracks keeps
+its space.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Metal
+     - Track width (um)
+     - Space kept (um)
+     - Preferred direction
+   * - Metal1
+     - 0.30
+     - 0.22 (M1.e)
+     - vertical
+   * - Metal2 to Metal5
+     - 0.38
+     - 0.24 (Mn.e)
+     - horizontal on Metal2 and Metal4, vertical on Metal3 and Metal5
+   * - TopMetal1
+     - 1.64
+     - 1.64 (TM1.b)
+     - horizontal
+
+The pitch is 0.62 um on Metal1 to Metal5. A TopMetal1 line spans several
+tracks, and a TopVia1 gets a Metal5 pad of 0.62 um. A router built with
+another width or pitch refuses a pitch that leaves less than the kit's
+space between tracks.
+
+Three kinds of drawing go through the router. ``path`` draws a net along
+given grid points, a change of layer at one point being a via. ``route``
+joins every pin of a net by an A* search, nearest pin first, at a cost of
+one pitch a step, two against the preferred direction and three a via, and
+gives up after 400000 nodes. ``wire`` draws one rectangle anywhere, for the
+strips, straps and plates of a cell. A wire of a net can be several tracks
+wide (a span of 2 gives 1.00 um), for the nets that carry the pair current
+or the RF.
+
+Every shape is held against the metal already registered before it is
+drawn. It must keep the kit's space to every other net, 0.24 um beside a
+line wider than 0.39 um on Metal2 to Metal5 and 0.22 um beside one wider
+than 0.3 um on Metal1, and must either touch its own net's metal or keep
+the same space to it, because a narrower gap is a notch. Every cut keeps
+the via space to every other cut of its layer. Each breach stops the
+generator with an error that names the net, the layer and the point. At
+the end the router fails on a net whose pins are not joined by metal and
+vias, and on any metal or via shape in the cell, the PCells included, that
+was not registered with a net or as a blockage. tests/test_router.py holds
+these cases on small generated areas, the spacing cases measured on the
+drawn shapes: two parallel wires at 0.21 um on Metal2 are drawn, and a
+pitch or a wire one 5 nm grid step closer is refused.
+
+
+3 Switch quad
+=============
+
+mixer_switch holds the eight units and four dummies of
+cells/mixer_switch.spice, each switch of 60 um in 6 fingers of 10 um at
+L 0.13 um being two units of 3 fingers. The lower row holds switches 1, 2,
+3 and 4 and the upper row 4, 3, 2 and 1, between dummies of one finger, in
+slots of 4 tracks (2.48 um). The gate bars face outward, so the lower row
+is flipped. A closed P+ substrate ring, 0.8 um wide with Metal1 and Metal2
+over it, surrounds the quad at 0.6 um and carries vss. Each dummy has its
+strips, its gate bar and the Metal1 between them joined in one plate, tied
+to the ring side beside it.
+
+In each unit, every source and drain strip is widened to 0.21 um on Metal1
+and joined by Via1 to a Metal2 strap across the slot, the source strap on
+the half of the row that faces the other row and the drain strap on the
+outer half. The wiring of the nets is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Nets
+     - Trunk
+     - Unit to trunk
+   * - src_p, src_n
+     - Metal4, two tracks, between the rows (src_p on the upper pair of
+       grid rows, src_n on the lower pair), out to the left edge
+     - Metal3 stub of one track from the source strap, stitched to the
+       strap by a Via2 at every grid row over it, Via3 at the trunk
+   * - if_p, if_n
+     - Metal4, two tracks, if_p beyond the upper gate trunks and if_n
+       beyond the lower ones, out to the right edge
+     - Metal3 line of two tracks a column, through both units of the
+       column, whose drains share a net, stitched to both drain straps
+   * - gate_p, gate_n
+     - Metal2, one track a net beyond each row's gate bars, joined by the
+       search to each other and to the ports over the left dummy slot
+     - Metal1 from the gate bar to the trunk, Via1 at the trunk
+
+Each switch's two units sit in mirrored columns of the two rows, so the
+sum over both units of the wire from the strap centre to the port is the
+same for every switch, and the generator checks it for each pair. It stops
+with an error when the two switches of a pair differ by more than 1 nm or
+reach their port over another layer sequence. For the present design the
+drain sum is 50.84 um and the source sum 29.325 um for all four switches,
+each over Metal2, Metal3 and Metal4. The ports are listed in the following
+table, each labelled on its metal outside the ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 58
+
+   * - Port
+     - Metal
+     - Place
+   * - src_p, src_n
+     - Metal4
+     - left edge, at the middle of the cell
+   * - if_p, if_n
+     - Metal4
+     - right edge, if_p at the top and if_n at the bottom
+   * - gate_p, gate_n
+     - Metal3
+     - top edge, over the left dummy slot
+   * - vss
+     - Metal2
+     - bottom side of the substrate ring
+
+The cell is 21.46 um by 34.12 um (732.22 um2).
+
+
+4 Load pair
+===========
+
+mixer_load holds the four rppd segments and two dummies of
+cells/mixer_load.spice in one row, in the order if_p, if_n, if_n, if_p
+between the dummies, in slots of 4 tracks (2.48 um), inside a closed
+substrate ring on vss. Each segment is 1 um by 6.775 um, with its lower head
+on a grid row. A head that no grid row crosses gets a Metal1 tab away from
+the body, and Metal1 is kept off each body 0.4 um in from its ends. The
+upper heads of the four segments are joined by a Metal2 trunk of two tracks
+on vdd. The lower heads of the if_n segments drop on Metal1 to a Metal2
+trunk of two tracks three rows lower, and those of the if_p segments to a
+second trunk three rows lower again, which spans the if_n pair. The search
+ties the dummy heads to the ring with wires of one track, and joins each
+trunk to its port with wires of two tracks. The ports are on Metal3, vdd at
+the top edge and if_p and if_n at the bottom edge, and vss is labelled on
+Metal2 on the bottom side of the ring. The cell is 405.88 um2.
+
+The if_p trunk is longer than that of if_n, and the extraction gives
+5.34 fF on if_p against 3.33 fF on if_n, a difference of 0.4% of the
+0.5 pF IF load of each pin (the note Run time of the benches, section 9).
+
+
+5 Sign-off
+==========
+
+In the whole sign-off run of CI (``signoff run signoff/mixer.toml``),
+mixer_switch and mixer_load pass DRC, LVS and PEX beside mixer_gm. The
+extraction of both cells and the cost of the gain deck with the extracted
+switch quad are given in the note Run time of the benches, section 9.
+tests/test_layout.py builds both cells from design/mixer.json and checks
+that every port is labelled once on its metal, that the twelve MOS and six
+rppd instances are placed, and that the same design gives the same GDS.
+It builds the quad with 4 fingers of 5 um and with 8 fingers of 10 um and
+the load with segments of 4.27 um, 8 um and 12.35 um, and those layouts are
+checked only by the router's own rules, not by the kit's DRC. A design file
+with an odd switch finger count (tests/cases/design_odd_switch_fingers.json)
+stops the layout with the key switch.nmos.ng named. The guard-ring and
+common-centroid checks on the GDS itself come with the project's structure
+check.

@@ -4,11 +4,11 @@ alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4
 
 ## 1 Status
 
-The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json and the report design/sizing.md from spec/mixer.toml, with RF from the RF study. No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 1.93 GHz. The netlists in cells/ are generated from the sizing file. Only mixer_gm is laid out so far (layout/build.py), at the sizer's 20 um fingers. In `signoff run signoff/mixer.toml` the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.80 nV/rtHz or less against the 2 nV/rtHz row. Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples, and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
+The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json and the report design/sizing.md from spec/mixer.toml, with RF from the RF study. No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 1.93 GHz. The netlists in cells/ are generated from the sizing file. mixer_gm is laid out at the sizer's 20 um fingers, and the switch quad and the load pair are laid out in common centroid with their dummies and wired by the project's own grid router (note Layout of the mixer cells). All three pass DRC, LVS and PEX in `signoff run signoff/mixer.toml`, and the top cell is not laid out yet. In that run the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.80 nV/rtHz or less against the 2 nV/rtHz row. Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples, and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
 
 The RF study (`alymixsizer study`) chose RF = 1.50 kohm from a sweep of 100 ohm to 3 kohm, trading the isolation in the 40 mismatch samples of the isolation row against the noise at ss and 1.08 V. `make check-prediction` holds the gain predicted from the tables and the current division against the gain simulated on the schematic at tt and 1.2 V within 1.5 dB, and the doubled-gm fault is caught by it. Both are described in the note RF study and the gain prediction.
 
-The device tables of sg13_lv_nmos and sg13_lv_pmos, with a finger-width axis of 5, 10 and 20 um, and the mixer equations (input impedance, its inverse, the square-wave gain and the current division) are described in the note Device tables and mixer equations. The layouts of the other cells and every other open item stand in signoff/pending, each with its reason.
+The device tables of sg13_lv_nmos and sg13_lv_pmos, with a finger-width axis of 5, 10 and 20 um, and the mixer equations (input impedance, its inverse, the square-wave gain and the current division) are described in the note Device tables and mixer equations. The layout of the top cell and every other open item stand in signoff/pending, each with its reason.
 
 ## 2 Set-up and use
 
@@ -65,12 +65,12 @@ The Python packages come from PyPI as named in pyproject.toml (numpy, scipy, opt
 | Path | Contents |
 |---|---|
 | alymixsizer/ | the Python tool |
-| layout/ | the layout generator, run by klayout -zz |
+| layout/ | the layout generator, run by klayout -zz, with its placement and router |
 | spec/ | the default spec file of the sizer |
 | design/ | the sizing file and its report, written by the sizer, the note of the earlier hand sizing, and the generated table, record and plot of the RF study |
 | cells/ | cell netlists, generated from the sizing file |
 | benches/ | ngspice decks for signoff; their post script is alymixsizer/measure.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, device tables, sizer, run-time, schematic-result, and RF study and prediction notes |
+| doc/ | design review, device tables, sizer, layout, run-time, schematic-result, and RF study and prediction notes |
 | tests/ | tests, their inputs in tests/cases/, and the deliberate test bugs of the faults in tests/faults/ |
 | .ci/run | CI |
