@@ -101,7 +101,9 @@ vias, and on any metal or via shape in the cell, the PCells included, that
 was not registered with a net or as a blockage. tests/test_router.py holds
 these cases on small generated areas, the spacing cases measured on the
 drawn shapes: two parallel wires at 0.21 um on Metal2 are drawn, and a
-pitch or a wire one 5 nm grid step closer is refused.
+pitch or a wire one 5 nm grid step closer is refused. So are a line one
+step inside the wide-line space on Metal1 and on Metal2, the wide line
+drawn first or second, and a cut one step inside the via space.
 
 
 3 Switch quad

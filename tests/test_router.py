@@ -155,6 +155,40 @@ def test_wire_one_grid_step_under_the_space_is_refused():
     assert metal2.space_check(210).is_empty()
 
 
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_wide_line_space_is_held_whichever_is_drawn_first(wide_first):
+    # Mn.e: 0.24 um beside a line wider than 0.39 um, one step less refused
+    wide, narrow, closer = box(0.5, 1.0, 3.5, 2.0), box(0.5, 2.24, 3.5, 2.44), box(0.5, 2.235, 3.5, 2.435)
+    drawing = canvas()
+    router = Router(drawing, box(0, 0, 4.1, 4.1))
+    first, second = (("a", wide), ("b", narrow)) if wide_first else (("b", narrow), ("a", wide))
+    router.wire(first[0], "Metal2", first[1])
+    router.wire(second[0], "Metal2", second[1])
+
+    again = Router(canvas(), box(0, 0, 4.1, 4.1))
+    first, second = (("a", wide), ("b", closer)) if wide_first else (("b", closer), ("a", wide))
+    again.wire(first[0], "Metal2", first[1])
+    with pytest.raises(RouteError, match="0.235 um from net .*, under the 0.24 um space"):
+        again.wire(second[0], "Metal2", second[1])
+
+
+def test_metal1_beside_a_wide_line_keeps_0_22_um():
+    router = Router(canvas(), box(0, 0, 4.1, 4.1))
+    router.wire("a", "Metal1", box(0.5, 1.0, 3.5, 1.31))
+    router.wire("b", "Metal1", box(0.5, 1.53, 3.5, 1.69))
+    with pytest.raises(RouteError, match="0.215 um from net b, under the 0.22 um space"):
+        router.wire("c", "Metal1", box(0.5, 1.905, 3.5, 2.215))
+
+
+def test_cut_one_step_inside_the_via_space_is_refused():
+    router = Router(canvas(), box(0, 0, 4.1, 4.1))
+    router.wire("a", "Metal2", box(0.5, 0.5, 3.5, 1.5))
+    router.cuts("a", "Via2", box(0.95, 0.9, 1.24, 1.19), 0.05)
+    router.cuts("a", "Via2", box(1.36, 0.9, 1.65, 1.19), 0.05)
+    with pytest.raises(RouteError, match="Via2 cut at .* would lie within 0.22 um of another"):
+        router.cuts("a", "Via2", box(1.765, 0.9, 2.055, 1.19), 0.05)
+
+
 def test_wire_over_another_net_is_a_short_and_fails():
     drawing = canvas()
     router = Router(drawing, box(0, 0, 4.1, 4.1))
