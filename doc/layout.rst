@@ -150,9 +150,11 @@ Each switch's two units sit in mirrored columns of the two rows, so the
 sum over both units of the wire from the strap centre to the port is the
 same for every switch, and the generator checks it for each pair. It stops
 with an error when the two switches of a pair differ by more than 1 nm or
-reach their port over another layer sequence. For the present design the
-drain sum is 50.84 um and the source sum 29.325 um for all four switches,
-each over Metal2, Metal3 and Metal4. The ports are listed in the following
+reach their port over another layer sequence. For design/mixer.json the
+generator finds a drain sum of 50.84 um and a source sum of 29.325 um for
+all four switches, each over Metal2, Metal3 and Metal4. The two units of a
+switch differ (12.47 um and 38.37 um on the drains of switch 1), because
+each port sits at one end of its trunk. The ports are listed in the following
 table, each labelled on its metal outside the ring.
 
 .. list-table::
@@ -175,7 +177,8 @@ table, each labelled on its metal outside the ring.
      - Metal2
      - bottom side of the substrate ring
 
-The cell is 21.46 um by 34.12 um (732.22 um2).
+The cell is 21.46 um by 34.12 um, and the sign-off run of the 2-core CI
+of the note Run time of the benches, section 5, reports 732.22 um2.
 
 
 4 Load pair
@@ -194,7 +197,8 @@ second trunk three rows lower again, which spans the if_n pair. The search
 ties the dummy heads to the ring with wires of one track, and joins each
 trunk to its port with wires of two tracks. The ports are on Metal3, vdd at
 the top edge and if_p and if_n at the bottom edge, and vss is labelled on
-Metal2 on the bottom side of the ring. The cell is 405.88 um2.
+Metal2 on the bottom side of the ring. The same sign-off run reports
+405.88 um2.
 
 The if_p trunk is longer than that of if_n, and the extraction gives
 5.34 fF on if_p against 3.33 fF on if_n, a difference of 0.4% of the

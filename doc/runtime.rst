@@ -197,18 +197,18 @@ gm/ID along the whole VGS axis before it solves.
 
 Architecture section 4.5 asks every issue that adds a bench or a cell to
 measure the whole CI on 2 cores. The latest measurement was made on a fresh
-clone of project commit 0561e1d (the sizer with ``make check-size``, the
-tables with their finger-width axis, mixer_gm redrawn at 20 um fingers,
-and otherwise the content of commit 781ecbb below, with 573 tests), cloned
-beside ../shared, with an empty HOME, on this machine restricted to cores 0
-and 1, by the following command from the clone's root:
+clone of project commit c57531d (mixer_switch and mixer_load laid out and
+in the sign-off, the placement and the router, with 619 tests, and
+otherwise the content of commit 0561e1d below), cloned beside ../shared,
+with an empty HOME, on this machine restricted to cores 0 and 1, by the
+following command from the clone's root, as was the run of 0561e1d:
 
 .. code-block:: sh
 
    HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c "time bash .ci/run"
 
-It ended green, with SIGNOFF OPEN as its verdict because the spec rows of
-the full mixer stay pending for their extracted items. Its figures are
+Both ended green, with SIGNOFF OPEN as their verdict because the spec rows
+of the full mixer stay pending for their extracted items. Their figures are
 listed in the following table, beside those of the earlier fresh clones of
 commits 781ecbb, e909e75 and 31f2ee4, which ran
 ``HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0,1 bash .ci/run``,
@@ -217,70 +217,82 @@ bash .ci/run`` on the same machine. How the total wall time of the 1a7e9ad
 run was taken is not recorded, and the time of ``make tables`` was not
 taken apart in the run of e909e75. The RF study of commit 781ecbb is not
 part of CI. Cores 5 to 7 of the machine ran other work during the run of
-0561e1d.
+0561e1d, and cores 4 to 7 during part of the run of c57531d.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 25 12 12 12 13 13 13
 
    * - Step
+     - c57531d (s)
      - 0561e1d (s)
      - 781ecbb (s)
      - e909e75 (s)
      - 31f2ee4 (s)
      - 1a7e9ad (s)
    * - Whole .ci/run, wall time
+     - 762.3
      - 712.6
      - 611.3
      - 563.6
      - 96.3
      - 84.5
    * - ``make tables``, 18 tables with 2 workers
+     - 20.6
      - 22.6
      - 9.4
      - not taken
      - 8.4
      - 7.3
    * - ``make test`` in all (venv, tables, netlists, layouts, tests)
+     - 191
      - 167
      - 128
      - 102
      - 81
      - 69
    * - The tests alone (pytest)
+     - 135.8
      - 113.9
      - 76.2
      - 62.9
      - 39.8
      - 32.6
    * - ``make check-size``, the sizing again from the spec
+     - 142
      - 143
      -
      -
      -
      -
    * - ``signoff run signoff/mixer.toml``, wall time
+     - 416
      - 393
      - 471
      - 458
      - 12
      - 14
    * - The spec check inside it
+     - 392
      - 370
      - 447
      - 444
      -
      -
    * - The faults check inside it
+     - 24
      - 22
      - 24
      - not taken
      -
      -
 
-The whole CI of 0561e1d uses 20% of its 60 min, and that of 781ecbb used
-17%. The sizing adds 143 s. The spec check took 370 s against 447 s, a
-difference whose cause was not taken apart. The sign-off run holds the
+The whole CI of c57531d uses 21% of its 60 min, that of 0561e1d used 20%
+and that of 781ecbb 17%. The run of c57531d took 50 s more than that of
+0561e1d, of which 22 s in the tests and 23 s in the sign-off run, and
+those parts were not timed step by step. The sizing adds 143 s. The spec
+check of 0561e1d took 370 s against 447 s for 781ecbb, a difference whose
+cause was not taken apart. The sign-off run holds the
 schematic transients of section 6, about 630 core-s, which on 2 cores take
 most of the spec check. It still holds no extracted transient:
 the noise bench, the only one run on an extracted netlist, is a ``.noise``
