@@ -49,7 +49,7 @@ def mixer_load(layout, design):
     placement = place(ORDER, template, template, slot, 0.0, origin=(left, y))
 
     content = placement.extent()
-    content = box(content[0] - (slot - sizes["w_um"]) / 2, router.y(row - CHANNEL_ROWS) - 0.19,
+    content = box(content[0] - (slot - sizes["w_um"]) / 2, router.y(row - CHANNEL_ROWS) - router.half("Metal2"),
                   content[2] + (slot - sizes["w_um"]) / 2, y + high_head.top + CHANNEL_ROWS * pitch)
     ring = substrate_ring(canvas, content.enlarged(RING_CLEARANCE, RING_CLEARANCE))
     register(router, ring)
@@ -85,9 +85,9 @@ def mixer_load(layout, design):
         # a block of two rows spans upward from its anchor, so the stub starts a row under the head
         router.path(net, [("Metal1", x, router.y(heads[name][0] - 1)), ("Metal1", x, router.y(trunk)),
                           ("Metal2", x, router.y(trunk))], span=SPAN)
-        router.pin(net, "Metal2", box(x - 0.19, router.y(trunk) - 0.19, x + pitch + 0.19, router.y(trunk + 1) + 0.19))
-    router.pin("vdd", "Metal2", box(column("pa") - 0.19, router.y(top_row) - 0.19,
-                                    column("pb") + pitch + 0.19, router.y(top_row + 1) + 0.19))
+        router.pin(net, "Metal2", router.extent("Metal2", x, router.y(trunk), SPAN))
+    router.pin("vdd", "Metal2", router.extent("Metal2", column("pa"), router.y(top_row), SPAN)
+               + router.extent("Metal2", column("pb"), router.y(top_row), SPAN))
 
     # ports outside the ring, joined by the search
     centre = (column("na") + column("nb")) / 2
@@ -97,7 +97,7 @@ def mixer_load(layout, design):
     for net, (x, level) in ports.items():
         x = router.x(round((x - router.x0 / 1000) / pitch))
         j = math.ceil(level / pitch) if level > y else math.floor(level / pitch) - SPAN + 1
-        area = box(x - 0.19, router.y(j) - 0.19, x + pitch * (SPAN - 1) + 0.19, router.y(j) + pitch * (SPAN - 1) + 0.19)
+        area = router.extent("Metal3", x, router.y(j), SPAN)
         router.wire(net, "Metal3", area)
         router.pin(net, "Metal3", area)
         canvas.label("Metal3", net, x + pitch * (SPAN - 1) / 2, router.y(j) + pitch * (SPAN - 1) / 2)

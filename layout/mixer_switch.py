@@ -84,8 +84,8 @@ class Plan:
         return round(self.r.x(self.column(slot, 0)) - self.r.pitch_um / 2, 4)
 
     def content(self):
-        top = self.r.y(self.if_trunk["if_p"] + 1) + 0.19
-        bottom = self.r.y(self.if_trunk["if_n"]) - 0.19
+        top = self.r.y(self.if_trunk["if_p"] + 1) + self.r.half("Metal4")
+        bottom = self.r.y(self.if_trunk["if_n"]) - self.r.half("Metal4")
         return box(self.slot_left(0), bottom, self.slot_left(self.slots), top)
 
 
@@ -188,8 +188,8 @@ def _unit(router, plan, placed, device, straps):
     _strips(router, placed, device, (source, drain))
 
     # Via1 on each strip under its strap, straps across the slot
-    left = plan.slot_left(placed.column) + (router.pitch_um - 0.38) / 2
-    right = left + plan.slot - router.pitch_um + 0.38
+    left = router.x(plan.column(placed.column, 0)) - router.half("Metal2")
+    right = router.x(plan.column(placed.column, plan.tracks - 1)) + router.half("Metal2")
     placed.straps = {}
     for net, strips, (low, high) in ((source, device.sources, straps[0]), (drain, device.drains, straps[1])):
         if placed.flipped:
@@ -241,7 +241,8 @@ def _trunks(router, plan, ring):
 
 
 def _rows_inside(router, low, high):
-    rows = [j for j in range(router.ny) if low + 0.19 <= router.y(j) <= high - 0.19]
+    half = router.half("Metal2")
+    rows = [j for j in range(router.ny) if low + half <= router.y(j) <= high - half]
     if not rows:
         raise LayoutError(f"a strap from {low:g} to {high:g} um holds no grid row")
     return rows
@@ -320,7 +321,7 @@ def _gates(router, plan, placement, ring):
     for (row, net), trunk in sorted(plan.gate_trunk.items()):
         y = router.y(trunk)
         router.path(net, [("Metal2", first, y), ("Metal2", last, y)])
-        router.pin(net, "Metal2", box(first - 0.19, y - 0.19, last + 0.19, y + 0.19))
+        router.pin(net, "Metal2", router.extent("Metal2", first, y) + router.extent("Metal2", last, y))
 
     for placed in sorted(placement.units.values(), key=lambda u: u.name):
         if not placed.symbol:
@@ -333,7 +334,7 @@ def _gates(router, plan, placement, ring):
     top = math.ceil((ring.edge.top + PORT_REACH - router.y0 / 1000) / pitch)
     for track, net in ((1, "gate_p"), (3, "gate_n")):
         x = router.x(plan.column(0, track))
-        area = box(x - 0.19, router.y(top) - 0.19, x + 0.19, router.y(top) + 0.19)
+        area = router.extent("Metal3", x, router.y(top))
         router.wire(net, "Metal3", area)
         router.pin(net, "Metal3", area)
         router.canvas.label("Metal3", net, x, router.y(top))

@@ -215,6 +215,15 @@ class Router:
     def span_width(self, layer, span):
         return um(self.widths[layer] + (span - 1) * self.pitch)
 
+    def half(self, layer):
+        """Half the track width of layer, in um."""
+        return um(self.widths[layer] / 2)
+
+    def extent(self, layer, x, y, span=1):
+        """The box that a block of span tracks anchored at the node (x, y) covers."""
+        i, j = self.node(x, y)
+        return self._block(layer, i, j, span)
+
     # --------------------------------------------------------------------------
     # Shapes already in the cell
     # --------------------------------------------------------------------------
