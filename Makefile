@@ -69,9 +69,13 @@ netlist: venv
 
 layout: $(CELLS:%=build/gds/%.gds)
 
+# Each run gets a scratch TMPDIR because the kit's PCell library writes and
+# deletes a module of a fixed name there, and runs side by side would clash
 build/gds/%.gds: $(DESIGN) $(wildcard layout/*.py) alymixsizer/design.py alymixsizer/files.py
 	mkdir -p build/gds
-	$(KLAYOUT) -rd design=$(DESIGN) -rd cell=$* -rd out=$@ -r layout/build.py
+	scratch=$$(mktemp -d) && \
+	TMPDIR="$$scratch" $(KLAYOUT) -rd design=$(DESIGN) -rd cell=$* -rd out=$@ -r layout/build.py; \
+	status=$$?; rm -rf "$$scratch"; exit $$status
 
 # ------------------------------------------------------------------------------
 # RF study and the gain prediction

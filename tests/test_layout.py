@@ -2,9 +2,11 @@
 # test_layout.py    Layout generator run under klayout -zz
 # ==============================================================================
 
+import contextlib
 import json
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -21,12 +23,30 @@ PORTS  = {"vdd", "vss", "rf_p", "rf_n", "out_p", "out_n"}
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 
 
+def kit_environment():
+    return dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
+
+
+def command(design, out, cell):
+    return ["klayout", "-zz", "-rd", f"design={design}", "-rd", f"cell={cell}",
+            "-rd", f"out={out}", "-r", str(ROOT / "layout" / "build.py")]
+
+
+@contextlib.contextmanager
+def scratch(environment):
+    # Each run gets a scratch TMPDIR below the given one because the kit's PCell
+    # library writes and deletes a module of a fixed name there
+    parent = environment.get("TMPDIR") or None
+    with tempfile.TemporaryDirectory(prefix="klayout.", dir=parent) as folder:
+        yield dict(environment, TMPDIR=folder)
+
+
 def build(design, out, cell="mixer_gm", environment=None):
     if environment is None:
-        environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
-    command = ["klayout", "-zz", "-rd", f"design={design}", "-rd", f"cell={cell}",
-               "-rd", f"out={out}", "-r", str(ROOT / "layout" / "build.py")]
-    return subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
+        environment = kit_environment()
+    with scratch(environment) as environment:
+        return subprocess.run(command(design, out, cell), env=environment,
+                              capture_output=True, text=True, timeout=300)
 
 
 @pytest.fixture(scope="module")
@@ -182,6 +202,52 @@ def test_load_is_drawn_at_other_segment_lengths(tmp_path, length):
     out = tmp_path / "mixer_load.gds"
     run = build(path, out, cell="mixer_load")
     assert run.returncode == 0, run.stderr
+
+
+# ------------------------------------------------------------------------------
+# Builds side by side
+# ------------------------------------------------------------------------------
+
+def test_two_builds_at_once_both_write_their_gds(tmp_path):
+    # signoff gives every command that it runs the same TMPDIR
+    shared = tmp_path / "tmp"
+    shared.mkdir()
+    environment = dict(kit_environment(), TMPDIR=str(shared))
+    outs = [tmp_path / f"{cell}.gds" for cell in ("mixer_gm", "mixer_switch")]
+
+    with contextlib.ExitStack() as stack:
+        runs = []
+        for out in outs:
+            isolated = stack.enter_context(scratch(environment))
+            run = subprocess.Popen(command(ROOT / "design" / "mixer.json", out, out.stem), env=isolated,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            # Stops a run that outlived the timeout before its scratch folder goes
+            stack.callback(run.kill)
+            runs.append(run)
+        logs = [run.communicate(timeout=300)[0] for run in runs]
+
+    for out, run, log in zip(outs, runs, logs):
+        assert run.returncode == 0, f"{out.stem}: {log}"
+        assert out.is_file(), f"{out.stem} wrote no GDS"
+
+
+def test_make_builds_side_by_side_in_one_shared_temporary_folder(tmp_path):
+    # The kit's library writes bondpad_code_pre.py into the temporary folder; a folder of
+    # that name in the shared one stands for the file of another run and stops any build
+    # that writes there
+    shared = tmp_path / "tmp"
+    (shared / "bondpad_code_pre.py").mkdir(parents=True)
+    tree = tmp_path / "tree"
+    tree.mkdir()
+    for name in ("Makefile", "design", "layout", "alymixsizer"):
+        (tree / name).symlink_to(ROOT / name)
+    targets = [f"build/gds/{cell}.gds" for cell in ("mixer_gm", "mixer_switch")]
+    run = subprocess.run(["make", "-j2", *targets], cwd=tree, env=dict(os.environ, TMPDIR=str(shared)),
+                         capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    for target in targets:
+        assert (tree / target).is_file(), target
+    assert [path.name for path in shared.iterdir()] == ["bondpad_code_pre.py"]
 
 
 # ------------------------------------------------------------------------------
