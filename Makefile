@@ -13,9 +13,11 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CELLS   := mixer_gm mixer_switch mixer_load
 DESIGN  := design/mixer.json
 SPEC    := spec/mixer.toml
+SCALE   ?= 1e-7
+PRINTED ?= 1e-5
 TT      := build/tables/sg13_lv_nmos_tt_27C.npz build/tables/sg13_lv_pmos_tt_27C.npz
 
-.PHONY: all venv tables bench-tables size check-size samplers netlist layout study check-prediction signoff-setup signoff test clean
+.PHONY: all venv tables bench-tables size check-size tolerance samplers netlist layout study check-prediction signoff-setup signoff test clean
 
 all: check-size signoff
 
@@ -51,11 +53,16 @@ $(TT) &: | venv
 size: venv $(TT)
 	$(PY) -m alymixsizer size $(SPEC) --out design
 
-# Sizes again into build/ and compares; the committed sizing is never overwritten
+# Replays the committed search record into build/ and compares; the committed sizing is never overwritten
 check-size: venv $(TT)
-	$(PY) -m alymixsizer size $(SPEC) --out build/sizing/out
+	$(PY) -m alymixsizer size $(SPEC) --replay design/sizing_trials.csv --out build/sizing/out
 	diff -u design/mixer.json build/sizing/out/mixer.json
 	diff -u design/sizing.md build/sizing/out/sizing.md
+	cmp design/sizing_trials.csv build/sizing/out/sizing_trials.csv
+
+# Largest deviation of the replay with the tables perturbed by SCALE and ngspice's printed values by PRINTED
+tolerance: venv $(TT)
+	$(PY) -m alymixsizer tolerance $(SPEC) --record design/sizing_trials.csv --scale $(SCALE) --print-scale $(PRINTED)
 
 samplers: venv $(TT)
 	$(PY) -m alymixsizer samplers $(SPEC)

@@ -8,7 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import design, equations, netlist, ngspice, passives, predict, runtime, sizing, spec, study, tables
+from . import design, equations, netlist, ngspice, passives, predict, record, runtime, sizing, spec, study, tables
+from . import tolerance
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -17,6 +18,14 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt
 
 class Parser(argparse.ArgumentParser):
     """Reports a bad argument on one line and exits with 2."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+
+        # The private negative-number matcher is widened to comma lists of SPICE numbers, because argparse
+        # takes only plain numbers such as -48.31 as values and reads -48.31m or -25,100 as an unknown option.
+        value = NUMBER.pattern.removeprefix("^").removesuffix("$")
+        self._negative_number_matcher = re.compile(rf"^(?=-)(?:{value})(?:,(?:{value}))*$", NUMBER.flags)
 
     def error(self, message):
         self.exit(2, f"{self.prog}: {message}\n")
@@ -110,8 +119,13 @@ def _study(args):
     return 0
 
 
+def _progress(line):
+    print(f"alymixsizer: {line}", file=sys.stderr, flush=True)
+
+
 def _size(args):
-    outcome = sizing.run(args.spec, args.folder, jobs=args.jobs, table_folder=args.tables)
+    outcome = sizing.run(args.spec, args.folder, jobs=args.jobs, table_folder=args.tables, replay=args.replay,
+                         progress=_progress)
     command = f"{sizing.COMMAND} {args.spec}"
     text, written = sizing.write(outcome, args.out, command)
     if not written:
@@ -120,6 +134,15 @@ def _size(args):
         return 1
     for path in written:
         print(f"wrote {path}")
+    return 0
+
+
+def _tolerance(args):
+    audit = tolerance.measure(args.spec, args.record, args.scale, args.print_scale, args.seed, args.folder,
+                              args.jobs, args.tables, progress=_progress)
+    print(f"tables perturbed by {args.scale:g}, ngspice values by {args.print_scale:g}, seed {args.seed}, "
+          f"{audit.checked} figures held against {args.record}")
+    print(audit.table(), end="")
     return 0
 
 
@@ -196,11 +219,29 @@ def main(argv=None):
 
     cmd = commands.add_parser("size", help="size the mixer from a spec file and verify it in ngspice")
     cmd.add_argument("spec", help="spec file, such as spec/mixer.toml")
-    cmd.add_argument("--out", default=str(sizing.OUTPUT), help="folder of mixer.json and sizing.md")
+    cmd.add_argument("--out", default=str(sizing.OUTPUT),
+                     help="folder of mixer.json, sizing.md and sizing_trials.csv, design/ by default, where "
+                          "the committed design/mixer.json, design/sizing.md and design/sizing_trials.csv are "
+                          "overwritten")
     cmd.add_argument("--folder", default=str(sizing.FOLDER), help="run folders")
     cmd.add_argument("--tables", default=str(tables.FOLDER))
     cmd.add_argument("--jobs", type=positive_int, default=None, help="parallel ngspice runs, at most the core count")
+    cmd.add_argument("--replay", default=None, metavar="RECORD",
+                     help="replay a committed search record, such as design/sizing_trials.csv, instead of searching")
     cmd.set_defaults(run=_size)
+
+    cmd = commands.add_parser("tolerance", help="largest deviation of a replay under perturbed tables and ngspice "
+                                                "values")
+    cmd.add_argument("spec", help="spec file, such as spec/mixer.toml")
+    cmd.add_argument("--record", default=str(sizing.OUTPUT / record.NAME), help="search record to replay")
+    cmd.add_argument("--scale", type=spice_number, required=True, help="relative perturbation of the tables")
+    cmd.add_argument("--print-scale", type=spice_number, required=True,
+                     help="relative perturbation of the values that ngspice prints")
+    cmd.add_argument("--seed", type=positive_int, default=1, help="seed of the perturbation signs")
+    cmd.add_argument("--folder", default=str(tolerance.FOLDER), help="run folders and perturbed tables")
+    cmd.add_argument("--tables", default=str(tables.FOLDER))
+    cmd.add_argument("--jobs", type=positive_int, default=None, help="parallel ngspice runs, at most the core count")
+    cmd.set_defaults(run=_tolerance)
 
     cmd = commands.add_parser("samplers", help="trials to the first feasible design, TPE against random")
     cmd.add_argument("spec", help="spec file, such as spec/mixer.toml")
@@ -227,7 +268,7 @@ def main(argv=None):
         return args.run(args)
     except (design.DesignError, ngspice.SimulationError, tables.TableError, equations.EquationError,
             passives.PassiveError, predict.PredictionError, study.StudyError, sizing.SizingError,
-            spec.SpecError) as error:
+            spec.SpecError, record.RecordError) as error:
         print(f"alymixsizer: {error}", file=sys.stderr)
         return 2
 

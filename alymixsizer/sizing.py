@@ -6,6 +6,7 @@ import copy
 import dataclasses
 import json
 import math
+import platform
 import warnings
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -15,7 +16,8 @@ import numpy as np
 import optuna
 from scipy.optimize import brentq
 
-from . import design, equations, netlist, ngspice, passives, predict, spec as spec_file, study, tables
+from . import design, equations, netlist, ngspice, passives, predict, record as trials_file, spec as spec_file, study
+from . import tables
 from .files import write_atomic
 
 FOLDER  = Path("build/sizing")
@@ -30,6 +32,8 @@ GRID_POINTS    = 241       # voltage grid of the bias solutions
 REJECTED       = -10.0     # objective of a trial whose bias cannot be solved
 LO_PHASES      = 32        # samples of one LO period
 LOCAL_STEP     = 0.05      # search step of the local supply, V
+PROGRESS_EVERY = 50        # trials between progress lines
+SCORE_SLACK    = 1e-9      # largest gap between a recorded objective and the one its figures give
 
 REPLICA = "replica.sp"
 
@@ -114,8 +118,12 @@ def compose(params, spec, rf):
     }
 
 
+PARAMS = ("feed", "nmos_finger_um", "nmos_width_um", "nmos_l_um", "pmos_finger_um", "pmos_width_um", "pmos_l_um",
+          "rdd_ohm", "cc_f", "rb_ohm", "rl_ohm", "switch_finger_um", "switch_width_um")
+
+
 def suggest(trial, spec):
-    """Parameters of one trial, drawn in a fixed order."""
+    """Parameters of one trial, drawn in the order of PARAMS."""
     search = spec["search"]
     low_l, high_l = search["length_um"]
     fingers = list(search["finger_widths_um"])
@@ -537,6 +545,59 @@ def evaluate(devices, data, spec, replica):
 
 
 # ------------------------------------------------------------------------------
+# Search record
+# ------------------------------------------------------------------------------
+
+REPLICA_VALUES = ("v_bias", "i_replica")
+
+# Figures of the schematic verification that the record keeps, every key of figures()
+SIMULATED = ("gain_db", "idd_a", "noise_v", "gate_noise_v", "ft_hz", "pair_a", "arriving_a", "switch_ratio",
+             "headroom_v", "pin_v", "swing_ratio", "gm_fingers", "v_loc", "v_in", "v_src")
+
+
+def judged_pairs(spec):
+    """Every figure that the judgement reads, with its point; the counts of the cell stand at the layout."""
+    pairs = []
+    for figure, group, _, _ in JUDGED:
+        points = [trials_file.LAYOUT] if group is None else [point_name(*point) for point in spec["corners"][group]]
+        pairs += [(figure, point) for point in points if (figure, point) not in pairs]
+    return tuple(pairs)
+
+
+def record_layout(spec):
+    return trials_file.Layout(PARAMS, judged_pairs(spec), REPLICA_VALUES, SIMULATED, words=("feed",))
+
+
+def judged_view(results, spec):
+    view = {}
+    for figure, point in judged_pairs(spec):
+        source = next(iter(results.values())) if point == trials_file.LAYOUT else results[point]
+        view.setdefault(point, {})[figure] = source[figure]
+    return view
+
+
+def results_of(view):
+    """Figures by point as judge() reads them, the counts of the layout added to every point."""
+    counts = view.get(trials_file.LAYOUT, {})
+    return {point: {**values, **counts} for point, values in view.items() if point != trials_file.LAYOUT}
+
+
+def simulated_view(results):
+    return {point: {name: float(values[name]) for name in SIMULATED} for point, values in results.items()}
+
+
+def host_name():
+    """The CPU model, as the kernel names it."""
+    try:
+        for line in Path("/proc/cpuinfo").read_text().splitlines():
+            if line.lower().startswith("model name"):
+                return line.split(":", 1)[1].strip()
+    except OSError:
+        pass
+    return platform.processor() or platform.machine() or "an unnamed host"
+
+
+# ------------------------------------------------------------------------------
 # Replica bias in ngspice
 # ------------------------------------------------------------------------------
 
@@ -599,6 +660,8 @@ class Trial:
     guide: float = REJECTED          # least margin over the guides
     exact: float = REJECTED          # least margin over the counts
     score: float = REJECTED          # what the search maximised
+    carried: float = None            # score in the second search, for a trial of the first
+    figures: dict = field(default_factory=dict)   # the judged figures by point, as the record holds them
 
 
 def row_margin(verdicts):
@@ -624,25 +687,75 @@ def holds(entry, margin):
     return bool(entry.verdicts) and entry.rows >= margin and entry.exact >= 0
 
 
-def _objective(devices, spec, rf, replica, record, fallback=None):
+def _scored(entry, fallback):
+    entry.objective = min(verdict["margin"] for verdict in entry.verdicts)
+    entry.feasible = entry.objective >= 0
+    entry.rows, entry.guide = row_margin(entry.verdicts), guide_margin(entry.verdicts)
+    entry.exact = exact_margin(entry.verdicts)
+    entry.score = (entry.objective if fallback is None
+                   else fallback_score(entry.rows, entry.guide, fallback, entry.exact))
+
+
+def _replayed(entry, rows, index, audit):
+    """The committed objective of a trial, once its suggestion and recomputed figures agree with the record."""
+    where = f"trial {entry.number}"
+    if index >= len(rows):
+        raise trials_file.RecordError(f"{where}: the record holds only {len(rows)} trials of this search")
+    row = rows[index]
+    if row.number != entry.number:
+        raise trials_file.RecordError(f"{where}: the record holds trial {row.number} in its place")
+    for name in PARAMS:
+        suggested, committed = entry.params[name], row.params[name]
+        if type(suggested) is not type(committed) or suggested != committed:
+            raise trials_file.RecordError(f"{where}: the sampler suggests {name} = {suggested!r}, "
+                                          f"the record holds {committed!r}")
+    if entry.reason and not row.reason:
+        raise trials_file.RecordError(f"{where}: has no operating point on this host ({entry.reason}), "
+                                      "but figures in the record")
+    if row.reason and not entry.reason:
+        raise trials_file.RecordError(f"{where}: has figures on this host, but none in the record "
+                                      f"({row.reason})")
+    if not entry.reason:
+        audit.results("table", where, entry.figures, row.figures)
+    return row.objective
+
+
+def _objective(devices, spec, rf, replica, record, fallback=None, replay=None, progress=None):
+    """The objective of one trial; replay holds the committed rows and the audit of a replayed search."""
+    total = spec["search"]["trials"]
+
     def run(trial):
         params = suggest(trial, spec)
         entry = Trial(trial.number, params)
         record.append(entry)
         try:
             entry.data = compose(params, spec, rf)
-            _, entry.verdicts = evaluate(devices, entry.data, spec, replica)
+            results, entry.verdicts = evaluate(devices, entry.data, spec, replica)
+            entry.figures = judged_view(results, spec)
         except (BiasError, tables.TableError, passives.PassiveError, equations.EquationError) as error:
             entry.reason = str(error)
-            return REJECTED
-        entry.objective = min(verdict["margin"] for verdict in entry.verdicts)
-        entry.feasible = entry.objective >= 0
-        entry.rows, entry.guide = row_margin(entry.verdicts), guide_margin(entry.verdicts)
-        entry.exact = exact_margin(entry.verdicts)
-        entry.score = (entry.objective if fallback is None
-                       else fallback_score(entry.rows, entry.guide, fallback, entry.exact))
-        return entry.score
+        else:
+            _scored(entry, fallback)
+        value = entry.score if replay is None else _replayed(entry, replay[0], len(record) - 1, replay[1])
+        if progress is not None and len(record) % PROGRESS_EVERY == 0:
+            progress(_progress_line(record, total, fallback))
+        return value
     return run
+
+
+def _progress_line(record, total, fallback):
+    solved = [entry for entry in record if entry.verdicts]
+    stage = "search" if fallback is None else "second search"
+    if not solved:
+        return f"{stage}: {len(record)} of {total} trials, none with an operating point yet"
+    if fallback is None:
+        return (f"{stage}: {len(record)} of {total} trials, best least margin "
+                f"{max(entry.objective for entry in solved) * 100:+.1f}%")
+    held = [entry.guide for entry in solved if holds(entry, fallback)]
+    if not held:
+        return f"{stage}: {len(record)} of {total} trials, none holds the {fallback * 100:g}% margin yet"
+    return (f"{stage}: {len(record)} of {total} trials, {len(held)} hold the {fallback * 100:g}% margin, "
+            f"best fT margin {max(held) * 100:+.1f}%")
 
 
 def sampler(kind, seed):
@@ -655,27 +768,40 @@ def sampler(kind, seed):
     raise SizingError(f"unknown sampler {kind!r}")
 
 
+def carry(entry, margin):
+    """A trial's score in the second search: the committed one where it has one."""
+    if entry.carried is not None:
+        return entry.carried
+    return fallback_score(entry.rows, entry.guide, margin, entry.exact) if entry.verdicts else REJECTED
+
+
 def _carried(study_run, record, margin):
     """Trials of the first search, scored for the second, so that it starts from what the first learned."""
     for entry, frozen in zip(record, study_run.trials):
-        value = fallback_score(entry.rows, entry.guide, margin, entry.exact) if entry.verdicts else REJECTED
-        yield optuna.trial.create_trial(params=frozen.params, distributions=frozen.distributions, value=value)
+        yield optuna.trial.create_trial(params=frozen.params, distributions=frozen.distributions,
+                                        value=carry(entry, margin))
 
 
-def search(spec, devices, rf, replica, kind="tpe", trials=None, fallback=None, history=None):
+def search(spec, devices, rf, replica, kind="tpe", trials=None, fallback=None, history=None, replay=None,
+           progress=None):
     """Trials one at a time, so each suggestion depends only on the trials before it.
 
     With a fallback margin the search maximises the fT margin of designs that
     hold that margin on every other judgement, starting from the trials of
-    history, a finished search.
+    history, a finished search. A replay, the committed rows of this search
+    and an audit, feeds the sampler the committed objective values.
     """
-    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    # A replay stops the search by an error in the objective, which optuna would log as well
+    optuna.logging.set_verbosity(optuna.logging.ERROR)
     record = []
+    count = trials or spec["search"]["trials"]
     study_run = optuna.create_study(direction="maximize", sampler=sampler(kind, spec["search"]["seed"]))
     if history is not None:
         study_run.add_trials(list(_carried(*history, fallback)))
-    study_run.optimize(_objective(devices, spec, rf, replica, record, fallback),
-                       n_trials=trials or spec["search"]["trials"], n_jobs=1)
+    study_run.optimize(_objective(devices, spec, rf, replica, record, fallback, replay, progress),
+                       n_trials=count, n_jobs=1)
+    if replay is not None and len(replay[0]) != count:
+        raise trials_file.RecordError(f"the record holds {len(replay[0])} trials of a search that runs {count}")
     return record, study_run
 
 
@@ -702,8 +828,7 @@ def first_feasible(record, eligible=lambda entry: entry.feasible):
 
 def rescored(record, margin):
     """Copies of the solved trials of a search with the fallback score."""
-    return [dataclasses.replace(entry, score=fallback_score(entry.rows, entry.guide, margin, entry.exact))
-            for entry in record if entry.verdicts]
+    return [dataclasses.replace(entry, score=carry(entry, margin)) for entry in record if entry.verdicts]
 
 
 def best(record):
@@ -737,8 +862,15 @@ def verification_points(spec):
     return points + [point for point in model_points(spec) if point not in points]
 
 
-def verify(data, spec, devices, folder, pool):
-    """Every figure at every verification and judgement point, simulated on the schematic."""
+def _same(values):
+    return values
+
+
+def verify(data, spec, devices, folder, pool, jitter=_same):
+    """Every figure at every verification and judgement point, simulated on the schematic.
+
+    jitter takes and returns each dictionary of ngspice values before use.
+    """
     folder = Path(folder)
     cells = _write_candidate(data, folder)
     points = verification_points(spec)
@@ -756,6 +888,8 @@ def verify(data, spec, devices, folder, pool):
     for corner, vdd in points:
         name = point_name(corner, vdd)
         runs = {key: future.result() for key, future in futures[name].items()}
+        runs = {"op": jitter(runs["op"]), "gain": jitter(runs["gain"]),
+                "noise": jitter({"noise_v": runs["noise"]})["noise_v"]}
         here = figures(devices, data, corner, vdd, None, spec, op=runs["op"])
         here.update(runs["gain"])
         here["noise_v"] = runs["noise"]
@@ -794,6 +928,7 @@ class Outcome:
     verified: list          # (trial, results, verdicts) in the order verified
     chosen: object = None   # the first verified trial that closes its judgements
     fallback: list = None   # the second search, run when no trial met every judgement
+    trials: object = None   # the search record that the choice was made from
 
 
 def settings(loaded):
@@ -871,34 +1006,135 @@ def _fixed_parts(spec):
     return {"mixer": {"rrep": fixed["rrep"], "nrep": fixed["nrep"]}}
 
 
-def run(spec_path, folder=FOLDER, jobs=None, table_folder=tables.FOLDER, limits=None):
+def _row(entry):
+    return trials_file.Row(entry.number, dict(entry.params), entry.score, entry.carried, entry.reason,
+                           copy.deepcopy(entry.figures))
+
+
+def entries_of(rows, spec, rf, fallback=None):
+    """Trials rebuilt from the rows of a record, judged on their committed figures."""
+    entries = []
+    for row in rows:
+        entry = Trial(row.number, dict(row.params), carried=row.carried, reason=row.reason,
+                      figures=copy.deepcopy(row.figures))
+        where = f"trial {row.number} of the record"
+        try:
+            entry.data = compose(row.params, spec, rf)
+        except (BiasError, passives.PassiveError) as error:
+            if not row.reason:
+                raise trials_file.RecordError(f"{where}: its parameters give no design ({error})") from None
+        if not row.reason:
+            entry.verdicts = judge(results_of(row.figures), spec)
+            _scored(entry, fallback)
+        if abs(entry.score - row.objective) > SCORE_SLACK:
+            raise trials_file.RecordError(f"{where}: objective {row.objective!r} does not follow from its "
+                                          f"figures, which give {entry.score!r}")
+        entry.score = row.objective
+        entries.append(entry)
+    return entries
+
+
+def _carry_rows(entries, rows, margin, committed):
+    for entry, row in zip(entries, rows):
+        value = fallback_score(entry.rows, entry.guide, margin, entry.exact) if entry.verdicts else REJECTED
+        if committed:
+            if row.carried is None or abs(row.carried - value) > SCORE_SLACK:
+                raise trials_file.RecordError(f"trial {row.number} of the record: carried value {row.carried!r} "
+                                              f"does not follow from its figures, which give {value!r}")
+        else:
+            row.carried = value
+        entry.carried = row.carried
+
+
+def _checked_candidate(committed, index, entry, view, audit):
+    where = f"candidate {index}, trial {entry.number}"
+    if index > len(committed.verified):
+        raise trials_file.RecordError(f"{where}: the ranking verifies it, but the record holds only "
+                                      f"{len(committed.verified)} verified candidates")
+    number, stored = committed.verified[index - 1]
+    if number != entry.number:
+        raise trials_file.RecordError(f"{where}: the record verified trial {number} in its place")
+    if list(stored) != list(view):
+        raise trials_file.RecordError(f"{where}: the record holds the points {', '.join(stored)}, "
+                                      f"this run {', '.join(view)}")
+    audit.results("simulation", where, view, stored)
+    return stored
+
+
+def run(spec_path, folder=FOLDER, jobs=None, table_folder=tables.FOLDER, limits=None, replay=None, audit=None,
+        progress=None, jitter=_same):
+    """A sizing from the spec: a fresh search, or the replay of the committed record at path replay.
+
+    The replay runs every step again on this host and holds each suggestion
+    and figure against the record, through audit, and the choice is made from
+    the committed figures. jitter takes each dictionary of ngspice values, as
+    in verify().
+    """
     spec = read_spec(spec_path, limits)
     rf = study.read_choice(spec["fixed"]["rf"])
     devices = Devices(table_folder)
     folder = Path(folder)
     count, margin = spec["search"]["candidates"], spec["search"]["fallback_margin"]
+    layout = record_layout(spec)
+    committed = trials_file.read(replay, layout) if replay is not None else None
+    audit = audit or trials_file.Audit(exact=EXACT)
+    command = f"{COMMAND} {spec['path']}"
+    if committed is not None and committed.command != command:
+        raise trials_file.RecordError(f"{replay}: recorded by `{committed.command}`, not by `{command}`")
+    say = progress or (lambda line: None)
 
     with ThreadPoolExecutor(max_workers=tables.workers(jobs)) as pool:
-        replica = replica_bias(_fixed_parts(spec), model_points(spec), folder / "replica", pool)
-        record, first = search(spec, devices, rf, replica)
-        candidates = ranked(record, count)
-        outcome = Outcome(spec, record, candidates, [])
+        replica = {name: jitter(values)
+                   for name, values in replica_bias(_fixed_parts(spec), model_points(spec), folder / "replica",
+                                                    pool).items()}
+        if committed is not None:
+            audit.results("simulation", "replica bias", replica, committed.replica)
+            replica = committed.replica
+
+        first_live, first = search(spec, devices, rf, replica, progress=progress,
+                                   replay=None if committed is None else (committed.search, audit))
+        rows = committed.search if committed is not None else [_row(entry) for entry in first_live]
+        record = entries_of(rows, spec, rf)
+        trials = trials_file.Record(command, committed.host if committed is not None else host_name(),
+                                    {name: dict(values) for name, values in replica.items()}, rows)
+        outcome = Outcome(spec, record, ranked(record, count), [], trials=trials)
 
         # Without a trial that meets every judgement, keep the rows with margin and get the most fT
         guides = True
-        if not candidates:
-            outcome.fallback, _ = search(spec, devices, rf, replica, fallback=margin, history=(first, record))
+        if committed is not None and (committed.fallback is not None) == bool(outcome.candidates):
+            raise trials_file.RecordError(f"{replay}: the second search "
+                                          + ("is in the record, but a trial of the first met every judgement"
+                                             if outcome.candidates else "is not in the record, but is due"))
+        if not outcome.candidates:
+            _carry_rows(record, rows, margin, committed is not None)
+            second_live, _ = search(spec, devices, rf, replica, fallback=margin, history=(first, record),
+                                    progress=progress,
+                                    replay=None if committed is None else (committed.fallback, audit))
+            trials.fallback = (committed.fallback if committed is not None
+                               else [_row(entry) for entry in second_live])
+            outcome.fallback = entries_of(trials.fallback, spec, rf, margin)
             outcome.candidates = ranked(rescored(record, margin) + outcome.fallback, count,
                                         lambda entry: holds(entry, margin))
             guides = False
 
         for index, entry in enumerate(outcome.candidates, start=1):
-            results = verify(entry.data, spec, devices, folder / f"candidate_{index}", pool)
-            verdicts = judge(results, widened(spec))
-            outcome.verified.append((entry, results, verdicts))
+            view = simulated_view(verify(entry.data, spec, devices, folder / f"candidate_{index}", pool, jitter))
+            if committed is not None:
+                view = _checked_candidate(committed, index, entry, view, audit)
+            trials.verified.append((entry.number, view))
+            verdicts = judge(view, widened(spec))
+            outcome.verified.append((entry, view, verdicts))
+            least = min((verdict for verdict in verdicts if guides or verdict["figure"] not in GUIDES),
+                        key=lambda verdict: verdict["margin"])
+            say(f"candidate {index}, trial {entry.number}: "
+                + ("closes" if closed(verdicts, guides) else "does not close")
+                + f", least margin {least['margin'] * 100:+.1f}% ({least['name']} at {least['corner']})")
             if closed(verdicts, guides):
                 outcome.chosen = entry
                 break
+        if committed is not None and len(committed.verified) > len(trials.verified):
+            raise trials_file.RecordError(f"{replay}: the record verifies {len(committed.verified)} candidates, "
+                                          f"the ranking reaches {len(trials.verified)}")
     return outcome
 
 
@@ -1155,13 +1391,14 @@ def report(outcome, command):
 
 
 def write(outcome, out=OUTPUT, command=COMMAND):
-    """The sizing file and its report, written only when a design closed."""
+    """The sizing file, its report and its search record, written only when a design closed."""
     text = report(outcome, command)
     out = Path(out)
     if outcome.chosen is None:
         return text, []
     written = {out / "mixer.json": json.dumps(outcome.chosen.data, indent=2) + "\n",
-               out / "sizing.md": text}
+               out / "sizing.md": text,
+               out / trials_file.NAME: trials_file.text(outcome.trials, record_layout(outcome.spec))}
     out.mkdir(parents=True, exist_ok=True)
     for path, content in written.items():
         write_atomic(path, content)

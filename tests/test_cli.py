@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_cli.py    Command line: zin, gmid, errors and SPICE numbers
+# test_cli.py    Command line: zin, gmid, size help, errors and SPICE numbers
 # ==============================================================================
 
 import argparse
@@ -39,7 +39,7 @@ def table(device):
 
 
 # ------------------------------------------------------------------------------
-# zin and gmid
+# zin, gmid and size help
 # ------------------------------------------------------------------------------
 
 def test_zin_prints_both_resistors(capsys):
@@ -82,6 +82,17 @@ def test_gmid_prints_the_figures_in_their_units(capsys, device):
         assert printed[label] == pytest.approx(point[name] * 1e9, abs=1e-4), label
 
 
+def test_size_help_names_the_design_folder(capsys):
+    code, stdout, stderr = outcome(["size", "--help"], capsys)
+    assert code == 0
+    assert stderr == ""
+    option = re.search(r"^\s+--out OUT\s+(.+?)^\s+--folder FOLDER", stdout, re.MULTILINE | re.DOTALL)
+    assert option
+    words = " ".join(option.group(1).split())
+    assert "design/ by default" in words
+    assert "design/mixer.json, design/sizing.md and design/sizing_trials.csv are overwritten" in words
+
+
 # ------------------------------------------------------------------------------
 # Bad arguments
 # ------------------------------------------------------------------------------
@@ -94,16 +105,19 @@ def check_one_line(code, stderr, words):
 
 
 @pytest.mark.parametrize("argv, words", [
-    (["zin", "--gm", "48.31x", "--rout", "105.4", "--zin", "25"], "'48.31x' is not a number"),
-    (["zin", "--gm", "48.31m", "--zin", "25"],                    "required: --rout"),
-    (["gmid", "--device", "nokit"] + GMID,                        "invalid choice: 'nokit'"),
-    (["gmid", "--device", "sg13_lv_nmos"] + GMID[:-1] + ["7"],    "invalid choice: 7.0 (choose from 5.0, 10.0, 20.0)"),
-    (["gmid", "--device", "sg13_lv_nmos"] + GMID[:-2],            "required: --finger"),
-    (ZIN + ["--zin", "10"],                                       "needs RF = -"),
-    (["tables", "--jobs", "0"],                                   "'0' is less than one"),
-    (["tables", "--jobs", "two"],                                 "'two' is not a whole number"),
+    (["zin", "--gm", "48.31x", "--rout", "105.4", "--zin", "25"],  "'48.31x' is not a number"),
+    (["zin", "--gm", "48.31m", "--zin", "25"],                     "required: --rout"),
+    (["gmid", "--device", "nokit"] + GMID,                         "invalid choice: 'nokit'"),
+    (["gmid", "--device", "sg13_lv_nmos"] + GMID[:-1] + ["7"],     "invalid choice: 7.0 (choose from 5.0, 10.0, 20.0)"),
+    (["gmid", "--device", "sg13_lv_nmos"] + GMID[:-2],             "required: --finger"),
+    (ZIN + ["--zin", "10"],                                        "needs RF = -"),
+    (["tables", "--jobs", "0"],                                    "'0' is less than one"),
+    (["tables", "--jobs", "two"],                                  "'two' is not a whole number"),
+    (["zin", "--gm", "-48.31x", "--rout", "105.4", "--zin", "25"], "argument --gm: expected one argument"),
+    (ZIN + ["--zin", "-25,1x"],                                    "argument --zin: expected one argument"),
+    (ZIN + ["--zin", "25,-1x"],                                    "'-1x' is not a number"),
 ], ids=["garbled-number", "missing-option", "unknown-device", "finger-off-axis", "missing-finger", "negative-rf",
-        "zero-jobs", "garbled-jobs"])
+        "zero-jobs", "garbled-jobs", "garbled-negative", "garbled-negative-list", "garbled-list-item"])
 def test_bad_arguments_give_one_line_and_code_2(capsys, argv, words):
     code, stdout, stderr = outcome(argv, capsys)
     check_one_line(code, stderr, words)
@@ -126,15 +140,50 @@ def test_missing_tables_folder_gives_one_line(capsys, tmp_path):
 
 
 @pytest.mark.parametrize("argv, words", [
-    (["zin", "--gm", "48.31x", "--rout", "105.4", "--zin", "25"], "'48.31x' is not a number"),
-    (ZIN + ["--zin", "25,10"],                                    "needs RF = -"),
-], ids=["garbled-number", "negative-rf"])
+    (["zin", "--gm", "48.31x", "--rout", "105.4", "--zin", "25"],  "'48.31x' is not a number"),
+    (ZIN + ["--zin", "25,10"],                                     "needs RF = -"),
+    (["zin", "--gm", "-48.31m", "--rout", "105.4", "--zin", "25"], "gm must be a positive number, found -0.0483"),
+], ids=["garbled-number", "negative-rf", "negative-gm"])
 def test_error_seen_from_the_shell(argv, words):
     environment = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run([str(PYTHON), "-m", "alymixsizer"] + argv, cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     check_one_line(result.returncode, result.stderr, words)
     assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Negative values
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("argv, words", [
+    (["zin", "--gm", "-48.31m", "--rout", "105.4", "--zin", "25"],  "gm must be a positive number, found -0.0483"),
+    (["zin", "--gm", "-.5MEG", "--rout", "105.4", "--zin", "25"],   "gm must be a positive number, found -500000"),
+    (["zin", "--gm", "48.31m", "--rout", "-105.4K", "--zin", "25"], "rout must be a positive number, found -105400"),
+    (ZIN + ["--zin", "-25,100"],                                    "zin must be a positive number, found -25"),
+    (ZIN + ["--zin", "-2.5e1"],                                     "zin must be a positive number, found -25"),
+], ids=["gm-milli", "gm-mega", "rout-kilo", "zin-list", "zin-exponent"])
+def test_negative_value_reaches_the_equation(capsys, argv, words):
+    code, stdout, stderr = outcome(argv, capsys)
+    check_one_line(code, stderr, words)
+    assert stdout == ""
+
+
+def test_gmid_reads_a_negative_vds_as_a_value(capsys):
+    table("sg13_lv_nmos")
+    argv = ["gmid", "--device", "sg13_lv_nmos", "--l", "0.3u", "--gmid", "15", "--vds", "-600m", "--finger", "10",
+            "--tables", str(TABLES)]
+    code, stdout, stderr = outcome(argv, capsys)
+    check_one_line(code, stderr, "VDS = -0.6 lies outside the swept 0.05 to 1.35")
+    assert stdout == ""
+
+
+# The -40 C table is looked for, so the temperature was read as a value
+def test_gmid_reads_a_negative_temperature(capsys, tmp_path):
+    argv = ["gmid", "--device", "sg13_lv_pmos"] + GMID + ["--temp", "-40", "--tables", str(tmp_path)]
+    code, stdout, stderr = outcome(argv, capsys)
+    check_one_line(code, stderr, "sg13_lv_pmos_tt_-40C.npz: no table")
+    assert stdout == ""
 
 
 # ------------------------------------------------------------------------------
