@@ -24,7 +24,9 @@ second reading of the plan after the first extracted cell, and R12 to R16
 from a reading of the rewritten run-time budget (architecture section 4.5)
 against the budgets, and R17 from the first schematic of the full mixer.
 R18 to R21 came from a reading of the changed sections 4.3, 4.5 and 5.2
-after the extracted transconductor was run with the LO on. Each fix
+after the extracted transconductor was run with the LO on, and R22 from a
+reading of the change of section 5.3 that followed the re-sizing check
+failing on a second host. Each fix
 tightens the plan or the specification, and no
 limit was eased. Section numbers refer to the architecture unless another document
 is named.
@@ -36,7 +38,7 @@ is named.
 The findings are listed in the table below with the failing case, its
 severity, the fix and the test or run that covers it, or the pending row of
 signoff/pending that holds it until its part is built. R1 to R9 stand most
-serious first, and R10 to R21 follow them in the order of their reading.
+serious first, and R10 to R22 follow them in the order of their reading.
 
 .. list-table::
    :header-rows: 1
@@ -99,10 +101,11 @@ serious first, and R10 to R21 follow them in the order of their reading.
        together with fT of at least twice f_rf at ss, which is recorded as
        the first of the three attempts (note Sizer of the mixer, section
        5). The fallback design closes current and noise with margin and
-       leaves the fT rule unmet at 1.93 GHz. Row supply_current reads
-       2.79 mA at ff and 1.2 V on the schematic, and row gm_noise reads
-       1.80 nV/rtHz at ss and 1.08 V on the RC-extracted mixer_gm in the
-       whole sign-off run of the sizer landing. The PMOS current-source
+       leaves the fT rule unmet at 2.02 GHz. Row supply_current reads
+       2.82 mA at ff and 1.2 V on the schematic, and row gm_noise reads
+       1.79 nV/rtHz at ss and 1.08 V on the RC-extracted mixer_gm in the
+       whole sign-off run of the re-sizing on the replay's host (note
+       Sizer of the mixer, section 5). The PMOS current-source
        feed is not built and stays for the second attempt.
    * - R3 The gain prediction leaves out the output capacitance
      - The plan divided the RF current between ROUT, RB, Cp and the switch
@@ -200,11 +203,11 @@ serious first, and R10 to R21 follow them in the order of their reading.
        re-sizes and fails on any difference from the committed
        design/mixer.json (section 5.3).
      - tests/test_sizing.py sizes a short spec with one and with two
-       workers and requires byte-identical files, and ``make check-size``
-       in CI sizes again from spec/mixer.toml and compares design/mixer.json
-       and design/sizing.md. The BLAS thread count and the numpy, scipy and
-       optuna releases are fixed as well (note Sizer of the mixer,
-       section 4).
+       workers and requires byte-identical files. ``make check-size`` in CI
+       replays the committed search record (R22) and compares
+       design/mixer.json, design/sizing.md and the record itself. The BLAS
+       thread count and the numpy, scipy and optuna releases are fixed as
+       well (note Sizer of the mixer, section 4).
    * - R7 The noise bench source removes the self-bias or reads high
      - A DC-coupled ideal source holds the gate at the source's DC level
        and turns the NMOS off. A 10 pF coupling capacitor is 1.59 kohm at
@@ -369,7 +372,7 @@ serious first, and R10 to R21 follow them in the order of their reading.
        the excess of the quad.
      - The sizer models the rectified current, the mean pair current over
        32 phases of the LO period, and its supply current agreed with the
-       gain bench within 0.2% at ff and 1.2 V (2.792 mA against 2.789 mA,
+       gain bench within 0.2% at ff and 1.2 V (2.822 mA against 2.823 mA,
        design/sizing.md section 5). The switch-current rule stays on the
        LO-off current.
    * - R18 The 2-core CI would pass 60 min between the top cell and the
@@ -385,7 +388,7 @@ serious first, and R10 to R21 follow them in the order of their reading.
        landing may bring the 2-core CI to 60 min or more.
      - The sizer judges the fingers of mixer_gm at 120 or fewer and the
        gate-resistance noise at 0.5 nV/rtHz or less, both tested just
-       inside and just past the bound. The sized mixer_gm has 58 fingers of
+       inside and just past the bound. The sized mixer_gm has 66 fingers of
        20 um, passes DRC, LVS and PEX in the whole sign-off run, and its
        extracted device count and cost per ns are in the note Run time of
        the benches, section 7, and the 2-core CI time of the landing in its
@@ -399,7 +402,7 @@ serious first, and R10 to R21 follow them in the order of their reading.
      - The guard is 7 dB plus the extraction allowance, 3 dB until the
        extracted top cell is measured (sections 4.3 and 4.4).
      - tests/test_sizing.py holds the guard at 10 dB, just inside and just
-       past it. The sized design reads 11.19 dB at tt and 1.0 V on the
+       past it. The sized design reads 11.11 dB at tt and 1.0 V on the
        schematic (design/sizing.md section 3). The extracted Monte Carlo
        run waits for the top cell in row mc_yield_1v0.
    * - R20 The table row left out the capacitances and their finger-width
@@ -430,6 +433,32 @@ serious first, and R10 to R21 follow them in the order of their reading.
        tested just inside and just past. The run-time note gives the step
        and solver of every figure of the redrawn mixer_gm (section 7). The
        shift tests of levers 1 and 3 come with the top cell.
+   * - R22 Rounding does not make the search the same on every host
+     - TPE follows the exact order of its objective values. On a host with
+       AVX-512 the sizer gave trial 570 where the committed sizing held
+       trial 573, in every repeat, because the last bits of what ngspice
+       and the models return differ between hosts. A figure of
+       1.72449999999 on one host and 1.72450000001 on another rounds to
+       1.724 and 1.725, so rounding moves the boundary and does not remove
+       it, and a test that perturbs a value by one part in 10^12 passes
+       while the hosts still differ.
+     - High
+     - The sizer commits its search record, design/sizing_trials.csv, and
+       CI replays it (section 5.3). TPE is fed the committed objective
+       values, each suggestion must equal the committed parameters, each
+       recomputed figure must lie within a stated relative tolerance of
+       the committed one, and the choice is made from the committed
+       figures with ties broken by trial number. The tolerance comes from
+       a perturbation at several times ngspice's own noise on this host
+       (note Sizer of the mixer, section 4).
+     - ``make check-size`` in CI replays the record and compares the
+       design, the report and the record byte for byte.
+       tests/test_record.py replays a short sizing with a search figure
+       and a verified figure just inside the tolerance, which passes with
+       the same files, and fails on a figure just outside it in the first
+       and the second search and in the verification, each naming its
+       trial, on a changed parameter, on an objective that its figures do
+       not give, and on a missing or garbled record.
 
 
 3 Coming work
@@ -485,7 +514,7 @@ the pending rows that each item closes.
        rule, sequential trials and the re-sizing comparison in CI, with the
        finger-width axis of the tables and mixer_gm redrawn at the chosen
        finger width.
-     - R1, R2, R6, R17, R18, R19, R20, R21
+     - R1, R2, R6, R17, R18, R19, R20, R21, R22
      - todo:tool:sizer (closed); the current-source feed stays for the
        second attempt of R2
    * - Noise-figure bench issue

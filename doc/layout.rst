@@ -110,8 +110,8 @@ drawn first or second, and a cut one step inside the via space.
 =============
 
 mixer_switch holds the eight units and four dummies of
-cells/mixer_switch.spice, each switch of 60 um in 6 fingers of 10 um at
-L 0.13 um being two units of 3 fingers. The lower row holds switches 1, 2,
+cells/mixer_switch.spice, each switch of 80 um in 8 fingers of 10 um at
+L 0.13 um being two units of 4 fingers. The lower row holds switches 1, 2,
 3 and 4 and the upper row 4, 3, 2 and 1, between dummies of one finger, in
 slots of 4 tracks (2.48 um). The gate bars face outward, so the lower row
 is flipped. A closed P+ substrate ring, 0.8 um wide with Metal1 and Metal2
@@ -151,9 +151,9 @@ sum over both units of the wire from the strap centre to the port is the
 same for every switch, and the generator checks it for each pair. It stops
 with an error when the two switches of a pair differ by more than 1 nm or
 reach their port over another layer sequence. For design/mixer.json the
-generator finds a drain sum of 50.84 um and a source sum of 29.325 um for
+generator finds a drain sum of 55.18 um and a source sum of 32.425 um for
 all four switches, each over Metal2, Metal3 and Metal4. The two units of a
-switch differ (12.47 um and 38.37 um on the drains of switch 1), because
+switch differ (13.71 um and 41.47 um on the drains of switch 1), because
 each port sits at one end of its trunk. The ports are listed in the following
 table, each labelled on its metal outside the ring.
 
@@ -177,8 +177,8 @@ table, each labelled on its metal outside the ring.
      - Metal2
      - bottom side of the substrate ring
 
-The cell is 21.46 um by 34.12 um, and the sign-off run of the 2-core CI
-of the note Run time of the benches, section 5, reports 732.22 um2.
+The cell is 25.18 um by 34.12 um, and the whole sign-off run of the
+re-sizing of the note Sizer of the mixer, section 5, reports 859.14 um2.
 
 
 4 Load pair
@@ -187,7 +187,7 @@ of the note Run time of the benches, section 5, reports 732.22 um2.
 mixer_load holds the four rppd segments and two dummies of
 cells/mixer_load.spice in one row, in the order if_p, if_n, if_n, if_p
 between the dummies, in slots of 4 tracks (2.48 um), inside a closed
-substrate ring on vss. Each segment is 1 um by 6.775 um, with its lower head
+substrate ring on vss. Each segment is 1 um by 6.625 um, with its lower head
 on a grid row. A head that no grid row crosses gets a Metal1 tab away from
 the body, and Metal1 is kept off each body 0.4 um in from its ends. The
 upper heads of the four segments are joined by a Metal2 trunk of two tracks
@@ -198,9 +198,10 @@ ties the dummy heads to the ring with wires of one track, and joins each
 trunk to its port with wires of two tracks. The ports are on Metal3, vdd at
 the top edge and if_p and if_n at the bottom edge, and vss is labelled on
 Metal2 on the bottom side of the ring. The same sign-off run reports
-405.88 um2.
+394.79 um2.
 
-The if_p trunk is longer than that of if_n, and the extraction gives
+The if_p trunk is longer than that of if_n, and the extraction of the
+earlier sizing, with segments of 6.775 um, gave
 5.34 fF on if_p against 3.33 fF on if_n, a difference of 0.4% of the
 0.5 pF IF load of each pin (the note Run time of the benches, section 9).
 

@@ -5,8 +5,10 @@ Sizer of the mixer
 The sizer sizes the whole mixer from the spec file spec/mixer.toml, the
 device tables and the equations, and proves the result on the schematic in
 ngspice. ``alymixsizer size spec/mixer.toml`` (``make size``) writes
-design/mixer.json and its report design/sizing.md. The code is in
-alymixsizer/sizing.py, and the spec file is read by alymixsizer/spec.py.
+design/mixer.json, its report design/sizing.md and its search record
+design/sizing_trials.csv. The code is in alymixsizer/sizing.py, the record
+in alymixsizer/record.py, and the spec file is read by
+alymixsizer/spec.py.
 The report holds the figures of the present design, and this note
 describes how they are made.
 
@@ -29,13 +31,18 @@ A sizing run has four steps, each in its own folder under build/sizing/.
    LO on), the noise bench and one operating point of the gain deck at the
    nine corner points and at tt and 1.0 V, through the pool, joined by
    corner name.
-4. design/mixer.json and design/sizing.md are written, each whole, only
-   when a candidate closed. A bad spec file, a failed run or a sizing
-   without a closing design writes nothing in design/.
+4. design/mixer.json, design/sizing.md and design/sizing_trials.csv are
+   written, each whole, only when a candidate closed. A bad spec file, a
+   failed run or a sizing without a closing design writes nothing in
+   design/.
 
-``make check-size`` sizes again into build/sizing/out/ and compares both
-files with the committed ones. CI runs it and fails on any difference, and
-it never writes into design/.
+The choice of the candidates and the report are made from the record,
+never from the live figures, so that a replay of the record gives the same
+files. ``make check-size`` replays the committed record into
+build/sizing/out/ (section 4) and compares the three files with the
+committed ones. CI runs it and fails on any difference, and it never
+writes into design/. The sizer prints a progress line every 50 trials and
+one for each verified candidate on standard error.
 
 The search space is given in the following table. Every finger width is
 one of the tables' axis, every length lies on the 5 nm grid, and each
@@ -193,8 +200,8 @@ following table.
    * - Arriving RF current
      - an AC analysis of the mixer with a probe between the common sources
        and the switches of one pair, at tt and 1.2 V
-       (tests/test_sizing.py); the model read 302 uA against 292 uA, and
-       the test allows 15%
+       (tests/test_sizing.py); on the design of the sizer's first landing
+       the model read 302 uA against 292 uA, and the test allows 15%
    * - LO factor
      - a square-wave steering at a constant conductance gives 1 within 0.2%
    * - Gate resistance, EMF, drain room
@@ -204,17 +211,18 @@ following table.
        mixer equations, section 5)
 
 In the present sizing the tables and the schematic agree within 0.2% for
-the current and the noise. The modelled gain lies 0.72 dB above the
-simulated gain at ss and 1.08 V and 0.84 dB above it at tt and 1.0 V
+the current and the noise. The modelled gain lies 0.92 dB above the
+simulated gain at ss and 1.08 V and 1.05 dB above it at tt and 1.0 V
 (design/sizing.md section 5), which the gain limits absorb because the
 verification judges the simulated gain.
 
 The prediction check (note RF study and the gain prediction, section 3)
 uses the same gain model. With the LO factor, ``make check-prediction`` on
-the present design printed a bare gain of 21.87 dB, a division of
--5.29 dB, an LO steering of -1.06 dB, a divided prediction of 15.53 dB and
-a simulated gain of 14.84 dB, 0.69 dB apart. Without the LO factor the
-prediction lay 1.75 dB above the simulation and the check failed.
+the present design printed a bare gain of 22.14 dB, a division of
+-5.22 dB, an LO steering of -1.16 dB, a divided prediction of 15.75 dB and
+a simulated gain of 14.87 dB, 0.87 dB apart. Without the LO factor the
+prediction on the design of the sizer's first landing lay 1.75 dB above
+the simulation and the check failed.
 
 
 4 Reproducibility
@@ -228,6 +236,131 @@ of the tables round differently with the number of threads.
 tests/test_sizing.py sizes the short spec tests/cases/sizing_small.toml
 with one and with two workers and requires byte-identical files.
 
+The design still depends on the host. TPE follows the exact order of its
+objective values, and the last bits of what ngspice and the compiled PSP
+models return differ between CPUs. A table value that lands one count
+apart in its ninth printed digit moves a trial's figures by about 1e-9,
+and from the first trial whose order changes the two searches part. The
+earlier sizing (trial 573, NMOS 440 um in 22 fingers at L 0.265 um) came
+from a host without AVX-512, and on this machine the same spec, code and
+packages give trial 570 (NMOS 520 um in 26 fingers at L 0.25 um) in every
+repeat (design review R22).
+
+The sizer therefore commits its search record, and ``make check-size``
+replays it instead of searching afresh. design/sizing_trials.csv is a
+generated CSV file whose comment lines name the command and the CPU that
+wrote it. Its rows are listed in the following table, with every float
+written as Python's shortest repr, which reads back to the same bits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Stage
+     - Row
+   * - replica
+     - the gate bias and the replica current at one corner point
+   * - search
+     - one trial of the first search, with its parameters, the objective
+       value given to the sampler, the value carried into the second
+       search, the reason where the trial had no operating point, and every
+       figure that the judgement read, as figure@point
+   * - fallback
+     - one trial of the second search, with the same columns
+   * - verify
+     - the simulated figures of one verified candidate at one corner point
+
+The replay runs every step of a sizing on the host. The replica bias is
+simulated again and held against the record, and the trials use the
+committed values from then on. The sampler is fed the committed objective
+values, so its suggestions do not depend on the host, and each suggestion
+must equal the committed parameters to the last bit. Each trial's figures
+are computed again from the host's tables and must lie within the table
+tolerance of the committed ones, and a trial that has no operating point
+must have none in the record as well. The candidates are ranked from the
+committed figures, with ties broken by trial number, and each recorded
+candidate is simulated again and held against the simulation tolerance.
+The verdicts, the choice and the report come from the committed figures,
+and the record must also be consistent with itself: each objective and
+each carried value must follow from its figures within 1e-9. A suggestion
+that differs, a figure outside its tolerance, a rejection that differs
+and a candidate that the ranking does not reach stop the replay with the
+trial, the figure and both values named, and a missing or garbled record
+stops it with the file and line. A gain in dB is compared as a voltage
+ratio, and the finger count must be equal.
+
+The tolerances come from a measurement on this machine (AMD EPYC, family
+25 model 17, with AVX-512, 8 cores at 2.6 GHz). ngspice's run-to-run
+difference was measured first, outside the project, on the decks that the
+sizer writes: the table sweeps of both devices at tt, ss and ff with
+20 um fingers, the replica operating point at ff 1.2 V and ss 1.08 V,
+and the gain transient, noise run and operating point of the committed
+cells at ss 1.08 V and tt 1.2 V, each repeated five times. Every repeat
+was identical to the bit, also at 17 printed digits. A change of every
+device width by one part in 10^14, which stands for another host's last
+bits, moved the figures by the amounts of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 22 24
+
+   * - Run
+     - Printed digits
+     - Largest change, printed
+     - Largest change, full precision
+   * - Table sweeps (wrdata)
+     - 9
+     - 9.8e-9 (393 of 6973128 values)
+     - 8.3e-14 of the largest value
+   * - Replica operating point
+     - 7
+     - 0
+     - 4.9e-14
+   * - Gain transient, gain and current
+     - 13 in the waves
+     - 5.3e-12
+     - 9.0e-12
+   * - Noise run and operating point
+     - 7
+     - 0
+     - 3.6e-11
+
+A host difference therefore shows in the tables as one count of the ninth
+digit, about 1e-8, and in a value that ngspice prints as one count of the
+seventh digit, at most 1e-6. ``alymixsizer tolerance spec/mixer.toml
+--scale 1e-7 --print-scale 1e-5`` (``make tolerance``) replays the
+committed record with every stored table value multiplied by 1 plus or
+minus 1e-7 and every value that ngspice returns by 1 plus or minus 1e-5,
+ten times each of those steps, with seeded random signs, and prints the
+largest deviation of each figure without stopping. Run with seeds 1 to 4
+on this machine, it gave the largest deviations of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 22 22
+
+   * - Figures
+     - Largest deviation
+     - Where
+     - Tolerance
+   * - Search, from the tables
+     - 5.47e-6, the drain room ratio
+     - trial 10 at ff 1.08 V, seed 1
+     - 6e-6
+   * - Replica bias and verification
+     - 1.16e-4, the switch pair ratio
+     - trial 570 at ss 1.2 V, seed 2
+     - 2e-4
+
+Each tolerance is the largest deviation of the four runs rounded up to one
+significant digit (alymixsizer/record.py). All other search figures
+deviated by 3.3e-7 or less. No trial changed between having and not having
+an operating point. tests/test_record.py holds a figure at 0.9 and at 1.1
+times each tolerance, and checks the measurement itself on the short spec:
+the verified supply current, which is the gain run's own value, deviates
+by exactly the print scale, and the gain by its value in dB times the
+scale.
+
 
 5 Present result
 ================
@@ -235,17 +368,63 @@ with one and with two workers and requires byte-identical files.
 No trial of the first search met every judgement. Its best trial missed
 by 23.6% at worst, with the supply current, the gate-resistance noise,
 the gain at both points, the fT and the switch pair current all short
-(design/sizing.md section 1). A probe run during this work, with an
-earlier form of the trial model, 1000 trials and neither the drain-room
-nor the finger judgement, came no closer than 1.7% short on the current,
-the noise and the fT together. This is the first of the three
-recorded attempts of the specification to close the current and noise
-rows together with fT of at least twice f_rf at ss (design review R2),
-made with the Rdd feed. The fallback design closes every other judgement,
-with the supply current at 2.79 mA (7.0% margin) and the noise at
-1.74 nV/rtHz on the schematic, and its fT is 1.93 GHz against 4.88 GHz.
-The whole sign-off run of this landing read the noise of the RC-extracted
-mixer_gm at 1.80 nV/rtHz at ss and 1.08 V, the worst of the nine points.
+(design/sizing.md section 1). A probe run during the sizer's first
+landing, with an earlier form of the trial model, 1000 trials and neither
+the drain-room nor the finger judgement, came no closer than 1.7% short
+on the current, the noise and the fT together. This is the first of the
+three recorded attempts of the specification to close the current and
+noise rows together with fT of at least twice f_rf at ss (design review
+R2), made with the Rdd feed.
+
+The committed design is trial 570 of the second search, sized on the
+machine of section 4. It closes every other judgement on the schematic,
+with the supply current at 2.82 mA (5.9% margin) and the noise at
+1.73 nV/rtHz, and its fT is 2.02 GHz against 4.88 GHz. The design that it
+replaces, trial 573 of the host without AVX-512, closed the same
+judgements, and the two are compared in the following table from their
+reports (design/sizing.md section 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Judgement, worst corner point
+     - Trial 573, replaced
+     - Trial 570, committed
+   * - Supply current, ff 1.2 V
+     - 2.789 mA, +7.0%
+     - 2.823 mA, +5.9%
+   * - Transconductor noise, ss 1.08 V
+     - 1.743 nV/rtHz, +12.9%
+     - 1.725 nV/rtHz, +13.7%
+   * - Gate-resistance noise, ss 1.08 V
+     - 0.464 nV/rtHz, +7.2%
+     - 0.471 nV/rtHz, +5.7%
+   * - Conversion gain, ss 1.08 V
+     - 11.65 dB, +7.8%
+     - 11.53 dB, +6.3%
+   * - Median gain at 1.0 V, tt
+     - 11.19 dB, +14.7%
+     - 11.11 dB, +13.7%
+   * - fT, ss 1.08 V (unmet)
+     - 1.93 GHz, -60.5%
+     - 2.02 GHz, -58.5%
+   * - Switch pair ratio, ss 1.32 V
+     - 0.778, +3.7%
+     - 0.796, +6.1%
+   * - Drain room ratio, ff 1.08 V
+     - 1.733, +73.3%
+     - 1.724, +72.4%
+   * - Fingers of mixer_gm
+     - 58, +51.7%
+     - 66, +45.0%
+
+Neither design misses a judgement that the other meets. The whole
+sign-off run of this landing (``signoff run signoff/mixer.toml``) read the
+noise of the RC-extracted mixer_gm at 1.79 nV/rtHz at ss and 1.08 V, the
+worst of the nine points, and ``make check-prediction`` put the divided
+prediction of 15.75 dB 0.87 dB above the simulated 14.87 dB at tt and
+1.2 V.
 
 The PMOS current-source feed of architecture section 4.1 is not built, so
 the spec's feed list holds rdd alone. It is the lever left for the second

@@ -4,7 +4,7 @@ alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4
 
 ## 1 Status
 
-The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json and the report design/sizing.md from spec/mixer.toml, with RF from the RF study. No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 1.93 GHz. The netlists in cells/ are generated from the sizing file. mixer_gm is laid out at the sizer's 20 um fingers, and the switch quad and the load pair are laid out in common centroid with their dummies and wired by the project's own grid router (note Layout of the mixer cells). All three pass DRC, LVS and PEX in `signoff run signoff/mixer.toml`, and the top cell is not laid out yet. In that run the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.80 nV/rtHz or less against the 2 nV/rtHz row. Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples, and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
+The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json, the report design/sizing.md and its search record design/sizing_trials.csv from spec/mixer.toml, with RF from the RF study. `make check-size` replays that record on the host and requires the same design and report byte for byte, so the check gives one answer on every machine kind of this workplace. No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 2.02 GHz. The netlists in cells/ are generated from the sizing file. mixer_gm is laid out at the sizer's 20 um fingers, and the switch quad and the load pair are laid out in common centroid with their dummies and wired by the project's own grid router (note Layout of the mixer cells). All three pass DRC, LVS and PEX in `signoff run signoff/mixer.toml`, and the top cell is not laid out yet. In that run the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.79 nV/rtHz or less against the 2 nV/rtHz row. Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples, and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
 
 The RF study (`alymixsizer study`) chose RF = 1.50 kohm from a sweep of 100 ohm to 3 kohm, trading the isolation in the 40 mismatch samples of the isolation row against the noise at ss and 1.08 V. `make check-prediction` holds the gain predicted from the tables and the current division against the gain simulated on the schematic at tt and 1.2 V within 1.5 dB, and the doubled-gm fault is caught by it. Both are described in the note RF study and the gain prediction.
 
@@ -12,17 +12,25 @@ The device tables of sg13_lv_nmos and sg13_lv_pmos, with a finger-width axis of 
 
 ## 2 Set-up and use
 
-Two commands do all set-up on a fresh machine of this kind. The first installs the tool into a virtual environment, sizes the mixer from the default spec spec/mixer.toml into build/ and checks the result against the committed design/mixer.json, writes the netlists, draws the layouts and runs the sign-off. The second installs the same and runs the tests.
+Two commands do all set-up on a fresh machine of this kind. The first installs the tool into a virtual environment, builds the device tables, replays the committed sizing from the default spec spec/mixer.toml into build/sizing/out/ and checks it against design/mixer.json and design/sizing.md, writes the netlists, draws the layouts and runs the sign-off. The second installs the same and runs the tests.
 
 ```
 make
 make test
 ```
 
-The following tools must be on the path. They are part of the machine image and are not installed by the Makefile.
+TIMES_PLACEHOLDER
+
+Where the re-sizing check fails, `make` stops there with the trial and the figure that differ, or with the diff of the two files, and neither the netlists nor the sign-off run. design/ is left as it was. `make size` then searches afresh from the spec and overwrites design/mixer.json, design/sizing.md and design/sizing_trials.csv, which are committed together with the netlists that `make netlist` writes from them.
+
+The tool is installed in .venv/, so after `make` it is run as `.venv/bin/alymixsizer` (or `.venv/bin/python -m alymixsizer`), or after `. .venv/bin/activate` as `alymixsizer`. `make signoff` writes its verdict to build/signoff/mixer/report.json and the table of the spec rows to build/signoff/mixer/spec/table.md.
+
+The following tools must be on the path. They are part of the machine image and are not installed by the Makefile. .ci/run installs make and git from Debian's packages where they are missing.
 
 | Tool | Use |
 |---|---|
+| make | the build, test and sign-off targets of the Makefile |
+| git | CI's check that the committed netlists equal the ones written from the sizing file |
 | signoff | the project's sign-off (`signoff help`): DRC, LVS, extraction and the benches at every corner |
 | ngspice 45 | simulation, with the kit's OSDI models |
 | KLayout 0.30 | layout generation (`klayout -zz`) with the SG13_dev PCells |
@@ -38,15 +46,16 @@ The stages below each write their output under build/, except the committed netl
 | Command | Writes |
 |---|---|
 | `make tables` (`alymixsizer tables`) | build/tables/*.npz, the gm/ID tables of both devices at tt, ss and ff and at -40 C, 27 C and 85 C |
-| `make size` (`alymixsizer size spec/mixer.toml`) | design/mixer.json and design/sizing.md, and build/sizing/; about 3 min on 2 cores |
-| `make check-size` | build/sizing/out/, and fails when the sizing differs from the committed design/mixer.json or design/sizing.md; CI runs it |
+| `make size` (`alymixsizer size spec/mixer.toml`) | design/mixer.json, design/sizing.md and design/sizing_trials.csv, and build/sizing/; a fresh search, about 3 min on 2 cores |
+| `make check-size` (`alymixsizer size spec/mixer.toml --replay design/sizing_trials.csv`) | build/sizing/out/, and fails when a suggestion or a recomputed figure departs from the record, or when the design, report or record written differs from the committed one; CI runs it |
+| `make tolerance` (`alymixsizer tolerance spec/mixer.toml`) | build/tolerance/, and prints the largest deviation of each figure of the replay with the tables and ngspice's printed values perturbed (note Sizer of the mixer, section 4); not run by CI |
 | `make samplers` (`alymixsizer samplers spec/mixer.toml`) | nothing; prints the trials to the first feasible design for TPE and random sampling (Run time of the benches) |
 | `make netlist` (`alymixsizer netlist`) | cells/*.spice from design/mixer.json, and benches/gm_load.spice, the load of mixer_gm in the noise bench |
 | `make layout` | build/gds/*.gds |
 | `alymixsizer runtime CELL ...` | build/runtime/, and prints the transient cost per simulated ns (Run time of the benches) |
 | `make study` (`alymixsizer study`) | build/study/, and design/rf_study.md, rf_study.json and rf_study.png, the RF trade study; about 7 min on 8 cores, not run by CI |
 | `make check-prediction` | build/check/prediction.json (`alymixsizer predict`), then judges it (`alymixsizer check-prediction`): predicted against simulated gain within 1.5 dB |
-| `make signoff` | build/signoff/mixer/report.json, spec/table.md |
+| `make signoff` | build/signoff/mixer/report.json and build/signoff/mixer/spec/table.md |
 | `make test` | builds the tables, netlists and layouts and runs the tests in tests/ |
 | `make bench-tables` | build/bench/, and prints the table build time and the lookup rate (Run time of the benches) |
 | `python3 -m alymixsizer.measure settle if FOLDER...` | nothing; prints the worst settling drift of the waveforms of a sign-off run for settling times of 10 ns to 25 ns, from records that run at least 25 ns plus their window (Run time of the benches, section 6) |
@@ -67,7 +76,7 @@ The Python packages come from PyPI as named in pyproject.toml (numpy, scipy, opt
 | alymixsizer/ | the Python tool |
 | layout/ | the layout generator, run by klayout -zz, with its placement and router |
 | spec/ | the default spec file of the sizer |
-| design/ | the sizing file and its report, written by the sizer, the note of the earlier hand sizing, and the generated table, record and plot of the RF study |
+| design/ | the sizing file, its report and its search record, written by the sizer, the note of the earlier hand sizing, and the generated table, record and plot of the RF study |
 | cells/ | cell netlists, generated from the sizing file |
 | benches/ | ngspice decks for signoff; their post script is alymixsizer/measure.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
