@@ -4,7 +4,7 @@
 
 import math
 
-from .draw import Canvas, LayoutError, box, overlap, snap, snap_down
+from .draw import GRID, Canvas, LayoutError, box, overlap, snap, snap_down
 from .guard import PSD_OVERHANG, RING_WIDTH, WELL_OVERHANG, substrate_ring, well_ring
 from .pcells import Capacitor, Mos, Resistor
 
@@ -32,6 +32,7 @@ BAR_POLY        = (0.13, 0.43)
 BAR_CONT        = (0.20, 0.36)
 BAR_METAL       = (0.20, 0.48)
 BAR_PAD         = (0.24, 0.44)
+PAD_AREA        = 0.144    # least Metal2 area (M2.d)
 
 
 def _split(fingers):
@@ -122,9 +123,13 @@ def _row(canvas, group, row, lines):
             left, right = max(line.left, bar.left), min(line.right, bar.right)
             if right - left < 0.5:
                 continue
-            pad = canvas.rect("Metal2", left, row.top + BAR_PAD[0], right, row.top + BAR_PAD[1])
-            canvas.cuts("Via1", pad, 0.05, 0.005)
-            taps["gate"] += canvas.cuts("Via2", pad, 0.05, 0.005)
+            # A line that crosses the end of a short bar leaves a spot under the least area,
+            # so the pad grows along the bar and the cuts stay where line and bar meet
+            spot = box(left, row.top + BAR_PAD[0], right, row.top + BAR_PAD[1])
+            grow = max(0.0, math.ceil((PAD_AREA / spot.height() - spot.width()) / 2 / GRID) * GRID)
+            canvas.rect("Metal2", left - grow, spot.bottom, right + grow, spot.top)
+            canvas.cuts("Via1", spot, 0.05, 0.005)
+            taps["gate"] += canvas.cuts("Via2", spot, 0.05, 0.005)
     if not all(taps.values()):
         raise LayoutError(f"a {group.kind} row of {device.fingers} fingers reaches no {min(taps, key=taps.get)} line")
 

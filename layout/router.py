@@ -83,6 +83,16 @@ def width_of(shape):
     return min(shape[2] - shape[0], shape[3] - shape[1])
 
 
+def _contains(outer, inner):
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
+
+
+def _covered(shape, shapes):
+    """Whether another of shapes holds shape; of equal shapes the first one stands."""
+    first = shapes.index(shape)
+    return any(_contains(other, shape) and (other != shape or index < first) for index, other in enumerate(shapes))
+
+
 def overlaps(first, second):
     return first[0] <= second[2] and second[0] <= first[2] and first[1] <= second[3] and second[1] <= first[3]
 
@@ -316,10 +326,14 @@ class Router:
         """
         metal = METALS[layer]
         blocked = np.zeros((self.nx, self.ny), dtype=bool)
+        own = [shape for shape, owner in self.shapes[layer] if owner == net and owner is not None]
         for shape, owner in self.shapes[layer]:
             space = nm(metal.space_beside(um(spanned), um(width_of(shape))))
             reach = space + size // 2
             if owner == net and owner is not None:
+                # Metal inside more of the net's own metal leaves no gap of its own
+                if _covered(shape, own):
+                    continue
                 near = np.zeros_like(blocked)
                 self._mark(near, shape, reach)
                 touch = np.zeros_like(blocked)

@@ -98,6 +98,26 @@ def test_same_design_gives_the_same_gds(gds, tmp_path):
     assert again.read_bytes() == gds.read_bytes()
 
 
+def least_metal2_area(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    metal = db.Region(layout.top_cells()[0].begin_shapes_rec(layout.layer(10, 0))).merged()
+    return min(polygon.area() for polygon in metal.each()) * layout.dbu ** 2
+
+
+# A gate line that crosses the end of a short PMOS bar leaves a pad under the least area
+@pytest.mark.parametrize("fingers", [6, 7, 20])
+def test_every_metal2_shape_of_mixer_gm_holds_the_least_area(tmp_path, fingers):
+    design = json.loads((ROOT / "design" / "mixer.json").read_text())
+    design["gm"]["pmos"] = {"w_um": 20.0 * fingers, "l_um": 0.305, "ng": fingers}
+    path = tmp_path / "mixer.json"
+    path.write_text(json.dumps(design))
+    out = tmp_path / "mixer_gm.gds"
+    run = build(path, out)
+    assert run.returncode == 0, run.stderr
+    assert least_metal2_area(out) >= 0.144 - 1e-9
+
+
 def test_lines_keep_their_space_when_the_nmos_rows_are_narrower(tmp_path):
     design = json.loads((ROOT / "design" / "mixer.json").read_text())
     design["gm"]["nmos"] = {"w_um": 200.0, "l_um": 0.3, "ng": 10}
@@ -193,7 +213,9 @@ def test_quad_is_drawn_at_other_finger_counts(tmp_path, ng, finger):
     assert run.returncode == 0, run.stderr
 
 
-@pytest.mark.parametrize("length", [4.27, 8.0, 12.35])
+# At 6.625 um and 7.185 um no grid row crosses the upper heads, which take a tab up
+# to the next row, 0.105 um and 0.165 um above them
+@pytest.mark.parametrize("length", [4.27, 6.625, 7.185, 8.0, 12.35])
 def test_load_is_drawn_at_other_segment_lengths(tmp_path, length):
     design = json.loads((ROOT / "design" / "mixer.json").read_text())
     design["load"]["rl"]["l_um"] = length

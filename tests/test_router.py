@@ -205,6 +205,34 @@ def test_wire_near_its_own_net_without_touching_is_a_notch():
         router.wire("vss", "Metal2", box(0.5, 1.5, 3.5, 1.9))
 
 
+@pytest.mark.parametrize("tab_first", [False, True])
+def test_node_on_a_tab_over_its_own_pin_is_free(tab_first):
+    # A resistor head 0.3 um high between two grid rows, with a tab up to the
+    # next row: a block anchored on the tab is near the head and touches the tab
+    drawing = canvas()
+    router = Router(drawing, box(0, 0, 6.2, 6.2), layers=("Metal1", "Metal2"))
+    head = box(1.69, 2.015, 2.65, 2.315)
+    tab = box(1.69, 2.015, 2.65, 2.63)
+    drawing.box("Metal1", head)
+    steps = [(router.shape, head), (router.wire, tab), (router.pin, tab)]
+    if tab_first:
+        steps = steps[1:] + steps[:1]
+    for register, area in steps:
+        register("vdd", "Metal1", area)
+    router.path("vdd", [("Metal1", 1.86, 2.48), ("Metal2", 1.86, 2.48)], span=2)
+    router.finish()
+
+
+def test_node_near_its_own_pin_without_touching_is_still_a_notch():
+    drawing = canvas()
+    router = Router(drawing, box(0, 0, 6.2, 6.2), layers=("Metal1", "Metal2"))
+    head = box(1.69, 2.015, 2.65, 2.315)
+    drawing.box("Metal1", head)
+    router.pin("vdd", "Metal1", head)
+    with pytest.raises(RouteError, match="node .* on Metal1 is not free"):
+        router.path("vdd", [("Metal1", 1.86, 2.48), ("Metal2", 1.86, 2.48)], span=2)
+
+
 # ------------------------------------------------------------------------------
 # Open nets and stray metal
 # ------------------------------------------------------------------------------
