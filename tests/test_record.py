@@ -283,8 +283,7 @@ def test_replay_of_another_spec_fails(sized, tmp_path, capsys, monkeypatch):
 # ------------------------------------------------------------------------------
 
 def test_perturbed_tables_scale_every_value_by_one_step(tmp_path):
-    folder = tolerance.perturbed_tables(tables.FOLDER if tables.FOLDER.is_absolute() else ROOT / tables.FOLDER,
-                                        tmp_path, 1e-3, 5, corners=("tt",))
+    folder = tolerance.perturbed_tables(ROOT / tables.FOLDER, tmp_path, 1e-3, 5, corners=("tt",))
     for device in tolerance.DEVICES:
         name = tables.file_name(device, "tt", 27)
         tables.Table(folder / name)

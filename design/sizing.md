@@ -18,7 +18,7 @@ No trial of the search met every judgement on the tables. The best, trial 209, m
 | switch drain room over the IF peak | ff 1.08 V | 2.810 | +181.0% |
 | fingers of the transconductor | layout | 52 | +56.7% |
 
-This is the first of the specification's three recorded attempts to close the supply current and noise rows together with an fT of at least twice f_rf at ss (design review R2), made with the Rdd feed. A second search of 300 trials then held a margin of 5% on every other judgement and raised the fT as far as it would go. Its trial 570 is the design below, which closes every other judgement in the schematic verification, and its fT judgement stays unmet.
+This is the first of the specification's three recorded attempts to close the supply current and noise rows together with an fT of at least twice f_rf at ss (design review R2), made with the Rdd feed. A second search of 300 trials then held a margin of 5% on every other judgement and raised the fT as far as it would go. Its trial 546 is the design below, which closes every other judgement in the schematic verification, and its fT judgement stays unmet.
 
 ## 2 Design
 
@@ -26,15 +26,15 @@ The feed is rdd, and RF comes from the RF study. The parts are listed in the fol
 
 | Part | Device | Size | Value at tt |
 |---|---|---|---|
-| Inverter NMOS, each | sg13_lv_nmos | 520 um in 26 fingers of 20 um, L 0.25 um |  |
-| Inverter PMOS, each | sg13_lv_pmos | 140 um in 7 fingers of 20 um, L 0.265 um |  |
+| Inverter NMOS, each | sg13_lv_nmos | 460 um in 23 fingers of 20 um, L 0.28 um |  |
+| Inverter PMOS, each | sg13_lv_pmos | 120 um in 6 fingers of 20 um, L 0.305 um |  |
 | RF, each | rppd | w 1 um, l 5.565 um | 1.5 kohm |
-| Rdd | rppd | w 10 um, l 7.115 um | 192 ohm |
+| Rdd | rppd | w 10 um, l 6.85 um | 185 ohm |
 | Cdec | cap_cmim | 30 um by 30 um | 1.355 pF |
-| Switch, each of four | sg13_lv_nmos | 80 um in 8 fingers of 10 um, L 0.13 um |  |
-| RL, each | rppd | two parallel segments of w 1 um, l 6.625 um | 886 ohm |
-| Cc, each | cap_cmim | 36.2 um by 36.2 um | 1.971 pF |
-| RB, each | rppd | w 1 um, l 4.05 um | 1.11 kohm |
+| Switch, each of four | sg13_lv_nmos | 60 um in 6 fingers of 10 um, L 0.13 um |  |
+| RL, each | rppd | two parallel segments of w 1 um, l 7.185 um | 958 ohm |
+| Cc, each | cap_cmim | 35.45 um by 35.45 um | 1.891 pF |
+| RB, each | rppd | w 1 um, l 3.83 um | 1.05 kohm |
 | LO coupling, each | cap_cmim | 18 um by 18 um | 0.489 pF |
 | Gate bias resistor, each | rppd | w 0.5 um, l 20 um | 10.3 kohm |
 | Replica resistor | rppd | w 0.5 um, l 15 um | 7.76 kohm |
@@ -46,15 +46,15 @@ Each figure below is the worst over the 9 corner points of the schematic verific
 
 | Figure | Limit | Worst | Corner point | Margin |
 |---|---|---|---|---|
-| supply current | at most 3.000 mA | 2.823 mA | ff 1.2 V | +5.9% |
-| transconductor noise | at most 2.000 nV/rtHz | 1.725 nV/rtHz | ss 1.08 V | +13.7% |
-| gate-resistance noise | at most 0.500 nV/rtHz | 0.471 nV/rtHz | ss 1.08 V | +5.7% |
-| conversion gain | at least 11.00 dB | 11.53 dB | ss 1.08 V | +6.3% |
-| median gain at 1.0 V | at least 10.00 dB | 11.11 dB | tt 1 V | +13.7% |
-| fT of the transconductor | at least 4.88 GHz | 2.02 GHz | ss 1.08 V | -58.5% |
-| switch pair DC over arriving RF current | at least 0.750 | 0.796 | ss 1.32 V | +6.1% |
-| switch drain room over the IF peak | at least 1.000 | 1.724 | ff 1.08 V | +72.4% |
-| fingers of the transconductor | at most 120 | 66 | layout | +45.0% |
+| supply current | at most 3.000 mA | 2.781 mA | ff 1.2 V | +7.3% |
+| transconductor noise | at most 2.000 nV/rtHz | 1.788 nV/rtHz | ss 1.08 V | +10.6% |
+| gate-resistance noise | at most 0.500 nV/rtHz | 0.471 nV/rtHz | ss 1.08 V | +5.9% |
+| conversion gain | at least 11.00 dB | 11.91 dB | ss 1.08 V | +11.0% |
+| median gain at 1.0 V | at least 10.00 dB | 11.45 dB | tt 1 V | +18.2% |
+| fT of the transconductor | at least 4.88 GHz | 1.94 GHz | ss 1.08 V | -60.3% |
+| switch pair DC over arriving RF current | at least 0.750 | 0.845 | ss 1.32 V | +12.6% |
+| switch drain room over the IF peak | at least 1.000 | 1.353 | ff 1.08 V | +35.3% |
+| fingers of the transconductor | at most 120 | 58 | layout | +51.7% |
 
 ## 4 Figures at each corner point
 
@@ -62,16 +62,16 @@ The simulated figures at every corner point are listed in the following table.
 
 | Corner point | Gain | Supply current | Noise | Pair DC current | Arriving RF peak | Pair ratio | Drain room | Swing ratio | fT |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 1.08 V | 12.80 dB | 1.802 mA | 1.531 nV/rtHz | 256.5 uA | 262.7 uA | 0.976 | 232 mV | 1.976 | 2.47 GHz |
-| tt 1.2 V | 14.87 dB | 2.256 mA | 1.390 nV/rtHz | 280.8 uA | 317.9 uA | 0.883 | 302 mV | 2.131 | 2.99 GHz |
-| tt 1.32 V | 16.54 dB | 2.733 mA | 1.296 nV/rtHz | 303.4 uA | 369.8 uA | 0.821 | 376 mV | 2.283 | 3.47 GHz |
-| ss 1.08 V | 11.53 dB | 1.386 mA | 1.725 nV/rtHz | 221.3 uA | 220.3 uA | 1.004 | 255 mV | 2.351 | 2.02 GHz |
-| ss 1.2 V | 14.02 dB | 1.783 mA | 1.517 nV/rtHz | 243.7 uA | 278.0 uA | 0.877 | 324 mV | 2.375 | 2.58 GHz |
-| ss 1.32 V | 15.97 dB | 2.206 mA | 1.390 nV/rtHz | 264.5 uA | 332.5 uA | 0.796 | 397 mV | 2.437 | 3.08 GHz |
-| ff 1.08 V | 14.03 dB | 2.305 mA | 1.378 nV/rtHz | 295.1 uA | 311.4 uA | 0.948 | 218 mV | 1.724 | 2.93 GHz |
-| ff 1.2 V | 15.79 dB | 2.823 mA | 1.277 nV/rtHz | 321.6 uA | 365.1 uA | 0.881 | 289 mV | 1.952 | 3.44 GHz |
-| ff 1.32 V | 17.23 dB | 3.362 mA | 1.207 nV/rtHz | 346.4 uA | 415.3 uA | 0.834 | 363 mV | 2.159 | 3.91 GHz |
-| tt 1 V | 11.11 dB | 1.515 mA | 1.673 nV/rtHz | 239.1 uA | 224.3 uA | 1.066 | 188 mV | 1.870 | 2.10 GHz |
+| tt 1.08 V | 13.11 dB | 1.783 mA | 1.588 nV/rtHz | 257.8 uA | 252.0 uA | 1.023 | 196 mV | 1.571 | 2.34 GHz |
+| tt 1.2 V | 15.14 dB | 2.230 mA | 1.441 nV/rtHz | 283.0 uA | 303.8 uA | 0.932 | 263 mV | 1.756 | 2.82 GHz |
+| tt 1.32 V | 16.76 dB | 2.701 mA | 1.343 nV/rtHz | 306.6 uA | 352.4 uA | 0.870 | 335 mV | 1.928 | 3.26 GHz |
+| ss 1.08 V | 11.91 dB | 1.382 mA | 1.788 nV/rtHz | 222.7 uA | 212.0 uA | 1.050 | 219 mV | 1.893 | 1.94 GHz |
+| ss 1.2 V | 14.34 dB | 1.772 mA | 1.573 nV/rtHz | 246.0 uA | 265.9 uA | 0.925 | 286 mV | 1.972 | 2.44 GHz |
+| ss 1.32 V | 16.24 dB | 2.190 mA | 1.441 nV/rtHz | 267.7 uA | 316.9 uA | 0.845 | 356 mV | 2.068 | 2.90 GHz |
+| ff 1.08 V | 14.26 dB | 2.271 mA | 1.430 nV/rtHz | 296.5 uA | 298.0 uA | 0.995 | 181 mV | 1.353 | 2.76 GHz |
+| ff 1.2 V | 15.98 dB | 2.781 mA | 1.325 nV/rtHz | 324.0 uA | 348.7 uA | 0.929 | 249 mV | 1.597 | 3.22 GHz |
+| ff 1.32 V | 17.39 dB | 3.313 mA | 1.252 nV/rtHz | 349.8 uA | 395.9 uA | 0.884 | 321 mV | 1.815 | 3.65 GHz |
+| tt 1 V | 11.45 dB | 1.503 mA | 1.736 nV/rtHz | 239.8 uA | 215.8 uA | 1.111 | 154 mV | 1.435 | 2.00 GHz |
 
 ## 5 Tables against simulation
 
@@ -79,14 +79,14 @@ The search judged each trial on the device tables and the equations alone. At th
 
 | Figure | Corner point | Tables and equations | Schematic simulation | Difference |
 |---|---|---|---|---|
-| supply current | ff 1.2 V | 2.822 mA | 2.823 mA | -0.1% |
-| transconductor noise | ss 1.08 V | 1.721 nV/rtHz | 1.725 nV/rtHz | -0.2% |
-| gate-resistance noise | ss 1.08 V | 0.472 nV/rtHz | 0.471 nV/rtHz | +0.0% |
-| conversion gain | ss 1.08 V | 12.45 dB | 11.53 dB | +0.92 dB |
-| median gain at 1.0 V | tt 1 V | 12.16 dB | 11.11 dB | +1.05 dB |
-| fT of the transconductor | ss 1.08 V | 2.02 GHz | 2.02 GHz | -0.0% |
-| switch pair DC over arriving RF current | ff 1.32 V | 0.842 | 0.834 | +0.9% |
-| switch drain room over the IF peak | ff 1.08 V | 1.555 | 1.724 | -9.8% |
+| supply current | ff 1.2 V | 2.785 mA | 2.781 mA | +0.2% |
+| transconductor noise | ss 1.08 V | 1.784 nV/rtHz | 1.788 nV/rtHz | -0.2% |
+| gate-resistance noise | ss 1.08 V | 0.471 nV/rtHz | 0.471 nV/rtHz | +0.0% |
+| conversion gain | ss 1.08 V | 12.89 dB | 11.91 dB | +0.98 dB |
+| median gain at 1.0 V | tt 1 V | 12.57 dB | 11.45 dB | +1.11 dB |
+| fT of the transconductor | ss 1.08 V | 1.94 GHz | 1.94 GHz | -0.0% |
+| switch pair DC over arriving RF current | ff 1.32 V | 0.891 | 0.884 | +0.8% |
+| switch drain room over the IF peak | ff 1.08 V | 1.210 | 1.353 | -10.6% |
 
 ## 6 Gate resistance
 
@@ -94,11 +94,11 @@ The gate of every finger is contacted at one end, so it acts as a third of its e
 
 | Device | Fingers | Finger width | Gate resistance | Noise alone, differential |
 |---|---|---|---|---|
-| Inverter NMOS | 26 | 20 um | 8.18 ohm | 0.521 nV/rtHz |
-| Inverter PMOS | 7 | 20 um | 28.68 ohm | 0.975 nV/rtHz |
+| Inverter NMOS | 23 | 20 um | 8.26 ohm | 0.523 nV/rtHz |
+| Inverter PMOS | 6 | 20 um | 29.07 ohm | 0.982 nV/rtHz |
 
 Weighted by the transconductance of each device, the gate resistances add 0.471 nV/rtHz at ss 1.08 V, against the bound of 0.500 nV/rtHz and the noise row of 2.000 nV/rtHz. The kit's PSP instances carry no gate resistance, so the simulated noise above leaves it out.
 
 ## 7 Search
 
-The search ran 300 trials one at a time with optuna's TPE sampler and seed 1. No trial met every judgement on the tables, and 3 had no operating point on the tables. The second search, with the same sampler and seed, found 80 trials that held the margin of 5%, the first after 422 trials. 1 candidate of the 5 allowed was verified, best first, until one closed.
+The search ran 300 trials one at a time with optuna's TPE sampler and seed 1. No trial met every judgement on the tables, and 3 had no operating point on the tables. The second search, with the same sampler and seed, found 69 trials that held the margin of 5%, the first after 422 trials. 2 candidates of the 5 allowed were verified, best first, until one closed. Candidate 1, trial 421, missed the conversion gain (10.89 dB at ss 1.08 V).
