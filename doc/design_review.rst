@@ -101,9 +101,9 @@ serious first, and R10 to R22 follow them in the order of their reading.
        together with fT of at least twice f_rf at ss, which is recorded as
        the first of the three attempts (note Sizer of the mixer, section
        5). The fallback design closes current and noise with margin and
-       leaves the fT rule unmet at 2.02 GHz. Row supply_current reads
-       2.82 mA at ff and 1.2 V on the schematic, and row gm_noise reads
-       1.79 nV/rtHz at ss and 1.08 V on the RC-extracted mixer_gm in the
+       leaves the fT rule unmet at 1.94 GHz. Row supply_current reads
+       2.78 mA at ff and 1.2 V on the schematic, and row gm_noise reads
+       1.86 nV/rtHz at ss and 1.08 V on the RC-extracted mixer_gm in the
        whole sign-off run of the re-sizing on the replay's host (note
        Sizer of the mixer, section 5). The PMOS current-source
        feed is not built and stays for the second attempt.
@@ -372,7 +372,7 @@ serious first, and R10 to R22 follow them in the order of their reading.
        the excess of the quad.
      - The sizer models the rectified current, the mean pair current over
        32 phases of the LO period, and its supply current agreed with the
-       gain bench within 0.2% at ff and 1.2 V (2.822 mA against 2.823 mA,
+       gain bench within 0.2% at ff and 1.2 V (2.785 mA against 2.781 mA,
        design/sizing.md section 5). The switch-current rule stays on the
        LO-off current.
    * - R18 The 2-core CI would pass 60 min between the top cell and the
@@ -388,7 +388,7 @@ serious first, and R10 to R22 follow them in the order of their reading.
        landing may bring the 2-core CI to 60 min or more.
      - The sizer judges the fingers of mixer_gm at 120 or fewer and the
        gate-resistance noise at 0.5 nV/rtHz or less, both tested just
-       inside and just past the bound. The sized mixer_gm has 66 fingers of
+       inside and just past the bound. The sized mixer_gm has 58 fingers of
        20 um, passes DRC, LVS and PEX in the whole sign-off run, and its
        extracted device count and cost per ns are in the note Run time of
        the benches, section 7, and the 2-core CI time of the landing in its
@@ -402,7 +402,7 @@ serious first, and R10 to R22 follow them in the order of their reading.
      - The guard is 7 dB plus the extraction allowance, 3 dB until the
        extracted top cell is measured (sections 4.3 and 4.4).
      - tests/test_sizing.py holds the guard at 10 dB, just inside and just
-       past it. The sized design reads 11.11 dB at tt and 1.0 V on the
+       past it. The sized design reads 11.45 dB at tt and 1.0 V on the
        schematic (design/sizing.md section 3). The extracted Monte Carlo
        run waits for the top cell in row mc_yield_1v0.
    * - R20 The table row left out the capacitances and their finger-width

@@ -110,8 +110,8 @@ drawn first or second, and a cut one step inside the via space.
 =============
 
 mixer_switch holds the eight units and four dummies of
-cells/mixer_switch.spice, each switch of 80 um in 8 fingers of 10 um at
-L 0.13 um being two units of 4 fingers. The lower row holds switches 1, 2,
+cells/mixer_switch.spice, each switch of 60 um in 6 fingers of 10 um at
+L 0.13 um being two units of 3 fingers. The lower row holds switches 1, 2,
 3 and 4 and the upper row 4, 3, 2 and 1, between dummies of one finger, in
 slots of 4 tracks (2.48 um). The gate bars face outward, so the lower row
 is flipped. A closed P+ substrate ring, 0.8 um wide with Metal1 and Metal2
@@ -151,9 +151,9 @@ sum over both units of the wire from the strap centre to the port is the
 same for every switch, and the generator checks it for each pair. It stops
 with an error when the two switches of a pair differ by more than 1 nm or
 reach their port over another layer sequence. For design/mixer.json the
-generator finds a drain sum of 55.18 um and a source sum of 32.425 um for
+generator finds a drain sum of 50.84 um and a source sum of 29.325 um for
 all four switches, each over Metal2, Metal3 and Metal4. The two units of a
-switch differ (13.71 um and 41.47 um on the drains of switch 1), because
+switch differ (12.47 um and 38.37 um on the drains of switch 1), because
 each port sits at one end of its trunk. The ports are listed in the following
 table, each labelled on its metal outside the ring.
 
@@ -177,8 +177,8 @@ table, each labelled on its metal outside the ring.
      - Metal2
      - bottom side of the substrate ring
 
-The cell is 25.18 um by 34.12 um, and the whole sign-off run of the
-re-sizing of the note Sizer of the mixer, section 5, reports 859.14 um2.
+The cell is 21.46 um by 34.12 um, and the whole sign-off run of the
+re-sizing of the note Sizer of the mixer, section 5, reports 732.22 um2.
 
 
 4 Load pair
@@ -187,7 +187,7 @@ re-sizing of the note Sizer of the mixer, section 5, reports 859.14 um2.
 mixer_load holds the four rppd segments and two dummies of
 cells/mixer_load.spice in one row, in the order if_p, if_n, if_n, if_p
 between the dummies, in slots of 4 tracks (2.48 um), inside a closed
-substrate ring on vss. Each segment is 1 um by 6.625 um, with its lower head
+substrate ring on vss. Each segment is 1 um by 7.185 um, with its lower head
 on a grid row. A head that no grid row crosses gets a Metal1 tab away from
 the body, and Metal1 is kept off each body 0.4 um in from its ends. The
 upper heads of the four segments are joined by a Metal2 trunk of two tracks
@@ -198,7 +198,17 @@ ties the dummy heads to the ring with wires of one track, and joins each
 trunk to its port with wires of two tracks. The ports are on Metal3, vdd at
 the top edge and if_p and if_n at the bottom edge, and vss is labelled on
 Metal2 on the bottom side of the ring. The same sign-off run reports
-394.79 um2.
+405.88 um2.
+
+The lower heads sit on a grid row. Where no row crosses an upper head, as
+at 7.185 um, the head takes a Metal1 tab up to the next row, 0.165 um
+above it, and the supply stub is anchored on the tab. The router's map of
+free nodes passes over a shape that lies inside more metal of its own net,
+so the head under the tab no longer blocks that anchor as a notch.
+tests/test_router.py draws a head and its tab in both orders and routes
+from the tab, and keeps a head without a tab blocked, and
+tests/test_layout.py draws the load at 6.625 um and 7.185 um beside the
+other lengths.
 
 The if_p trunk is longer than that of if_n, and the extraction of the
 earlier sizing, with segments of 6.775 um, gave
@@ -217,8 +227,18 @@ tests/test_layout.py builds both cells from design/mixer.json and checks
 that every port is labelled once on its metal, that the twelve MOS and six
 rppd instances are placed, and that the same design gives the same GDS.
 It builds the quad with 4 fingers of 5 um and with 8 fingers of 10 um and
-the load with segments of 4.27 um, 8 um and 12.35 um, and those layouts are
-checked only by the router's own rules, not by the kit's DRC. A design file
+the load with segments of 4.27 um, 6.625 um, 7.185 um, 8 um and 12.35 um,
+and those layouts are checked only by the router's own rules, not by the
+kit's DRC.
+
+The re-sizing of the note Sizer of the mixer, section 5, gave mixer_gm a
+PMOS of 6 fingers, whose gate bar is short enough that a gate line crosses
+its end over 0.54 um only, and the Metal2 pad under that crossing fell to
+0.108 um2 against the least area of 0.144 um2 (M2.d), which the kit's DRC
+reported. Such a pad now grows along the bar to the least area, with its
+Via1 and Via2 cuts kept where the line and the bar meet.
+tests/test_layout.py checks the least Metal2 area of mixer_gm with PMOS
+rows of 6, 7 and 20 fingers by its own measurement on the GDS. A design file
 with an odd switch finger count (tests/cases/design_odd_switch_fingers.json)
 stops the layout with the key switch.nmos.ng named. The guard-ring and
 common-centroid checks on the GDS itself come with the project's structure

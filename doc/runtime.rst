@@ -655,9 +655,17 @@ mixer). On this machine restricted to cores 0 and 1 by
 built, it took 2 min 49 s of wall time and 3 min 31 s of user time, inside
 the 5 min of architecture section 4.5. Its 600 trials (300 in each of the
 two searches) run on one core at about 0.17 s each, and the replica runs
-and the verification of two candidates at ten corner points use both. CI
-runs the same sizing again by ``make check-size``, and the 2-core CI of
-section 5 gives its time there.
+and the verification of two candidates at ten corner points use both.
+
+From project commit a39dbbe CI runs ``make check-size`` as the replay of
+the committed search record (note Sizer of the mixer, section 4) instead
+of a second search. The replay runs the replica bias, the 600 trials and
+the verification of the recorded candidates again, and the sampler's own
+work is the same as in a search, so it costs as much as a sizing. On this
+machine with 8 cores, ``time make check-size`` with the tables built took
+1 min 52 s of wall time and 2 min 25 s of user time for the present
+design, which verifies one candidate. The 2-core CI of section 5 gives its
+time there.
 
 The search is the only part whose time grows with the trial count. The
 sampler benchmark ``alymixsizer samplers spec/mixer.toml`` (``make
@@ -697,7 +705,10 @@ holds the fallback margin after 122 trials of the second search, and the
 random sampler found none in 600, so a sizing with random sampling at this
 trial count would write no design. The best fT margin of the held designs
 was -59.2% with TPE, that of trial 421, which the sizing verified first
-and which missed the gain on the schematic (design/sizing.md section 7).
+and which missed the gain on the schematic. These figures came from the
+host of the earlier sizing, trial 573. On the host of the present sizing
+the second search held the margin in 80 trials (design/sizing.md section
+7), and the benchmark was not run there.
 
 
 9 Switch quad and load pair

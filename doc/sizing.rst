@@ -211,16 +211,16 @@ following table.
        mixer equations, section 5)
 
 In the present sizing the tables and the schematic agree within 0.2% for
-the current and the noise. The modelled gain lies 0.92 dB above the
-simulated gain at ss and 1.08 V and 1.05 dB above it at tt and 1.0 V
+the current and the noise. The modelled gain lies 0.98 dB above the
+simulated gain at ss and 1.08 V and 1.11 dB above it at tt and 1.0 V
 (design/sizing.md section 5), which the gain limits absorb because the
 verification judges the simulated gain.
 
 The prediction check (note RF study and the gain prediction, section 3)
 uses the same gain model. With the LO factor, ``make check-prediction`` on
-the present design printed a bare gain of 22.14 dB, a division of
--5.22 dB, an LO steering of -1.16 dB, a divided prediction of 15.75 dB and
-a simulated gain of 14.87 dB, 0.87 dB apart. Without the LO factor the
+the present design printed a bare gain of 22.10 dB, a division of
+-5.13 dB, an LO steering of -0.88 dB, a divided prediction of 16.09 dB and
+a simulated gain of 15.14 dB, 0.95 dB apart. Without the LO factor the
 prediction on the design of the sizer's first landing lay 1.75 dB above
 the simulation and the check failed.
 
@@ -242,9 +242,22 @@ models return differ between CPUs. A table value that lands one count
 apart in its ninth printed digit moves a trial's figures by about 1e-9,
 and from the first trial whose order changes the two searches part. The
 earlier sizing (trial 573, NMOS 440 um in 22 fingers at L 0.265 um) came
-from a host without AVX-512, and on this machine the same spec, code and
-packages give trial 570 (NMOS 520 um in 26 fingers at L 0.25 um) in every
-repeat (design review R22).
+from another host, and on this machine the same spec, code and packages
+give trial 570 (NMOS 520 um in 26 fingers at L 0.25 um) in every repeat,
+as on an Intel host with AVX-512 (design review R22).
+
+The sampler itself depends on the host as well. TPE computes its
+suggestions with numpy, whose SIMD kernels are picked by the CPU. A replay
+of a record of trial 570 with numpy's AVX-512 kernels switched off
+(``NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL"``) stopped at trial 10,
+where the sampler suggested a PMOS width of 265.3282509341522 um against
+265.32825093415244 um in the record. The package therefore switches off
+every numpy kernel level above the baseline X86_V2 before numpy loads
+(alymixsizer/__init__.py), so that the sampler runs the same kernels on
+every host, and the committed design was sized with that setting. It is
+trial 546 (section 5). A process that loads numpy before alymixsizer, such
+as a test, keeps the host's kernels, which is harmless where the record is
+written and replayed in that same process.
 
 The sizer therefore commits its search record, and ``make check-size``
 replays it instead of searching afresh. design/sizing_trials.csv is a
@@ -294,8 +307,8 @@ The tolerances come from a measurement on this machine (AMD EPYC, family
 difference was measured first, outside the project, on the decks that the
 sizer writes: the table sweeps of both devices at tt, ss and ff with
 20 um fingers, the replica operating point at ff 1.2 V and ss 1.08 V,
-and the gain transient, noise run and operating point of the committed
-cells at ss 1.08 V and tt 1.2 V, each repeated five times. Every repeat
+and the gain transient, noise run and operating point of the cells of
+trials 573 and 570 at ss 1.08 V and tt 1.2 V, each repeated five times. Every repeat
 was identical to the bit, also at 17 printed digits. A change of every
 device width by one part in 10^14, which stands for another host's last
 bits, moved the figures by the amounts of the following table.
@@ -333,7 +346,8 @@ committed record with every stored table value multiplied by 1 plus or
 minus 1e-7 and every value that ngspice returns by 1 plus or minus 1e-5,
 ten times each of those steps, with seeded random signs, and prints the
 largest deviation of each figure without stopping. Run with seeds 1 to 4
-on this machine, it gave the largest deviations of the following table.
+on this machine on the committed record, it gave the largest deviations of
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -348,8 +362,8 @@ on this machine, it gave the largest deviations of the following table.
      - trial 10 at ff 1.08 V, seed 1
      - 6e-6
    * - Replica bias and verification
-     - 1.16e-4, the switch pair ratio
-     - trial 570 at ss 1.2 V, seed 2
+     - 1.08e-4, the switch pair ratio
+     - trial 421 at ss 1.2 V, seed 2
      - 2e-4
 
 Each tolerance is the largest deviation of the four runs rounded up to one
@@ -376,55 +390,69 @@ three recorded attempts of the specification to close the current and
 noise rows together with fT of at least twice f_rf at ss (design review
 R2), made with the Rdd feed.
 
-The committed design is trial 570 of the second search, sized on the
-machine of section 4. It closes every other judgement on the schematic,
-with the supply current at 2.82 mA (5.9% margin) and the noise at
-1.73 nV/rtHz, and its fT is 2.02 GHz against 4.88 GHz. The design that it
-replaces, trial 573 of the host without AVX-512, closed the same
-judgements, and the two are compared in the following table from their
-reports (design/sizing.md section 3).
+The committed design is trial 546 of the second search, sized on the
+machine of section 4 with numpy held to its baseline kernels. It closes
+every other judgement on the schematic, with the supply current at
+2.78 mA (7.3% margin) and the noise at 1.79 nV/rtHz, and its fT is
+1.94 GHz against 4.88 GHz. The design that it replaces, trial 573 of the
+earlier host, closed the same judgements, and so does trial 570 of this
+machine with numpy's own choice of kernels, which was never committed.
+The three are compared in the following table from their reports
+(design/sizing.md section 3).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Judgement, worst corner point
      - Trial 573, replaced
-     - Trial 570, committed
+     - Trial 570, not committed
+     - Trial 546, committed
    * - Supply current, ff 1.2 V
      - 2.789 mA, +7.0%
      - 2.823 mA, +5.9%
+     - 2.781 mA, +7.3%
    * - Transconductor noise, ss 1.08 V
      - 1.743 nV/rtHz, +12.9%
      - 1.725 nV/rtHz, +13.7%
+     - 1.788 nV/rtHz, +10.6%
    * - Gate-resistance noise, ss 1.08 V
      - 0.464 nV/rtHz, +7.2%
      - 0.471 nV/rtHz, +5.7%
+     - 0.471 nV/rtHz, +5.9%
    * - Conversion gain, ss 1.08 V
      - 11.65 dB, +7.8%
      - 11.53 dB, +6.3%
+     - 11.91 dB, +11.0%
    * - Median gain at 1.0 V, tt
      - 11.19 dB, +14.7%
      - 11.11 dB, +13.7%
+     - 11.45 dB, +18.2%
    * - fT, ss 1.08 V (unmet)
      - 1.93 GHz, -60.5%
      - 2.02 GHz, -58.5%
+     - 1.94 GHz, -60.3%
    * - Switch pair ratio, ss 1.32 V
      - 0.778, +3.7%
      - 0.796, +6.1%
+     - 0.845, +12.6%
    * - Drain room ratio, ff 1.08 V
      - 1.733, +73.3%
      - 1.724, +72.4%
+     - 1.353, +35.3%
    * - Fingers of mixer_gm
      - 58, +51.7%
      - 66, +45.0%
+     - 58, +51.7%
 
-Neither design misses a judgement that the other meets. The whole
+None of the three misses a judgement that another meets. The whole
 sign-off run of this landing (``signoff run signoff/mixer.toml``) read the
-noise of the RC-extracted mixer_gm at 1.79 nV/rtHz at ss and 1.08 V, the
+noise of the RC-extracted mixer_gm at 1.86 nV/rtHz at ss and 1.08 V, the
 worst of the nine points, and ``make check-prediction`` put the divided
-prediction of 15.75 dB 0.87 dB above the simulated 14.87 dB at tt and
-1.2 V.
+prediction of 16.09 dB 0.95 dB above the simulated 15.14 dB at tt and
+1.2 V. In the same run the faults check caught nmos_w_quarter, whose patch
+now draws 115 um in place of 460 um, by row gm_noise at 2.58 nV/rtHz at ss
+and 1.08 V, with six of the nine points over the row.
 
 The PMOS current-source feed of architecture section 4.1 is not built, so
 the spec's feed list holds rdd alone. It is the lever left for the second

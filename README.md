@@ -4,7 +4,7 @@ alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4
 
 ## 1 Status
 
-The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json, the report design/sizing.md and its search record design/sizing_trials.csv from spec/mixer.toml, with RF from the RF study. `make check-size` replays that record on the host and requires the same design and report byte for byte, so the check gives one answer on every machine kind of this workplace. No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 2.02 GHz. The netlists in cells/ are generated from the sizing file. mixer_gm is laid out at the sizer's 20 um fingers, and the switch quad and the load pair are laid out in common centroid with their dummies and wired by the project's own grid router (note Layout of the mixer cells). All three pass DRC, LVS and PEX in `signoff run signoff/mixer.toml`, and the top cell is not laid out yet. In that run the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.79 nV/rtHz or less against the 2 nV/rtHz row. Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples, and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
+The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json, the report design/sizing.md and its search record design/sizing_trials.csv from spec/mixer.toml, with RF from the RF study. `make check-size` replays that record on the host, holds each recomputed figure within a measured tolerance of the committed one and requires the same design and report byte for byte (note Sizer of the mixer, section 4). No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 1.94 GHz. The netlists in cells/ are generated from the sizing file. mixer_gm is laid out at the sizer's 20 um fingers, and the switch quad and the load pair are laid out in common centroid with their dummies and wired by the project's own grid router (note Layout of the mixer cells). All three pass DRC, LVS and PEX in `signoff run signoff/mixer.toml`, and the top cell is not laid out yet. In that run the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.86 nV/rtHz or less against the 2 nV/rtHz row. Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples, and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
 
 The RF study (`alymixsizer study`) chose RF = 1.50 kohm from a sweep of 100 ohm to 3 kohm, trading the isolation in the 40 mismatch samples of the isolation row against the noise at ss and 1.08 V. `make check-prediction` holds the gain predicted from the tables and the current division against the gain simulated on the schematic at tt and 1.2 V within 1.5 dB, and the doubled-gm fault is caught by it. Both are described in the note RF study and the gain prediction.
 
