@@ -450,7 +450,9 @@ serious first, and R10 to R22 follow them in the order of their reading.
        the committed one, and the choice is made from the committed
        figures with ties broken by trial number. The tolerance comes from
        a perturbation at several times ngspice's own noise on this host
-       (note Sizer of the mixer, section 4).
+       (note Sizer of the mixer, section 4). numpy is held to its baseline
+       kernels, because with its AVX-512 kernels off the sampler's
+       suggestion at trial 10 moved in its last bits.
      - ``make check-size`` in CI replays the record and compares the
        design, the report and the record byte for byte.
        tests/test_record.py replays a short sizing with a search figure

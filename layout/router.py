@@ -88,9 +88,8 @@ def _contains(outer, inner):
 
 
 def _covered(shape, shapes):
-    """Whether another of shapes holds shape; of equal shapes the first one stands."""
-    first = shapes.index(shape)
-    return any(_contains(other, shape) and (other != shape or index < first) for index, other in enumerate(shapes))
+    """Whether a larger one of shapes holds shape."""
+    return any(other != shape and _contains(other, shape) for other in shapes)
 
 
 def overlaps(first, second):
