@@ -197,7 +197,12 @@ gm/ID along the whole VGS axis before it solves.
 
 Architecture section 4.5 asks every issue that adds a bench or a cell to
 measure the whole CI on 2 cores. The latest measurement was made on a fresh
-clone of project commit c57531d (mixer_switch and mixer_load laid out and
+clone of project commit bb2689b (the replay of the search record in
+``make check-size``, the re-sized trial 546 and 685 tests), by the command
+below on cores 0 and 1 of an AMD EPYC machine with 8 cores, while a 2-core
+``make`` of the same commit ran on cores 2 and 3. It
+ended green in 818.5 s, 23% of the 60 min, with SIGNOFF OPEN. The
+measurement before it was made on a fresh clone of project commit c57531d (mixer_switch and mixer_load laid out and
 in the sign-off, the placement and the router, with 619 tests, and
 otherwise the content of commit 0561e1d below), cloned beside ../shared,
 with an empty HOME, on this machine restricted to cores 0 and 1, by the
@@ -221,9 +226,10 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 12 12 12 13 13 13
+   :widths: 22 11 11 11 11 11 11 12
 
    * - Step
+     - bb2689b (s)
      - c57531d (s)
      - 0561e1d (s)
      - 781ecbb (s)
@@ -231,6 +237,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 31f2ee4 (s)
      - 1a7e9ad (s)
    * - Whole .ci/run, wall time
+     - 818.5
      - 762.3
      - 712.6
      - 611.3
@@ -238,6 +245,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 96.3
      - 84.5
    * - ``make tables``, 18 tables with 2 workers
+     - 20.0
      - 20.6
      - 22.6
      - 9.4
@@ -245,6 +253,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 8.4
      - 7.3
    * - ``make test`` in all (venv, tables, netlists, layouts, tests)
+     - 297
      - 191
      - 167
      - 128
@@ -252,13 +261,15 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 81
      - 69
    * - The tests alone (pytest)
+     - 241.1
      - 135.8
      - 113.9
      - 76.2
      - 62.9
      - 39.8
      - 32.6
-   * - ``make check-size``, the sizing again from the spec
+   * - ``make check-size``, the sizing again, from bb2689b the replay of its record
+     - 132
      - 142
      - 143
      -
@@ -266,6 +277,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      -
      -
    * - ``signoff run signoff/mixer.toml``, wall time
+     - 380
      - 416
      - 393
      - 471
@@ -273,6 +285,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 12
      - 14
    * - The spec check inside it
+     - 354
      - 392
      - 370
      - 447
@@ -280,6 +293,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      -
      -
    * - The faults check inside it
+     - 25
      - 24
      - 22
      - 24
@@ -287,7 +301,12 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      -
      -
 
-The whole CI of c57531d uses 21% of its 60 min, that of 0561e1d used 20%
+The run of bb2689b took 56 s more than that of c57531d. Its tests took
+105 s more, with the new tests of the search record, which size and replay
+the short spec several times, and of the layouts, which were not timed
+apart. The replay of ``make check-size`` took 132 s against 142 s for the
+search that it replaces. The whole CI of
+c57531d used 21% of its 60 min, that of 0561e1d used 20%
 and that of 781ecbb 17%. The run of c57531d took 50 s more than that of
 0561e1d, of which 22 s in the tests and 23 s in the sign-off run, and
 those parts were not timed step by step. The sizing adds 143 s. The spec
@@ -661,11 +680,10 @@ From project commit a39dbbe CI runs ``make check-size`` as the replay of
 the committed search record (note Sizer of the mixer, section 4) instead
 of a second search. The replay runs the replica bias, the 600 trials and
 the verification of the recorded candidates again, and the sampler's own
-work is the same as in a search, so it costs as much as a sizing. On this
-machine with 8 cores, ``time make check-size`` with the tables built took
-1 min 52 s of wall time and 2 min 25 s of user time for the present
-design, which verifies one candidate. The 2-core CI of section 5 gives its
-time there.
+work is the same as in a search, so it costs as much as a sizing. For the
+present design, which verifies two candidates, CI printed 99 s for it in
+the fresh-clone run of commit a976244 on 8 cores and 132 s in the 2-core
+run of section 5.
 
 The search is the only part whose time grows with the trial count. The
 sampler benchmark ``alymixsizer samplers spec/mixer.toml`` (``make
