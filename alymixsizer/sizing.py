@@ -768,11 +768,14 @@ def sampler(kind, seed):
     raise SizingError(f"unknown sampler {kind!r}")
 
 
+def carried_score(entry, margin):
+    """A trial's score in the second search, from its margins."""
+    return fallback_score(entry.rows, entry.guide, margin, entry.exact) if entry.verdicts else REJECTED
+
+
 def carry(entry, margin):
     """A trial's score in the second search: the committed one where it has one."""
-    if entry.carried is not None:
-        return entry.carried
-    return fallback_score(entry.rows, entry.guide, margin, entry.exact) if entry.verdicts else REJECTED
+    return entry.carried if entry.carried is not None else carried_score(entry, margin)
 
 
 def _carried(study_run, record, margin):
@@ -1036,7 +1039,7 @@ def entries_of(rows, spec, rf, fallback=None):
 
 def _carry_rows(entries, rows, margin, committed):
     for entry, row in zip(entries, rows):
-        value = fallback_score(entry.rows, entry.guide, margin, entry.exact) if entry.verdicts else REJECTED
+        value = carried_score(entry, margin)
         if committed:
             if row.carried is None or abs(row.carried - value) > SCORE_SLACK:
                 raise trials_file.RecordError(f"trial {row.number} of the record: carried value {row.carried!r} "
