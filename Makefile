@@ -10,7 +10,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-CELLS   := mixer_gm mixer_switch mixer_load
+CELLS   := mixer_gm mixer_switch mixer_load mixer
 DESIGN  := design/mixer.json
 SPEC    := spec/mixer.toml
 SCALE   ?= 1e-7

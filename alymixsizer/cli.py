@@ -54,7 +54,7 @@ def number_list(text):
 
 
 def _netlist(args):
-    for path in netlist.write(args.design, args.out, bench_dir=args.bench_out):
+    for path in netlist.write(args.design, args.out):
         print(f"wrote {path}")
     return 0
 
@@ -178,7 +178,6 @@ def main(argv=None):
     cmd = commands.add_parser("netlist", help="write the cell netlists from the sizing file")
     cmd.add_argument("--design", default="design/mixer.json")
     cmd.add_argument("--out", default="cells")
-    cmd.add_argument("--bench-out", default="benches", help="folder of the noise bench's load of mixer_gm")
     cmd.set_defaults(run=_netlist)
 
     cmd = commands.add_parser("runtime", help="cost per simulated ns of the transconductor transient")

@@ -79,14 +79,11 @@ def difference(waves, plus, minus, path="waveform"):
 # ------------------------------------------------------------------------------
 
 def _segment(t0, t1, x0, x1, omega):
-    """Integral of exp(-j omega t) times the straight line from (t0, x0) to (t1, x1)."""
-    h = t1 - t0
-    if omega == 0.0:
-        return complex(0.5 * (x0 + x1) * h)
-    k = -1j * omega
-    e0, e1 = cmath.exp(k * t0), cmath.exp(k * t1)
-    slope = (x1 - x0) / h
-    return x0 * (e1 - e0) / k + slope * (h * e1 / k - (e1 - e0) / k**2)
+    """Trapezoid of x exp(-j omega t) from (t0, x0) to (t1, x1)."""
+    # The trapezoid of the product reads a tone at its own frequency without loss on
+    # any grid. The exact integral of the straight line between samples reads it low
+    # by sinc^2(f h), 0.77% at 2.43 GHz and a 20 ps step.
+    return 0.5 * (t1 - t0) * (x0 * cmath.exp(-1j * omega * t0) + x1 * cmath.exp(-1j * omega * t1))
 
 
 def _value(time, values, index, at):
@@ -95,7 +92,7 @@ def _value(time, values, index, at):
 
 
 def integral(time, values, start, stop, frequency=0.0):
-    """Integral of values(t) exp(-j 2 pi f t) from start to stop, the samples joined by straight lines."""
+    """Integral of values(t) exp(-j 2 pi f t) from start to stop by the trapezoid rule on the samples."""
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:.4g} s to {stop:.4g} s lies outside the record "
                            f"{time[0]:.4g} s to {time[-1]:.4g} s")

@@ -121,34 +121,6 @@ WRITERS = {
     "mixer":        mixer,
 }
 
-# ------------------------------------------------------------------------------
-# Load of the transconductor for the noise bench
-# ------------------------------------------------------------------------------
-
-# signoff needs a layout for every cell that a bench instantiates, so the noise
-# bench loads mixer_gm with renamed copies of the other cells until the top
-# cell is laid out
-GM_LOAD       = "gm_load"
-GM_LOAD_PORTS = "vdd vss gm_p gm_n lo_p lo_n if_p if_n"
-GM_LOAD_CELLS = {"mixer_switch": "gm_load_switch", "mixer_load": "gm_load_pair"}
-
-
-def gm_load(data):
-    lines = []
-    for cell, copy in GM_LOAD_CELLS.items():
-        lines += [line.replace(cell, copy) for line in WRITERS[cell](data)]
-    for line in mixer(data):
-        if line.startswith(".subckt"):
-            line = f".subckt {GM_LOAD} {GM_LOAD_PORTS}"
-        elif line.startswith(".ends"):
-            line = f".ends {GM_LOAD}"
-        elif line.startswith("xgm "):
-            continue
-        for cell, copy in GM_LOAD_CELLS.items():
-            line = line.replace(f" {cell}", f" {copy}")
-        lines.append(line)
-    return lines
-
 
 # ------------------------------------------------------------------------------
 # Output
@@ -163,13 +135,11 @@ def render(name, lines, source):
     return "\n".join(header + lines) + "\n"
 
 
-def write(design_path, out_dir, cells=None, bench_dir=None):
+def write(design_path, out_dir, cells=None):
     data = design.load(design_path)
     source = Path(design_path).as_posix()
     texts = {Path(out_dir) / f"{cell}.spice": render(cell, WRITERS[cell](data), source)
              for cell in (cells or WRITERS)}
-    if bench_dir is not None:
-        texts[Path(bench_dir) / f"{GM_LOAD}.spice"] = render(GM_LOAD, gm_load(data), source)
     for target in texts:
         target.parent.mkdir(parents=True, exist_ok=True)
     for target, text in texts.items():

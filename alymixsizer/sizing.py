@@ -847,7 +847,7 @@ def _write_candidate(data, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "mixer.json"
     path.write_text(json.dumps(data, indent=2) + "\n")
-    netlist.write(path, folder / "cells", bench_dir=folder / "benches")
+    netlist.write(path, folder / "cells")
     return study.cells(folder)
 
 

@@ -135,7 +135,7 @@ def prepare(data, ohms, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "mixer.json"
     path.write_text(json.dumps(changed, indent=2) + "\n")
-    netlist.write(path, folder / "cells", bench_dir=folder / "benches")
+    netlist.write(path, folder / "cells")
     return Point(ohms, w_um, l_um)
 
 
@@ -145,8 +145,7 @@ def cells(folder):
 
 def noise(folder, limits_path=limits.LIMITS, corner=NOISE_CORNER, vdd=NOISE_VDD, run=None):
     """The noise bench's figure in nV/rtHz, on the netlists that the folder holds."""
-    deck = ngspice.compose(NOISE_BENCH, [Path(folder) / "cells" / "mixer_gm.spice"], corner, vdd,
-                           limits=limits_path, root=folder)
+    deck = ngspice.compose(NOISE_BENCH, cells(folder), corner, vdd, limits=limits_path, root=folder)
     return ngspice.run(deck, run or Path(folder) / "noise", expect=["vn_in_nv"])["vn_in_nv"]
 
 

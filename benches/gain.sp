@@ -29,8 +29,9 @@ cln if_n 0 {cl_if}
 .control
 * ngspice sets two OpenMP threads itself and ignores OMP_NUM_THREADS
 set num_threads=1
+option klu
 * settling time 20 ns, then one IF period
-tran 10p 120n 0 10p
+tran 20p 120n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

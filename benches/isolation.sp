@@ -26,8 +26,9 @@ cln if_n 0 {cl_if}
 .control
 * ngspice sets two OpenMP threads itself and ignores OMP_NUM_THREADS
 set num_threads=1
+option klu
 * settling time 20 ns, then 97 LO periods
-tran 10p 59.9177n 0 10p
+tran 20p 59.9177n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -1,14 +1,9 @@
 * noise.sp    Input-referred noise of the transconductor at 10 MHz
 
-* The rest of the mixer loads the transconductor outputs. signoff needs a
-* layout for every cell that a bench instantiates, so until the top cell is
-* laid out the load is the generated copy of the mixer around mixer_gm.
-.include $ROOT/benches/gm_load.spice
 .param ccoup = 1n
 
 vdd   vdd 0 {vdd}
-xdut  vdd 0 rf_p rf_n gm_p gm_n mixer_gm
-xload vdd 0 gm_p gm_n lo_p lo_n if_p if_n gm_load
+xdut  vdd 0 rf_p rf_n lo_p lo_n if_p if_n mixer
 
 * ideal differential source, coupled so the self-bias holds
 vin  vd 0 dc 0 ac 1
@@ -29,7 +24,7 @@ set num_threads=1
 op
 let idd_ma = -i(vdd) * 1e3
 print idd_ma
-noise v(gm_p, gm_n) vin lin 1 10meg 10meg
+noise v(xdut.gm_p, xdut.gm_n) vin lin 1 10meg 10meg
 setplot noise1
 let vn_in_nv = inoise_spectrum * 1e9
 print vn_in_nv

@@ -44,8 +44,10 @@ foreach offset 0 -3.75 -2.25 -0.75 0.75 2.25 3.75
     alterparam level_db = $offset
     reset
   end
+  * reset returns to the default solver, so KLU is set again for each level
+  option klu
   * settling time 25 ns, then one IF period
-  tran 10p 125n 0 10p
+  tran 20p 125n 0 20p
   wrdata level{$&index}.txt i(vdd) v(if_p) v(if_n) v(rf_p) v(rf_n) v(emf_p) v(emf_n) v(xdut.gm_p) v(xdut.gm_n) v(xdut.src_p) v(xdut.src_n) v(xdut.gate_p) v(xdut.gate_n) v(xdut.vbias) v(xdut.xgm.vloc)
   let index = index + 1
   destroy tran1

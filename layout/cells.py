@@ -2,6 +2,7 @@
 # cells.py    Layout function of each mixer cell
 # ==============================================================================
 
+from .mixer import mixer
 from .mixer_gm import mixer_gm
 from .mixer_load import mixer_load
 from .mixer_switch import mixer_switch
@@ -10,4 +11,5 @@ CELLS = {
     "mixer_gm":     mixer_gm,
     "mixer_switch": mixer_switch,
     "mixer_load":   mixer_load,
+    "mixer":        mixer,
 }

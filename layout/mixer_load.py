@@ -8,7 +8,7 @@ from .draw import Canvas, box, snap
 from .guard import PSD_OVERHANG, RING_WIDTH, register, substrate_ring
 from .pcells import Resistor
 from .placement import Template, place
-from .router import Router
+from .router import Router, head_pin
 
 # Segments pa, na, nb and pb of cells/mixer_load.spice, between two dummies
 ORDER = "pnnp"
@@ -61,7 +61,7 @@ def mixer_load(layout, design):
     for name, placed in sorted(placement.units.items()):
         canvas.place(resistor.cell, placed.x, placed.y)
         ends = ("vss", "vss") if placed.symbol is None else (NETS[placed.symbol], "vdd")
-        heads[name] = [_head(router, head.moved(placed.x, placed.y), net, outward)
+        heads[name] = [head_pin(router, head.moved(placed.x, placed.y), net, outward)
                        for head, net, outward in zip((low_head, high_head), ends, (-1, 1))]
         router.shape(None, "Metal1", box(placed.x, placed.y + BODY_KEEP,
                                          placed.x + sizes["w_um"], placed.y + sizes["l_um"] - BODY_KEEP))
@@ -109,20 +109,3 @@ def mixer_load(layout, design):
     canvas.label("Metal2", "vss", ring.bottom.center().x, ring.bottom.center().y)
     return cell
 
-
-def _head(router, head, net, outward):
-    """Registers a head as a pin, with a Metal1 tab away from the body to a grid row when none crosses it."""
-    router.shape(net, "Metal1", head)
-    rows = [j for j in range(router.ny) if head.bottom <= router.y(j) <= head.top]
-    if rows:
-        router.pin(net, "Metal1", head)
-        return rows[0]
-    below = router.y(math.floor((head.bottom - router.y0 / 1000) / router.pitch_um))
-    above = router.y(math.ceil((head.top - router.y0 / 1000) / router.pitch_um))
-    if outward < 0:
-        tab = box(head.left, below - 0.15, head.right, head.top)
-    else:
-        tab = box(head.left, head.bottom, head.right, above + 0.15)
-    router.wire(net, "Metal1", tab)
-    router.pin(net, "Metal1", tab)
-    return round(((below if outward < 0 else above) - router.y0 / 1000) / router.pitch_um)

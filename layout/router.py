@@ -317,14 +317,17 @@ class Router:
     # Free nodes
     # --------------------------------------------------------------------------
 
-    def _free(self, net, layer, size, spanned):
+    def _free(self, net, layer, size, spanned, notches=True):
         """Nodes of layer where a square of size nm centred on the node keeps its space.
 
         A square near the net's own metal must touch it, since a gap under the
-        space is a notch to the kit's rules.
+        space is a notch to the kit's rules. Without notches the net's own metal
+        blocks nothing, for paths whose wires the guard holds against it.
         """
         metal = METALS[layer]
         blocked = np.zeros((self.nx, self.ny), dtype=bool)
+        notched = np.zeros_like(blocked)
+        inside = np.zeros_like(blocked)
         own = [shape for shape, owner in self.shapes[layer] if owner == net and owner is not None]
         for shape, owner in self.shapes[layer]:
             space = nm(metal.space_beside(um(spanned), um(width_of(shape))))
@@ -337,10 +340,22 @@ class Router:
                 self._mark(near, shape, reach)
                 touch = np.zeros_like(blocked)
                 self._mark(touch, shape, size // 2, inclusive=True)
-                blocked |= near & ~touch
+                notched |= near & ~touch
+                self._mark_inside(inside, shape, size // 2)
             else:
                 self._mark(blocked, shape, reach)
-        return ~blocked
+        if not notches:
+            return ~blocked
+        # a square wholly inside the net's own metal adds none, so it cannot leave a notch
+        return ~(blocked | (notched & ~inside))
+
+    def _mark_inside(self, marks, shape, half):
+        low_i = max(0, math.ceil((shape[0] + half - self.x0) / self.pitch))
+        high_i = min(self.nx - 1, math.floor((shape[2] - half - self.x0) / self.pitch))
+        low_j = max(0, math.ceil((shape[1] + half - self.y0) / self.pitch))
+        high_j = min(self.ny - 1, math.floor((shape[3] - half - self.y0) / self.pitch))
+        if low_i <= high_i and low_j <= high_j:
+            marks[low_i:high_i + 1, low_j:high_j + 1] = True
 
     def _via_free(self, via):
         blocked = np.zeros((self.nx, self.ny), dtype=bool)
@@ -367,12 +382,12 @@ class Router:
         if low_i <= high_i and low_j <= high_j:
             blocked[low_i:high_i + 1, low_j:high_j + 1] = True
 
-    def _maps(self, net, span):
+    def _maps(self, net, span, notches=True):
         """Free anchors of a span-by-span block on each layer and at each via."""
         free = []
         for layer in self.layers:
             spanned = self.widths[layer] + (span - 1) * self.pitch
-            single = self._free(net, layer, self.widths[layer], spanned)
+            single = self._free(net, layer, self.widths[layer], spanned, notches)
             free.append(_block(single, span))
         vias = []
         for k in range(len(self.layers) - 1):
@@ -382,7 +397,7 @@ class Router:
                 pad = nm(CUTS[via][0] + 2 * enclosure)
                 if pad > self.widths[layer]:
                     spanned = pad + (span - 1) * self.pitch
-                    ok &= _block(self._free(net, layer, pad, spanned), span)
+                    ok &= _block(self._free(net, layer, pad, spanned, notches), span)
             vias.append(ok)
         return free, vias
 
@@ -410,18 +425,22 @@ class Router:
     # Search
     # --------------------------------------------------------------------------
 
-    def route(self, net, span=1):
-        """Joins every pin of net, nearest first, with wires span tracks wide."""
+    def route(self, net, span=1, layers=None):
+        """Joins every pin of net, nearest first, with wires span tracks wide on layers (all by default)."""
+        layers = self.layers if layers is None else list(layers)
+        unknown = [layer for layer in layers if layer not in self.layers]
+        if unknown:
+            raise RouteError(f"net {net}: {', '.join(unknown)} is not a layer of this router")
         pins = self.pins.get(net, [])
         if len(pins) < 2:
             raise RouteError(f"net {net} has {len(pins)} pin(s); routing needs two or more")
         for layer, _ in pins:
-            if layer not in self.layers:
-                raise RouteError(f"net {net} has a pin on {layer}, which this router does not route")
+            if layer not in layers:
+                raise RouteError(f"net {net} has a pin on {layer}, which this route does not use")
 
         # pins in a fixed order, so the wires do not depend on the order of calls
         pins = sorted(pins, key=lambda pin: (STACK.index(pin[0]), pin[1]))
-        free, vias = self._maps(net, span)
+        free, vias = self._limited(net, span, layers)
         groups = [self._pin_states(net, layer, shape, span, free) for layer, shape in pins]
         tree = set(groups[0])
         left = groups[1:]
@@ -435,10 +454,21 @@ class Router:
                 continue
             states = self._search(net, tree, target, free, vias)
             paths.append(self._draw(net, states, span))
-            free, vias = self._maps(net, span)
+            free, vias = self._limited(net, span, layers)
             tree |= set(states) | target
         self.paths.setdefault(net, []).extend(paths)
         return paths
+
+    def _limited(self, net, span, layers):
+        """The maps of _maps with every node off layers taken out."""
+        free, vias = self._maps(net, span)
+        for k, layer in enumerate(self.layers):
+            if layer not in layers:
+                free[k][:] = False
+        for k in range(len(vias)):
+            if self.layers[k] not in layers or self.layers[k + 1] not in layers:
+                vias[k][:] = False
+        return free, vias
 
     def _search(self, net, sources, targets, free, vias):
         ti = [state[1] for state in targets]
@@ -499,8 +529,12 @@ class Router:
     # --------------------------------------------------------------------------
 
     def path(self, net, points, span=1):
-        """Draws net along points (layer, x, y); a change of layer at one point is a via."""
-        free, vias = self._maps(net, span)
+        """Draws net along points (layer, x, y); a change of layer at one point is a via.
+
+        The nodes are held against the other nets only, and each wire against
+        the net's own metal as it is drawn.
+        """
+        free, vias = self._maps(net, span, notches=False)
         states = []
         for layer, x, y in points:
             if layer not in self.layers:
@@ -666,6 +700,28 @@ class Router:
                 where = stray.bbox()
                 raise RouteError(f"{layer} at ({where.left * layout.dbu:g}, {where.bottom * layout.dbu:g}) "
                                  "was drawn outside the router and never registered")
+
+
+# ------------------------------------------------------------------------------
+# Resistor heads
+# ------------------------------------------------------------------------------
+
+def head_pin(router, head, net, outward):
+    """Registers a head as a pin, with a Metal1 tab away from the body to a grid row when none crosses it."""
+    router.shape(net, "Metal1", head)
+    rows = [j for j in range(router.ny) if head.bottom <= router.y(j) <= head.top]
+    if rows:
+        router.pin(net, "Metal1", head)
+        return rows[0]
+    below = router.y(math.floor((head.bottom - router.y0 / 1000) / router.pitch_um))
+    above = router.y(math.ceil((head.top - router.y0 / 1000) / router.pitch_um))
+    if outward < 0:
+        tab = box(head.left, below - 0.15, head.right, head.top)
+    else:
+        tab = box(head.left, head.bottom, head.right, above + 0.15)
+    router.wire(net, "Metal1", tab)
+    router.pin(net, "Metal1", tab)
+    return round(((below if outward < 0 else above) - router.y0 / 1000) / router.pitch_um)
 
 
 def _block(free, span):

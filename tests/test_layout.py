@@ -13,8 +13,10 @@ import klayout.db as db
 import pytest
 
 from design_cases import BAD_DESIGNS
-from layout.draw import LayoutError
+from layout.draw import Canvas, LayoutError
+from layout.mixer import Child
 from layout.mixer_switch import _check_pairs
+from layout.router import Router
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases"
@@ -132,6 +134,130 @@ def test_lines_keep_their_space_when_the_nmos_rows_are_narrower(tmp_path):
     metal3 = db.Region(top.begin_shapes_rec(layout.layer(30, 0)))
     # M3.b, 0.21 um in database units
     assert metal3.space_check(210).is_empty()
+
+
+# ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+
+TOP_PORTS = {"vdd", "vss", "rf_p", "rf_n", "lo_p", "lo_n", "if_p", "if_n"}
+PROBED    = {"gm_p", "gm_n", "src_p", "src_n", "gate_p", "gate_n", "vbias"}
+CHILDREN  = {"mixer_gm", "mixer_switch", "mixer_load"}
+
+
+@pytest.fixture(scope="module")
+def top_gds(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds") / "mixer.gds"
+    run = build(ROOT / "design" / "mixer.json", out, cell="mixer")
+    assert run.returncode == 0, run.stderr
+    return out
+
+
+def top_cell(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()
+    assert [cell.name for cell in top] == ["mixer"]
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype == 25:
+            for shape in top[0].shapes(index).each(db.Shapes.STexts):
+                found.setdefault(shape.text_string, []).append((info.layer, shape.text_pos))
+    return layout, top[0], found
+
+
+def own_metal(layout, top, number, window):
+    """The top cell's own shapes on one metal inside window, children left out."""
+    return db.Region(top.shapes(layout.layer(number, 0))) & db.Region(window)
+
+
+def test_top_cell_labels_its_ports_and_probed_nets_once_on_metal(top_gds):
+    layout, top, found = top_cell(top_gds)
+    assert set(found) == TOP_PORTS | PROBED
+    for name, places in found.items():
+        assert len(places) == 1, f"{name} is labelled {len(places)} times"
+        number, point = places[0]
+        assert number in METALS, f"{name} is labelled on layer {number}, not on a metal"
+        metal = db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert not (probe & metal).is_empty(), f"{name} lies off {METALS[number]}"
+
+
+def test_top_cell_places_each_child_once(top_gds):
+    layout, top, _ = top_cell(top_gds)
+    names = [inst.cell.name for inst in top.each_inst()]
+    assert sorted(name for name in names if name in CHILDREN) == sorted(CHILDREN)
+    assert layout.cell("mixer") is not None
+
+
+def test_rf_enters_below_lo_from_the_right_and_if_leaves_above(top_gds):
+    layout, top, found = top_cell(top_gds)
+    where = {name: places[0][1] for name, places in found.items()}
+    extent = top.bbox()
+    assert max(where["rf_p"].y, where["rf_n"].y) < min(point.y for point in where.values() if point not in
+                                                        (where["rf_p"], where["rf_n"]))
+    assert min(where["if_p"].y, where["if_n"].y) > max(point.y for name, point in where.items()
+                                                        if name not in ("if_p", "if_n"))
+    assert min(where["lo_p"].x, where["lo_n"].x) > max(point.x for name, point in where.items()
+                                                        if name not in ("lo_p", "lo_n"))
+    assert max(where["vdd"].x, where["vss"].x) < min(point.x for name, point in where.items()
+                                                      if name not in ("vdd", "vss"))
+    assert extent.left < 0 < extent.right
+
+
+def test_rf_half_is_the_mirror_image_of_the_other_below_the_quad(top_gds):
+    layout, top, _ = top_cell(top_gds)
+    quad = next(inst for inst in top.each_inst() if inst.cell.name == "mixer_switch")
+    plates = [inst.bbox() for inst in top.each_inst() if inst.cell.name.startswith("cmim")]
+    reach = max(abs(plate.left) for plate in plates if plate.bottom < quad.bbox().bottom)
+    window = db.Box(-reach, 0, reach, quad.bbox().bottom)
+    mirror = db.Trans(db.Trans.M90)
+    for number in (30, 50, 67, 126):
+        metal = own_metal(layout, top, number, window)
+        assert not metal.is_empty()
+        assert (metal ^ metal.transformed(mirror)).is_empty(), f"{METALS[number]} differs between the halves"
+
+
+def child_cell(texts):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("part")
+    cell.shapes(layout.layer(10, 0)).insert(db.DBox(0, 0, 4, 1))
+    cell.shapes(layout.layer(10, 0)).insert(db.DBox(3.5, 0, 4, 3))
+    cell.shapes(layout.layer(10, 0)).insert(db.DBox(0, 2, 2, 3))
+    for text, x, y in texts:
+        cell.shapes(layout.layer(10, 25)).insert(db.DText(text, db.DTrans(x, y)))
+    top = Canvas(layout.create_cell("top"))
+    return cell, top, Router(top, db.DBox(0, 0, 6.2, 6.2))
+
+
+def test_child_gives_its_labelled_piece_and_what_touches_it_the_net():
+    cell, top, router = child_cell([("a", 1.0, 0.5)])
+    child = Child(cell, db.DTrans(db.DVector(0.5, 0.5)), {"a": "net_a"}, router, top)
+    assert sorted((area.left, area.bottom) for _, area in child.pieces["net_a"]) == [(0.5, 0.5), (4.0, 0.5)]
+    assert child.label("net_a") == ("Metal2", db.DBox(0.5, 0.5, 4.5, 1.5))
+    owners = sorted((owner or "", shape) for shape, owner in router.shapes["Metal2"])
+    assert owners[0] == ("", (500, 2500, 2500, 3500))
+
+
+def test_child_label_that_the_top_cell_does_not_join_fails():
+    cell, top, router = child_cell([("a", 1.0, 0.5), ("stray", 1.0, 2.5)])
+    with pytest.raises(LayoutError, match="part labels 'stray', which the top cell does not join"):
+        Child(cell, db.DTrans(), {"a": "a"}, router, top)
+
+
+def test_child_without_a_label_of_a_joined_net_fails():
+    cell, top, router = child_cell([("a", 1.0, 0.5)])
+    with pytest.raises(LayoutError, match="part has no label for b"):
+        Child(cell, db.DTrans(), {"a": "a", "b": "b"}, router, top)
+
+
+def test_top_cell_gds_is_the_same_from_the_same_design(top_gds, tmp_path):
+    again = tmp_path / "mixer.gds"
+    run = build(ROOT / "design" / "mixer.json", again, cell="mixer")
+    assert run.returncode == 0, run.stderr
+    assert again.read_bytes() == top_gds.read_bytes()
 
 
 # ------------------------------------------------------------------------------

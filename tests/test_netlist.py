@@ -22,15 +22,13 @@ CELLS = {
     "mixer_load":   "vdd vss if_p if_n",
     "mixer":        "vdd vss rf_p rf_n lo_p lo_n if_p if_n",
 }
-COPIES    = {"mixer_switch": "gm_load_switch", "mixer_load": "gm_load_pair"}
-PROJECT   = set(CELLS) | set(COPIES.values()) | {"gm_load"}
-COMMITTED = [f"cells/{cell}.spice" for cell in CELLS] + ["benches/gm_load.spice"]
+COMMITTED = [f"cells/{cell}.spice" for cell in CELLS]
 
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlists")
-    netlist.write(DESIGN, folder / "cells", bench_dir=folder / "benches")
+    netlist.write(DESIGN, folder / "cells")
     return folder
 
 
@@ -66,12 +64,10 @@ def variant(tmp_path, key, value):
 # Valid design
 # ------------------------------------------------------------------------------
 
-def test_valid_design_writes_four_cells_and_the_bench(tmp_path):
+def test_valid_design_writes_exactly_the_four_cells(tmp_path):
     cells = [tmp_path / "cells" / f"{cell}.spice" for cell in CELLS]
-    bench = tmp_path / "benches" / "gm_load.spice"
     assert netlist.write(DESIGN, tmp_path / "cells") == cells
-    assert not bench.parent.exists()
-    assert netlist.write(DESIGN, tmp_path / "cells", bench_dir=bench.parent) == cells + [bench]
+    assert sorted(path for path in tmp_path.rglob("*") if path.is_file()) == sorted(cells)
 
 
 def test_mixer_gm_holds_both_inverters_and_the_feed(written):
@@ -114,16 +110,16 @@ def test_no_project_subcircuit_instance_carries_m(written):
         for line in (written / name).read_text().lower().splitlines():
             words = line.split()
             names = [word for word in words if "=" not in word]
-            if line.startswith("x") and names[-1] in PROJECT:
+            if line.startswith("x") and names[-1] in CELLS:
                 found.add(names[-1])
                 assert not any(word.startswith("m=") for word in words), line
-    assert found == PROJECT - {"mixer", "gm_load"}
+    assert found == set(CELLS) - {"mixer"}
 
 
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sized")
-    netlist.write(SIZED.relative_to(ROOT), folder / "cells", bench_dir=folder / "benches")
+    netlist.write(SIZED.relative_to(ROOT), folder / "cells")
     return folder
 
 
@@ -132,35 +128,18 @@ def test_committed_netlist_matches_design(sized, name):
     assert (sized / name).read_text() == (ROOT / name).read_text()
 
 
-@pytest.mark.parametrize("cell, copy", COPIES.items())
-def test_gm_load_copies_match_the_cells(written, cell, copy):
-    original = block((written / "cells" / f"{cell}.spice").read_text(), cell)
-    copied = block((written / "benches" / "gm_load.spice").read_text(), copy)
-    assert copied[0] == original[0].replace(f" {cell} ", f" {copy} ")
-    assert copied[1:-1] == original[1:-1]
-    assert copied[-1] == f".ends {copy}"
-
-
-def test_gm_load_is_the_mixer_without_xgm(written):
-    top = block((written / "cells" / "mixer.spice").read_text(), "mixer")
-    load = block((written / "benches" / "gm_load.spice").read_text(), "gm_load")
-    assert load[0] == ".subckt gm_load vdd vss gm_p gm_n lo_p lo_n if_p if_n"
-    assert load[1:-1] == [line.replace(" mixer_switch", " gm_load_switch").replace(" mixer_load", " gm_load_pair")
-                          for line in top[1:-1] if not line.startswith("xgm ")]
-
-
 # ------------------------------------------------------------------------------
 # Inputs that must fail and write nothing
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("case, words", BAD_DESIGNS)
 def test_bad_design_fails_and_writes_nothing(tmp_path, case, words):
-    previous = [tmp_path / "benches" / "gm_load.spice", tmp_path / "cells" / "mixer_gm.spice"]
+    previous = [tmp_path / "cells" / "mixer_gm.spice", tmp_path / "cells" / "mixer_switch.spice"]
+    previous[0].parent.mkdir()
     for path in previous:
-        path.parent.mkdir()
         path.write_text("previous\n")
     with pytest.raises(design.DesignError) as caught:
-        netlist.write(CASES / case, tmp_path / "cells", bench_dir=tmp_path / "benches")
+        netlist.write(CASES / case, tmp_path / "cells")
     assert case in str(caught.value)
     assert words in str(caught.value)
     assert sorted(path for path in tmp_path.rglob("*") if path.is_file()) == previous
@@ -169,17 +148,17 @@ def test_bad_design_fails_and_writes_nothing(tmp_path, case, words):
 
 def test_missing_design_file_fails(tmp_path):
     with pytest.raises(design.DesignError, match="cannot be read"):
-        netlist.write(tmp_path / "absent.json", tmp_path, bench_dir=tmp_path / "benches")
+        netlist.write(tmp_path / "absent.json", tmp_path)
     assert list(tmp_path.iterdir()) == []
 
 
-def test_unwritable_bench_folder_writes_no_cell(tmp_path):
+def test_unwritable_cell_folder_writes_no_cell(tmp_path):
     out = tmp_path / "cells"
-    bench = tmp_path / "benches"
-    bench.write_text("a file where the folder should be\n")
+    out.write_text("a file where the folder should be\n")
     with pytest.raises(OSError):
-        netlist.write(ROOT / "design" / "mixer.json", out, bench_dir=bench)
-    assert not list(out.glob("*.spice"))
+        netlist.write(ROOT / "design" / "mixer.json", out)
+    assert [path.name for path in tmp_path.iterdir()] == ["cells"]
+    assert out.read_text() == "a file where the folder should be\n"
 
 
 def test_finger_under_minimum_fails(tmp_path):
@@ -220,7 +199,7 @@ def test_length_on_and_off_the_5_nm_grid(tmp_path, key, length, good):
 
 def test_cli_reports_error_with_exit_code_2(tmp_path, capsys):
     code = main(["netlist", "--design", str(CASES / "design_wrong_type.json"),
-                 "--out", str(tmp_path / "cells"), "--bench-out", str(tmp_path / "benches")])
+                 "--out", str(tmp_path / "cells")])
     assert code == 2
     assert "gm.nmos.w_um" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []

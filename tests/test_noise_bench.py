@@ -10,7 +10,7 @@ from alymixsizer import ngspice
 
 ROOT  = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "noise.sp"
-CELLS = [ROOT / "cells" / "mixer_gm.spice"]
+CELLS = [ROOT / "cells" / f"{cell}.spice" for cell in ("mixer_gm", "mixer_switch", "mixer_load", "mixer")]
 
 BOLTZMANN = 1.380649e-23
 
@@ -43,11 +43,11 @@ xrf_probe rf_top 0 0 rppd w={rf_w} l={rf_l}
 .control
 set num_threads=1
 op
-let gm_n  = @n.xdut.xmna.nsg13_lv_nmos[gm]
-let gm_p  = @n.xdut.xmpa.nsg13_lv_pmos[gm]
+let gm_n  = @n.xdut.xgm.xmna.nsg13_lv_nmos[gm]
+let gm_p  = @n.xdut.xgm.xmpa.nsg13_lv_pmos[gm]
 let rf_ohm = -1 / i(vrf)
 print gm_n gm_p rf_ohm
-noise v(gm_p, gm_n) vin lin 1 10meg 10meg 1
+noise v(xdut.gm_p, xdut.gm_n) vin lin 1 10meg 10meg 1
 setplot noise1
 print all
 .endc
@@ -83,7 +83,7 @@ def test_noise_matches_hand_estimate_at_tt(tmp_path):
     reported = 0.0
     for name in ("flicker", "igig"):
         for device in ("xmna.nsg13_lv_nmos", "xmpa.nsg13_lv_pmos", "xmnb.nsg13_lv_nmos", "xmpb.nsg13_lv_pmos"):
-            found = re.findall(rf"^onoise_n\.xdut\.{re.escape(device)}_{name} = (\S+)$", log, re.MULTILINE)
+            found = re.findall(rf"^onoise_n\.xdut\.xgm\.{re.escape(device)}_{name} = (\S+)$", log, re.MULTILINE)
             assert found, f"no {name} term for {device}"
             reported += max(float(value) for value in found) ** 2
     estimate = math.sqrt(2 * thermal + reported / gain**2) * 1e9

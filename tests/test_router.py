@@ -229,8 +229,68 @@ def test_node_near_its_own_pin_without_touching_is_still_a_notch():
     head = box(1.69, 2.015, 2.65, 2.315)
     drawing.box("Metal1", head)
     router.pin("vdd", "Metal1", head)
-    with pytest.raises(RouteError, match="node .* on Metal1 is not free"):
+    with pytest.raises(RouteError, match=r"net vdd on Metal1 at \(1.71, 2.33\) would leave a notch of 0.015 um"):
         router.path("vdd", [("Metal1", 1.86, 2.48), ("Metal2", 1.86, 2.48)], span=2)
+
+
+def test_path_through_a_node_beside_its_own_pin_is_drawn():
+    # The node above the head is a notch to a search, but the path's own wire fills the gap
+    drawing = canvas()
+    router = Router(drawing, box(0, 0, 6.2, 6.2), layers=("Metal1", "Metal2"))
+    head = box(1.0, 1.80, 3.0, 2.10)
+    drawing.box("Metal2", head)
+    router.pin("vdd", "Metal2", head)
+    router.path("vdd", [("Metal2", 1.86, 1.86), ("Metal2", 1.86, 3.1)])
+    router.pin("vdd", "Metal2", router.extent("Metal2", 1.86, 3.1))
+    router.finish()
+    assert not region(drawing, "Metal2").merged().is_empty()
+
+
+def test_node_inside_its_own_metal_beside_more_of_it_is_free():
+    # A square inside the net's own tab adds no metal, so the plate beside it leaves no notch
+    drawing = canvas()
+    router = Router(drawing, box(0, 0, 6.2, 6.2), layers=("Metal1", "Metal2"))
+    router.wire("x", "Metal2", box(1.0, 2.78, 5.0, 5.0))
+    node = router.node(1.86, 2.48)
+    assert not router._free("x", "Metal2", 380, 380)[node]
+    router.wire("x", "Metal2", box(1.6, 2.2, 2.12, 2.9))
+    assert router._free("x", "Metal2", 380, 380)[node]
+    assert not router._free("y", "Metal2", 380, 380)[node]
+
+
+# ------------------------------------------------------------------------------
+# Layers of a route
+# ------------------------------------------------------------------------------
+
+def walled(layers=("Metal1", "Metal2")):
+    drawing = canvas()
+    router = Router(drawing, box(0, 0, 6.2, 6.2), layers=layers)
+    for pin in (box(0.43, 2.91, 0.81, 3.29), box(5.39, 2.91, 5.77, 3.29)):
+        drawing.box("Metal1", pin)
+        router.pin("a", "Metal1", pin)
+    wall = box(2.9, 0, 3.3, 6.2)
+    drawing.box("Metal1", wall)
+    router.shape(None, "Metal1", wall)
+    return router
+
+
+def test_route_keeps_to_the_layers_it_is_given():
+    with pytest.raises(RouteError, match="net a cannot be routed: no free path"):
+        walled().route("a", layers=("Metal1",))
+    router = walled()
+    paths = router.route("a", layers=("Metal1", "Metal2"))
+    router.finish()
+    assert paths[0].layers == ["Metal1", "Metal2", "Metal1"]
+
+
+def test_route_on_a_layer_the_router_lacks_fails():
+    with pytest.raises(RouteError, match="net a: Metal3 is not a layer of this router"):
+        walled().route("a", layers=("Metal1", "Metal3"))
+
+
+def test_route_with_a_pin_off_its_layers_fails():
+    with pytest.raises(RouteError, match="net a has a pin on Metal1, which this route does not use"):
+        walled().route("a", layers=("Metal2",))
 
 
 # ------------------------------------------------------------------------------

@@ -49,11 +49,11 @@ Each figure below is the worst over the 9 corner points of the schematic verific
 | supply current | at most 3.000 mA | 2.781 mA | ff 1.2 V | +7.3% |
 | transconductor noise | at most 2.000 nV/rtHz | 1.788 nV/rtHz | ss 1.08 V | +10.6% |
 | gate-resistance noise | at most 0.500 nV/rtHz | 0.471 nV/rtHz | ss 1.08 V | +5.9% |
-| conversion gain | at least 11.00 dB | 11.91 dB | ss 1.08 V | +11.0% |
-| median gain at 1.0 V | at least 10.00 dB | 11.45 dB | tt 1 V | +18.2% |
+| conversion gain | at least 11.00 dB | 11.88 dB | ss 1.08 V | +10.7% |
+| median gain at 1.0 V | at least 10.00 dB | 11.43 dB | tt 1 V | +17.9% |
 | fT of the transconductor | at least 4.88 GHz | 1.94 GHz | ss 1.08 V | -60.3% |
 | switch pair DC over arriving RF current | at least 0.750 | 0.845 | ss 1.32 V | +12.6% |
-| switch drain room over the IF peak | at least 1.000 | 1.353 | ff 1.08 V | +35.3% |
+| switch drain room over the IF peak | at least 1.000 | 1.357 | ff 1.08 V | +35.7% |
 | fingers of the transconductor | at most 120 | 58 | layout | +51.7% |
 
 ## 4 Figures at each corner point
@@ -62,16 +62,16 @@ The simulated figures at every corner point are listed in the following table.
 
 | Corner point | Gain | Supply current | Noise | Pair DC current | Arriving RF peak | Pair ratio | Drain room | Swing ratio | fT |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 1.08 V | 13.11 dB | 1.783 mA | 1.588 nV/rtHz | 257.8 uA | 252.0 uA | 1.023 | 196 mV | 1.571 | 2.34 GHz |
-| tt 1.2 V | 15.14 dB | 2.230 mA | 1.441 nV/rtHz | 283.0 uA | 303.8 uA | 0.932 | 263 mV | 1.756 | 2.82 GHz |
-| tt 1.32 V | 16.76 dB | 2.701 mA | 1.343 nV/rtHz | 306.6 uA | 352.4 uA | 0.870 | 335 mV | 1.928 | 3.26 GHz |
-| ss 1.08 V | 11.91 dB | 1.382 mA | 1.788 nV/rtHz | 222.7 uA | 212.0 uA | 1.050 | 219 mV | 1.893 | 1.94 GHz |
-| ss 1.2 V | 14.34 dB | 1.772 mA | 1.573 nV/rtHz | 246.0 uA | 265.9 uA | 0.925 | 286 mV | 1.972 | 2.44 GHz |
-| ss 1.32 V | 16.24 dB | 2.190 mA | 1.441 nV/rtHz | 267.7 uA | 316.9 uA | 0.845 | 356 mV | 2.068 | 2.90 GHz |
-| ff 1.08 V | 14.26 dB | 2.271 mA | 1.430 nV/rtHz | 296.5 uA | 298.0 uA | 0.995 | 181 mV | 1.353 | 2.76 GHz |
-| ff 1.2 V | 15.98 dB | 2.781 mA | 1.325 nV/rtHz | 324.0 uA | 348.7 uA | 0.929 | 249 mV | 1.597 | 3.22 GHz |
-| ff 1.32 V | 17.39 dB | 3.313 mA | 1.252 nV/rtHz | 349.8 uA | 395.9 uA | 0.884 | 321 mV | 1.815 | 3.65 GHz |
-| tt 1 V | 11.45 dB | 1.503 mA | 1.736 nV/rtHz | 239.8 uA | 215.8 uA | 1.111 | 154 mV | 1.435 | 2.00 GHz |
+| tt 1.08 V | 13.08 dB | 1.783 mA | 1.588 nV/rtHz | 257.8 uA | 252.0 uA | 1.023 | 196 mV | 1.576 | 2.34 GHz |
+| tt 1.2 V | 15.11 dB | 2.230 mA | 1.441 nV/rtHz | 283.0 uA | 303.8 uA | 0.932 | 263 mV | 1.762 | 2.82 GHz |
+| tt 1.32 V | 16.73 dB | 2.701 mA | 1.343 nV/rtHz | 306.6 uA | 352.4 uA | 0.870 | 335 mV | 1.934 | 3.26 GHz |
+| ss 1.08 V | 11.88 dB | 1.382 mA | 1.788 nV/rtHz | 222.7 uA | 212.0 uA | 1.050 | 219 mV | 1.899 | 1.94 GHz |
+| ss 1.2 V | 14.31 dB | 1.773 mA | 1.573 nV/rtHz | 246.0 uA | 265.9 uA | 0.925 | 286 mV | 1.979 | 2.44 GHz |
+| ss 1.32 V | 16.21 dB | 2.191 mA | 1.441 nV/rtHz | 267.7 uA | 316.9 uA | 0.845 | 356 mV | 2.075 | 2.90 GHz |
+| ff 1.08 V | 14.23 dB | 2.271 mA | 1.430 nV/rtHz | 296.5 uA | 298.0 uA | 0.995 | 181 mV | 1.357 | 2.76 GHz |
+| ff 1.2 V | 15.96 dB | 2.781 mA | 1.325 nV/rtHz | 324.0 uA | 348.7 uA | 0.929 | 249 mV | 1.602 | 3.22 GHz |
+| ff 1.32 V | 17.36 dB | 3.313 mA | 1.252 nV/rtHz | 349.8 uA | 395.9 uA | 0.884 | 321 mV | 1.821 | 3.65 GHz |
+| tt 1 V | 11.43 dB | 1.503 mA | 1.736 nV/rtHz | 239.8 uA | 215.8 uA | 1.111 | 154 mV | 1.439 | 2.00 GHz |
 
 ## 5 Tables against simulation
 
@@ -82,11 +82,11 @@ The search judged each trial on the device tables and the equations alone. At th
 | supply current | ff 1.2 V | 2.785 mA | 2.781 mA | +0.2% |
 | transconductor noise | ss 1.08 V | 1.784 nV/rtHz | 1.788 nV/rtHz | -0.2% |
 | gate-resistance noise | ss 1.08 V | 0.471 nV/rtHz | 0.471 nV/rtHz | +0.0% |
-| conversion gain | ss 1.08 V | 12.89 dB | 11.91 dB | +0.98 dB |
-| median gain at 1.0 V | tt 1 V | 12.57 dB | 11.45 dB | +1.11 dB |
+| conversion gain | ss 1.08 V | 12.89 dB | 11.88 dB | +1.00 dB |
+| median gain at 1.0 V | tt 1 V | 12.57 dB | 11.43 dB | +1.14 dB |
 | fT of the transconductor | ss 1.08 V | 1.94 GHz | 1.94 GHz | -0.0% |
 | switch pair DC over arriving RF current | ff 1.32 V | 0.891 | 0.884 | +0.8% |
-| switch drain room over the IF peak | ff 1.08 V | 1.210 | 1.353 | -10.6% |
+| switch drain room over the IF peak | ff 1.08 V | 1.210 | 1.357 | -10.8% |
 
 ## 6 Gate resistance
 
@@ -101,4 +101,4 @@ Weighted by the transconductance of each device, the gate resistances add 0.471 
 
 ## 7 Search
 
-The search ran 300 trials one at a time with optuna's TPE sampler and seed 1. No trial met every judgement on the tables, and 3 had no operating point on the tables. The second search, with the same sampler and seed, found 69 trials that held the margin of 5%, the first after 422 trials. 2 candidates of the 5 allowed were verified, best first, until one closed. Candidate 1, trial 421, missed the conversion gain (10.89 dB at ss 1.08 V).
+The search ran 300 trials one at a time with optuna's TPE sampler and seed 1. No trial met every judgement on the tables, and 3 had no operating point on the tables. The second search, with the same sampler and seed, found 69 trials that held the margin of 5%, the first after 422 trials. 2 candidates of the 5 allowed were verified, best first, until one closed. Candidate 1, trial 421, missed the conversion gain (10.87 dB at ss 1.08 V).
