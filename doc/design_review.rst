@@ -159,7 +159,7 @@ serious first, and R10 to R22 follow them in the order of their reading.
        40 samples at the three supplies for ten values of RF from 100 ohm
        to 3 kohm and finds 56.1 dB at worst, at 100 ohm. Its figure is held
        against an AC analysis of the same sample with the switches at
-       their bias: within 0.01 dB with a 10 mV LO, and 6.43 dB below the
+       their bias: within 0.02 dB with a 10 mV LO, and 6.39 dB below the
        transient figure with the bench's 0.3 V LO, which misses the 6 dB
        asked of that comparison and is a listed miss (RF study and the
        gain prediction, sections 1 and 2).
@@ -402,9 +402,11 @@ serious first, and R10 to R22 follow them in the order of their reading.
      - The guard is 7 dB plus the extraction allowance, 3 dB until the
        extracted top cell is measured (sections 4.3 and 4.4).
      - tests/test_sizing.py holds the guard at 10 dB, just inside and just
-       past it. The sized design reads 11.45 dB at tt and 1.0 V on the
-       schematic (design/sizing.md section 3). The extracted Monte Carlo
-       run waits for the top cell in row mc_yield_1v0.
+       past it. The sized design reads 11.43 dB at tt and 1.0 V on the
+       schematic (design/sizing.md section 3). On the extracted top cell
+       the mc bench gives a median gain of 8.58 dB at tt and 1.0 V, and all
+       40 samples pass (note First schematic results of the mixer,
+       section 5.2).
    * - R20 The table row left out the capacitances and their finger-width
        dependence
      - The division of section 4.3 needs Cgd and the drain capacitances,

@@ -6,11 +6,11 @@ The cells are drawn by the layout generator in layout/, which runs under
 ``klayout -zz`` and reads design/mixer.json (``make layout``, one GDS a cell
 in build/gds/). The transconductor mixer_gm is drawn with its guard rings
 without the router, and its extraction is given in the note Run time of
-the benches, section 7. This note covers the placement and the router, and
-the switch quad mixer_switch and the load pair mixer_load that are drawn
-with them. Each
-cell has a module of its own (layout/mixer_gm.py, layout/mixer_switch.py
-and layout/mixer_load.py), and layout/cells.py lists them.
+the benches, section 7. This note covers the placement and the router, the
+switch quad mixer_switch and the load pair mixer_load that are drawn with
+them, and the top cell mixer that places and wires all of them. Each cell
+has a module of its own (layout/mixer_gm.py, layout/mixer_switch.py,
+layout/mixer_load.py and layout/mixer.py), and layout/cells.py lists them.
 
 
 1 Placement
@@ -84,8 +84,11 @@ Three kinds of drawing go through the router. ``path`` draws a net along
 given grid points, a change of layer at one point being a via. ``route``
 joins every pin of a net by an A* search, nearest pin first, at a cost of
 one pitch a step, two against the preferred direction and three a via, and
-gives up after 400000 nodes. ``wire`` draws one rectangle anywhere, for the
-strips, straps and plates of a cell. A wire of a net can be several tracks
+gives up after 400000 nodes. A route can be held to some of the router's
+layers, and the top cell keeps its searched wires on Metal1 to Metal4, or
+Metal1 to Metal5 for the gate nets, whose pins include a capacitor plate.
+``wire`` draws one rectangle anywhere, for the strips, straps and plates of
+a cell. A wire of a net can be several tracks
 wide (a span of 2 gives 1.00 um), for the nets that carry the pair current
 or the RF.
 
@@ -93,7 +96,12 @@ Every shape is held against the metal already registered before it is
 drawn. It must keep the kit's space to every other net, 0.24 um beside a
 line wider than 0.39 um on Metal2 to Metal5 and 0.22 um beside one wider
 than 0.3 um on Metal1, and must either touch its own net's metal or keep
-the same space to it, because a narrower gap is a notch. Every cut keeps
+the same space to it, because a narrower gap is a notch. The search treats
+a node near its own net's metal as a notch only where the square of its
+track would add metal, so a node inside a tab that already joins a head or
+a plate stays free. ``path`` holds its nodes against the other nets only,
+because its author gives the points and each of its wires is held against
+the net's own metal by the same rule as every other shape. Every cut keeps
 the via space to every other cut of its layer. Each breach stops the
 generator with an error that names the net, the layer and the point. At
 the end the router fails on a net whose pins are not joined by metal and
@@ -243,3 +251,107 @@ with an odd switch finger count (tests/cases/design_odd_switch_fingers.json)
 stops the layout with the key switch.nmos.ng named. The guard-ring and
 common-centroid checks on the GDS itself come with the project's structure
 check.
+
+
+6 Top cell
+==========
+
+The top cell mixer places mixer_gm, mixer_switch and mixer_load as child
+cells beside the coupling capacitors Cc, the source resistors RB, the LO
+capacitors Clo, the gate resistors RG, the replica resistor Rrep and the
+replica NMOS of cells/mixer.spice. Its parts are listed in the following
+table from the bottom of the cell to the top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Placement
+   * - RF ports
+     - rf_p and rf_n on Metal3 below mixer_gm, on the RF lines of its
+       inverters
+   * - mixer_gm
+     - centred on the axis, its outputs at its upper edge
+   * - Cc
+     - two cap_cmim of 35.45 um square side by side, their MIM edges 1 um
+       from the axis, the top plate on gm_n or gm_p and the bottom plate on
+       src_n or src_p
+   * - RB
+     - one rppd above each Cc, its lower head on the plate and its upper
+       head on the ring of the quad
+   * - mixer_switch
+     - mirrored at its diagonal, so that the sources face Cc, the IF leaves
+       upward and the gates face the right edge
+   * - mixer_load
+     - centred above the quad, five grid rows higher, with the IF wiring
+       between them
+   * - RG, Clo
+     - on the right of the quad, the gate resistors beside it and the two
+       LO capacitors of 18 um square stacked beside them
+   * - Rrep, replica
+     - above the LO capacitors, the NMOS in a substrate ring of its own
+   * - LO ports
+     - lo_p and lo_n on Metal4 at the right edge, one on each Clo top plate
+   * - IF ports
+     - if_p and if_n on Metal3 at the upper edge
+   * - Supply ports
+     - vdd and vss on Metal2 at the left edge
+
+The RF enters at the bottom, the LO from the right and the IF leaves at the
+top. The cell measures 84.71 um by 182.66 um. The two halves of the RF path
+are mirror images of each other at the axis. The router of the top cell
+has its columns at odd multiples of half the pitch, so that the axis lies
+between two columns and every node of one half has a node in the other.
+The RF pads, the wires from the transconductor outputs to the Cc top
+plates, the wires from the Cc bottom plates to the quad sources and the
+wires of RB are drawn as paths on the left half and mirrored.
+tests/test_layout.py compares the shapes of the top cell on Metal3,
+Metal4, Metal5 and TopMetal1 below the quad with their mirror image.
+
+Each output of mixer_gm is taken from the top end of its Metal3 line to a
+via stack 1.73 um above the cell, and from there by a TopMetal1 tab of one
+track into the Cc top plate, 3.1 um from the end of the line in all. The
+outputs therefore reach Cc away from the RF lines at the lower edge of
+mixer_gm and from vloc, whose decoupling capacitor lies under the
+transconductor's upper edge. Each Cc bottom plate reaches its quad source
+port by a Metal4 wire of two tracks, 6.8 um long, with Via4 cuts on the
+plate's upper edge.
+
+The top cell registers the metal of each child with its router. The child's
+labels name its ports, and every shape that touches a labelled shape on
+the same metal carries the label's net in the top cell, the port names of
+mixer_gm being mapped to gm_p and gm_n. All other metal of a child is a
+blockage. A label that the top cell does not join, and a joined net that
+the child does not label, stop the generator.
+
+The searched wires are kept out of mixer_gm, out of both Cc and the gap
+between them (1.5 um inside the plate edges), out of the Clo plates, and
+0.45 um inside the inner edge of the rings of the quad and the load, and
+Metal1 is kept off every resistor body. The supply trunks are drawn first.
+vdd runs three tracks wide (1.62 um) from its port at the left edge to a
+Metal2 escape over the Rdd head of mixer_gm, in the 2.4 um between the
+transconductor and Cc. vss runs three tracks wide from its port to the left
+side of the NMOS ring of mixer_gm. The search then joins the load pair, the
+replica branch and the rings of the quad, the load and the replica to those
+ports, the IF nets from the quad to the load and the IF ports, the gate nets
+from the quad to RG and the Clo bottom plates, and vbias between RG, Rrep
+and the replica. Every ring of the cell is tied to vss, and the substrate
+has no other ground.
+
+Besides the eight ports, the top cell labels the inner nets that the
+benches probe (gm_p, gm_n, src_p, src_n, gate_p, gate_n and vbias), so that
+the probes of the noise bench hold under a layout fault, which keeps only
+the nets labelled in the top cell. tests/test_layout.py checks that each
+label lies once on its metal, that each child is placed once, that the
+ports leave on their sides of the cell, and that the same design gives the
+same GDS. A design file with the inverter NMOS at a quarter of its width,
+the fault nmos_w_quarter, builds the top cell too.
+
+In the whole sign-off run of CI the top cell passes DRC, LVS and PEX with
+the other cells, and its area is reported as the active area of the
+specification. The fault rf_short_layout (tests/faults/rf_short_layout.patch)
+draws Metal2 over the feedback resistor of the inverter on rf_p, from head
+to head, and the lvs check fails on it. The extracted figures and their
+cost are given in the notes First schematic results of the mixer,
+section 5, and Run time of the benches, section 11.

@@ -14,7 +14,7 @@ wall time of the whole sign-off run was taken on the same machine.
 The deck benches/tran_gm.sp runs a 150 ns transient at a 10 ps step
 (``tran 10p 150n 0 10p``) at tt, 1.2 V and 27 C. It drives rf_p and rf_n
 with a -40 dBm differential sine at f_rf from 50 ohm per pin through 1 nF,
-and loads each output with the stand-in of the noise bench (2 pF, 500 ohm,
+and loads each output with the stand-in that the noise bench used then (2 pF, 500 ohm,
 100 fF and 100 ohm). Each run has its own folder under build/runtime/ with
 the kit's .spiceinit beside the deck. The figure is the median wall time of
 three runs divided by 150 ns.
@@ -866,3 +866,575 @@ still to come. Lever 6 of section 4.5 is therefore to be prepared with the
 top cell.
 
 The whole CI on 2 cores with both cells laid out is given in section 5.
+
+
+10 Time step and solver
+=======================
+
+Levers 1 and 3 of architecture section 4.5, the time step and the KLU
+solver, were measured on the schematic of the mixer (cells/mixer_gm.spice,
+cells/mixer_switch.spice, cells/mixer_load.spice and cells/mixer.spice of
+the present sizing). The gain bench with the supply current, the P1dB bench
+and the isolation bench were run at tt and 1.2 V and at ss and 1.08 V, each
+in four variants: 10 ps with the default solver, which is the reference and
+the decks as they stood, 20 ps with the default solver, 10 ps with KLU and
+20 ps with KLU. A variant changes only the tran line, from
+``tran 10p T 0 10p`` to ``tran 20p T 0 20p``, and the KLU variants add an
+``option klu`` line before it in the .control block. The log of every run
+names the solver that its deck asked for, "Using KLU as Direct Linear
+Solver" or "Using SPARSE 1.3 as Direct Linear Solver", and the P1dB bench
+names it in each of its seven transients.
+
+Note that ``reset``, which the P1dB bench runs before each level, returns
+ngspice to the default solver. A single ``option klu`` line before the loop
+gave KLU in the reference run and SPARSE 1.3 in the six levels, so the bench
+sets the option again before every tran.
+
+The figures were made on this machine (8 cores, AMD EPYC, ngspice 45), with
+every run pinned to core 6 or core 7 and one ngspice run per core, while
+other work ran on cores 0 to 5. The load average stayed between 0.3 and 1.3.
+Each run has its own folder under build/levers/ with the kit's .spiceinit
+beside the deck. The run of the gain bench at ss and 1.08 V at 20 ps with
+KLU was made by the following commands from the project's root. The other
+runs differ in the bench, the corner, the supply, the core and the variant,
+whose reference leaves out both sed lines and whose 20 ps run with the
+default solver leaves out the second. The decks were composed from the
+benches as they stood before this change, with ``tran 10p T 0 10p`` and
+without ``option klu``.
+
+.. code-block:: sh
+
+   run=build/levers/ss_1.08/gain_20p_klu
+   mkdir -p $run
+   cp /opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit $run/
+   .venv/bin/python -c 'from alymixsizer import ngspice; print(ngspice.compose("benches/gain.sp", ["cells/mixer_gm.spice", "cells/mixer_switch.spice", "cells/mixer_load.spice", "cells/mixer.spice"], "ss", 1.08), end="")' > $run/reference.sp
+   sed -e "s/^\( *\)tran 10p \(.*\) 0 10p$/\1tran 20p \2 0 20p/" $run/reference.sp > $run/run.sp
+   sed -i -e 's/^\( *\)\(tran .*\)$/\1option klu\n\1\2/' $run/run.sp
+   (cd $run && taskset -c 7 /usr/bin/time -o time.txt -f "%e s %P" env PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b run.sp > run.log 2> run.err)
+   SIGNOFF_DIR=$run SIGNOFF_F_RF=2.44e9 SIGNOFF_F_LO=2.43e9 .venv/bin/python -m alymixsizer.measure gain
+
+The figures were read by post_gain, post_p1db and post_isolation of
+alymixsizer/measure.py, with the run folder and the conditions of
+signoff/mixer.limits.toml in the environment, as signoff runs them. The
+last command above is the post script as signoff calls it, which prints
+each figure to six digits. The P1dB and isolation scripts also need
+``SIGNOFF_RS_HALF=50`` and ``SIGNOFF_LO_VPK=0.3``. The gain of each P1dB
+level is the ``source_db`` of ``measure.conversion`` on its levelN.txt, the
+gain from the source EMF that the P1dB is found from.
+
+
+10.1 Fourier sum at a 20 ps step
+--------------------------------
+
+ngspice writes each record at the step itself. A 120 ns record at 20 ps
+holds 6008 points, 20 ps apart after the few short steps of the start, and
+the same record at 10 ps holds 12008. The post scripts find each tone by a
+single-frequency Fourier sum over the window. The window boundaries are
+interpolated between samples, and nothing in the sums assumes a spacing.
+The sum as it stood integrated the straight lines between samples exactly,
+which reads a tone at frequency f low by sinc^2(f h) at a step h. At
+2.44 GHz that is 0.017 dB at 10 ps and 0.068 dB at 20 ps. At 20 ps the RF
+at the pins, the source EMF and the LO leak were therefore read about
+0.05 dB lower than at 10 ps, while the IF output at 10 MHz was read without
+loss. The two tone tests of tests/test_mixer_benches.py, which run their
+records through the .control block of the benches, then read the 0.2 V LO
+tone as 0.198451 V and 0.198248 V, outside their tolerance of 0.5%.
+
+The sum in alymixsizer/measure.py was therefore changed to the trapezoid
+rule on the product of the samples and exp(-j 2 pi f t). It reads a tone at
+its own frequency without loss on any grid, 0.199999 V on the same record,
+and gives the available power of each P1dB level as set in the deck
+(-18.250 dBm, where the earlier sum read -18.267 dBm at 10 ps and
+-18.318 dBm at 20 ps). Both rules are the same at f = 0, and the means, the
+supply current, the offset and the settling check are unchanged. The change
+lowers every gain at 10 ps by 0.017 dB.
+
+The settling check compares means over one LO period, which holds 41.2
+samples at 10 ps and 20.6 at 20 ps. On the steady tones of the settling test
+its floor rose from 4.3 uV at 10 ps to 34 uV at 20 ps, against the limit of
+1 mV. Every run of the mixer passed, with a worst drift of 0.29 mV at tt and
+0.47 mV at ss at either step, on the switch gates or the IF outputs.
+
+
+10.2 Figures
+------------
+
+The figures of every run, read with the trapezoid sum, are listed in the
+following table beside their shift against the reference. Each shift is
+taken from the unrounded figures, and each figure is one run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 27 9 9 8 9 8 9 8
+
+   * - Point
+     - Figure
+     - 10 ps, default
+     - 20 ps, default
+     - Shift
+     - 10 ps, KLU
+     - Shift
+     - 20 ps, KLU
+     - Shift
+   * - tt, 1.2 V
+     - Gain vcg_db (dB)
+     - 15.1202
+     - 15.1082
+     - -0.0120
+     - 15.1202
+     - 0.0000
+     - 15.1082
+     - -0.0120
+   * - tt, 1.2 V
+     - Supply current idd_ma (mA)
+     - 2.2302
+     - 2.2304
+     - +0.0002
+     - 2.2302
+     - 0.0000
+     - 2.2304
+     - +0.0002
+   * - tt, 1.2 V
+     - Isolation lo_rf_db (dB)
+     - 108.0719
+     - 108.6439
+     - +0.5720
+     - 108.0719
+     - 0.0000
+     - 108.6439
+     - +0.5720
+   * - tt, 1.2 V
+     - P1dB pin_1db_dbm (dBm)
+     - -15.00
+     - -15.00
+     - 0.00
+     - -15.00
+     - 0.00
+     - -15.00
+     - 0.00
+   * - tt, 1.2 V
+     - P1dB bench, gain at -40 dBm (dB)
+     - 10.4211
+     - 10.3908
+     - -0.0303
+     - 10.4211
+     - 0.0000
+     - 10.3908
+     - -0.0303
+   * - tt, 1.2 V
+     - P1dB bench, gain at -18.25 dBm (dB)
+     - 9.9439
+     - 9.9185
+     - -0.0254
+     - 9.9439
+     - 0.0000
+     - 9.9185
+     - -0.0254
+   * - tt, 1.2 V
+     - P1dB bench, gain at -16.75 dBm (dB)
+     - 9.7527
+     - 9.7291
+     - -0.0236
+     - 9.7527
+     - 0.0000
+     - 9.7291
+     - -0.0236
+   * - tt, 1.2 V
+     - P1dB bench, gain at -15.25 dBm (dB)
+     - 9.4885
+     - 9.4673
+     - -0.0213
+     - 9.4885
+     - 0.0000
+     - 9.4673
+     - -0.0213
+   * - tt, 1.2 V
+     - P1dB bench, gain at -13.75 dBm (dB)
+     - 9.1263
+     - 9.1083
+     - -0.0181
+     - 9.1263
+     - 0.0000
+     - 9.1083
+     - -0.0181
+   * - tt, 1.2 V
+     - P1dB bench, gain at -12.25 dBm (dB)
+     - 8.6353
+     - 8.6215
+     - -0.0138
+     - 8.6353
+     - 0.0000
+     - 8.6215
+     - -0.0138
+   * - tt, 1.2 V
+     - P1dB bench, gain at -10.75 dBm (dB)
+     - 7.9848
+     - 7.9762
+     - -0.0087
+     - 7.9848
+     - 0.0000
+     - 7.9762
+     - -0.0087
+   * - ss, 1.08 V
+     - Gain vcg_db (dB)
+     - 11.8904
+     - 11.8828
+     - -0.0075
+     - 11.8904
+     - 0.0000
+     - 11.8828
+     - -0.0075
+   * - ss, 1.08 V
+     - Supply current idd_ma (mA)
+     - 1.3819
+     - 1.3821
+     - +0.0002
+     - 1.3819
+     - 0.0000
+     - 1.3821
+     - +0.0002
+   * - ss, 1.08 V
+     - Isolation lo_rf_db (dB)
+     - 103.2505
+     - 103.6350
+     - +0.3845
+     - 103.2505
+     - 0.0000
+     - 103.6350
+     - +0.3845
+   * - ss, 1.08 V
+     - P1dB pin_1db_dbm (dBm)
+     - -15.00
+     - -15.00
+     - 0.00
+     - -15.00
+     - 0.00
+     - -15.00
+     - 0.00
+   * - ss, 1.08 V
+     - P1dB bench, gain at -40 dBm (dB)
+     - 8.2513
+     - 8.2284
+     - -0.0229
+     - 8.2513
+     - 0.0000
+     - 8.2284
+     - -0.0229
+   * - ss, 1.08 V
+     - P1dB bench, gain at -18.25 dBm (dB)
+     - 7.7485
+     - 7.7301
+     - -0.0184
+     - 7.7485
+     - 0.0000
+     - 7.7301
+     - -0.0184
+   * - ss, 1.08 V
+     - P1dB bench, gain at -16.75 dBm (dB)
+     - 7.5582
+     - 7.5414
+     - -0.0169
+     - 7.5582
+     - 0.0000
+     - 7.5414
+     - -0.0169
+   * - ss, 1.08 V
+     - P1dB bench, gain at -15.25 dBm (dB)
+     - 7.3061
+     - 7.2913
+     - -0.0148
+     - 7.3061
+     - 0.0000
+     - 7.2913
+     - -0.0148
+   * - ss, 1.08 V
+     - P1dB bench, gain at -13.75 dBm (dB)
+     - 6.9793
+     - 6.9672
+     - -0.0122
+     - 6.9793
+     - 0.0000
+     - 6.9672
+     - -0.0122
+   * - ss, 1.08 V
+     - P1dB bench, gain at -12.25 dBm (dB)
+     - 6.5657
+     - 6.5568
+     - -0.0089
+     - 6.5657
+     - 0.0000
+     - 6.5568
+     - -0.0089
+   * - ss, 1.08 V
+     - P1dB bench, gain at -10.75 dBm (dB)
+     - 6.0530
+     - 6.0479
+     - -0.0051
+     - 6.0530
+     - 0.0000
+     - 6.0479
+     - -0.0051
+
+KLU gives the same figures as the default solver at both steps and both
+points, within 1.2e-11 dB for every gain, 2.2e-7 dB for the isolation and
+3e-12 mA for the supply current. The 20 ps step lowers the gain by 0.012 dB
+at tt and 0.008 dB at ss, and the gains of the P1dB bench by 0.005 dB to
+0.030 dB. The P1dB stays at -15.00 dBm at both points, with the crossing
+before the 0.25 dB rounding at -14.971 dBm and -14.931 dBm at tt and at
+-14.999 dBm and -14.959 dBm at ss. Note that the ss crossing lies within
+0.002 dB of a rounding edge at 10 ps, where a change much smaller than that
+of the step can move the figure by a whole 0.25 dB. The isolation rises by
+0.57 dB at tt and 0.38 dB at ss. Both figures lie above 100 dB, at the
+numerical floor of the matched mixer that architecture section 3 describes,
+where the remaining LO tone on the RF pins is 1 uV to 2 uV.
+
+The shifts of the 20 ps step against the reference are listed in the
+following table for the earlier sum of section 10.1 and for the trapezoid
+sum, read from the same records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 16 15 16 15
+
+   * - Point
+     - Figure
+     - Earlier sum, 10 ps
+     - Earlier sum, shift
+     - Trapezoid, 10 ps
+     - Trapezoid, shift
+   * - tt, 1.2 V
+     - Gain (dB)
+     - 15.1372
+     - +0.0391
+     - 15.1202
+     - -0.0120
+   * - tt, 1.2 V
+     - Isolation (dB)
+     - 108.0287
+     - +0.2104
+     - 108.0719
+     - +0.5720
+   * - tt, 1.2 V
+     - P1dB (dBm)
+     - -15.00
+     - 0.00
+     - -15.00
+     - 0.00
+   * - ss, 1.08 V
+     - Gain (dB)
+     - 11.9074
+     - +0.0436
+     - 11.8904
+     - -0.0075
+   * - ss, 1.08 V
+     - Isolation (dB)
+     - 103.2354
+     - +0.2196
+     - 103.2505
+     - +0.3845
+   * - ss, 1.08 V
+     - P1dB (dBm)
+     - -15.25
+     - 0.00
+     - -15.00
+     - 0.00
+
+With the earlier sum the step raised the gains of the P1dB levels by
+0.021 dB to 0.046 dB. The earlier sum read the pins 0.051 dB lower at 20 ps
+than at 10 ps, which accounts for more than the whole rise of the gain, and
+the step itself lowers the gain by about 0.01 dB. The extracted figures of
+sections 7 and 9 and of architecture section 4.3 were read with the earlier
+sum, and most of their rise of 0.03 dB to 0.04 dB from 10 ps to 20 ps comes
+from it.
+
+
+10.3 Wall time
+--------------
+
+The wall time and the cost per simulated ns of the 120 ns gain transient
+are listed in the following table. Each variant was run four times, with the
+median taken. In the first round the 10 ps runs used core 6 and the 20 ps
+runs core 7, and in the three repeats the tt runs used core 6 and the ss
+runs core 7. The same deck with ``op`` in place of the tran took 0.14 s,
+which is the start of ngspice and a small part of each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 32 14 14
+
+   * - Point
+     - Step, solver
+     - Wall times of four runs (s)
+     - Median (s)
+     - Cost (ms/ns)
+   * - tt, 1.2 V
+     - 10 ps, default
+     - 3.74, 3.20, 3.02, 2.78
+     - 3.11
+     - 25.9
+   * - tt, 1.2 V
+     - 20 ps, default
+     - 1.97, 2.23, 1.68, 1.46
+     - 1.83
+     - 15.2
+   * - tt, 1.2 V
+     - 10 ps, KLU
+     - 3.65, 3.45, 3.48, 3.06
+     - 3.47
+     - 28.9
+   * - tt, 1.2 V
+     - 20 ps, KLU
+     - 2.14, 1.62, 1.59, 1.69
+     - 1.66
+     - 13.8
+   * - ss, 1.08 V
+     - 10 ps, default
+     - 3.09, 3.23, 3.09, 2.72
+     - 3.09
+     - 25.8
+   * - ss, 1.08 V
+     - 20 ps, default
+     - 2.05, 1.86, 1.68, 1.51
+     - 1.77
+     - 14.8
+   * - ss, 1.08 V
+     - 10 ps, KLU
+     - 3.05, 3.42, 3.14, 2.83
+     - 3.10
+     - 25.8
+   * - ss, 1.08 V
+     - 20 ps, KLU
+     - 2.13, 1.75, 1.52, 1.51
+     - 1.64
+     - 13.6
+
+The 20 ps step brings the cost to 53% to 59% of that at 10 ps. On the
+schematic KLU gains nothing beyond the spread of the runs, in which the
+slowest run of a variant took 19% to 53% longer than the fastest, because
+the matrix of the schematic is small. Its gain lies in the extracted
+netlists, where it took 12% to 22% off the cost of the extracted
+transconductor (section 7). The P1dB bench, seven transients of 125 ns,
+took 27.36 s at 10 ps with the default solver and 14.03 s at 20 ps with KLU
+at tt, and 23.91 s and 12.75 s at ss. The isolation bench took 1.99 s and
+1.01 s at tt, and 1.53 s and 1.01 s at ss. At the costs of these runs the
+schematic transients of section 6, 21485 ns in all, take about 340 core-s
+at 20 ps with KLU against about 650 core-s at 10 ps with the default
+solver.
+
+
+10.4 Decision
+-------------
+
+Both levers are taken, on the schematic. Against the reference the 20 ps
+step moves the gain by at most 0.012 dB, the P1dB by 0 dB and the isolation
+by at most 0.57 dB at both points, inside the 0.1 dB, 0.25 dB and 1 dB of
+architecture section 4.5, and it stays inside them with the earlier sum as
+well. KLU moves no figure of the gain and isolation benches by more than
+1e-6 dB at tt and 1.2 V, nor the P1dB, inside the 0.05 dB and 0.25 dB that
+lever 3 allows. The gain, P1dB and isolation benches now run
+``tran 20p T 0 20p`` with an ``option klu`` line before it, and the P1dB
+bench sets the option before each of its levels. Six runs of the edited
+decks, the three benches composed as they stand at each point, gave the
+figures of the 20 ps KLU column to the last digit.
+
+The sizer's schematic verification runs the gain bench (note Sizer of the
+mixer), so its recorded figures move with the step and with the sum. A
+replay of the committed search record with these decks and this sum stopped
+at the first verified figure, the gain of trial 421 at tt and 1.08 V, which
+came to 12.0822 dB against 12.1095 dB in the record, 0.31% apart where the
+tolerance is 0.02%. The search record was therefore made again on this
+machine by ``alymixsizer size spec/mixer.toml`` with these decks. It chose
+the same trial 546, design/mixer.json is unchanged, and only the figures of
+the two verified candidates in design/sizing.md and design/sizing_trials.csv
+moved, the conversion gain at ss and 1.08 V from 11.91 dB to 11.88 dB.
+
+No extracted netlist was run in this test. The noise bench is a ``.noise``
+analysis without a step, and benches/tran_gm.sp keeps its 10 ps step for
+the figures of section 1. The extracted top cell at 20 ps with KLU is
+measured in section 11.
+
+
+11 Extracted top cell
+=====================
+
+The top cell is laid out (note Layout of the mixer cells, section 6), and
+every bench of the sign-off run now simulates its RC-extracted netlist. The
+netlist of the pex check of the whole ``signoff run signoff/mixer.toml``
+of the working tree that became the commit which adds this section holds
+the elements listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Element
+     - Count
+   * - sg13_lv_nmos instances, one finger each
+     - 75
+   * - sg13_lv_pmos instances, one finger each
+     - 12
+   * - rppd
+     - 14
+   * - cap_cmim
+     - 5
+   * - Wire resistors
+     - 1277
+   * - Capacitors of the wiring, 530.8 fF in all
+     - 343
+
+Of the wire resistors, 982 lie on vss, which joins the guard rings of the
+four cells, the body terminals of the fingers and the ground trunk, against 406 in
+the three cells extracted alone. gm_p and gm_n carry 57 and 51, and the
+other nets 38 or fewer each.
+
+The cost of a transient of the extracted top cell with the LO on was
+measured on the gain deck of that sign-off run as signoff wrote it, at
+20 ps with KLU, with the LO at lo_vpk and the RF at prf_ss_dbm. The deck
+and its cells.spice were copied with the kit's .spiceinit into
+build/runtime17/POINT/ and run three times on one core each, core 4 for tt
+and 1.2 V and core 5 for ss and 1.08 V, by
+``taskset -c 4 /usr/bin/time -f "%e s %P" env PDK=ihp-sg13g2 ngspice -b run.sp``,
+while another worker ran an RF study on cores 6 and 7. The wall times of
+the 120 ns transient are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 36 16 16
+
+   * - Point
+     - Wall times of three runs (s)
+     - Median (s)
+     - Cost (ms/ns)
+   * - tt, 1.2 V
+     - 16.23, 13.84, 14.09
+     - 14.09
+     - 117
+   * - ss, 1.08 V
+     - 15.69, 15.97, 13.10
+     - 15.69
+     - 131
+
+The extracted top cell thus costs 117 ms/ns to 131 ms/ns at the chosen step
+and solver, 8.5 to 9.6 times the 13.6 ms/ns to 13.8 ms/ns of its schematic
+in section 10, and the slowest run of a point took 17% to 22% longer than
+the fastest. At 131 ms/ns the 21485 ns of the present benches (section 6)
+take about 2800 core-s, under the 3000 core-s of architecture section 4.5.
+The cost is above the 99 ms/ns at which that section fits its full table
+of extracted transients, and above the 122 ms/ns at which the present
+benches and the 3150 ns of the stretch nf bench would fit. The nf bench is
+not built yet, and with the cost multiplier of its noise sources it would
+take the transients over the 3000 core-s. Lever 6 of section 4.5, an own
+finger-merged extracted netlist, is therefore to be prepared with that
+bench.
+
+The whole ``signoff run signoff/mixer.toml`` of the same tree, on cores 0
+to 5 of this machine while the RF study ran on cores 6 and 7, was timed by
+``/usr/bin/time -f "wall %e s user %U s sys %S s" taskset -c 0-5 signoff run signoff/mixer.toml``.
+It took 527.45 s of wall time and 2799.93 s of user and 86.38 s of system
+time, 2886 core-s in all, of which the spec check took 472 s of wall time
+and the faults check 54 s. The whole run, DRC, LVS, extraction and the
+three faults included, therefore stays under the 3000 core-s that
+architecture section 4.5 allows for its extracted transients alone. A run
+of the same configuration shortly before, with the left edge of the top
+cell 4.96 um further out, took 523.84 s and 2878 core-s. The whole CI on
+2 cores is given in section 5.

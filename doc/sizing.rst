@@ -423,11 +423,11 @@ The three are compared in the following table from their reports
    * - Conversion gain, ss 1.08 V
      - 11.65 dB, +7.8%
      - 11.53 dB, +6.3%
-     - 11.91 dB, +11.0%
+     - 11.88 dB, +10.7%
    * - Median gain at 1.0 V, tt
      - 11.19 dB, +14.7%
      - 11.11 dB, +13.7%
-     - 11.45 dB, +18.2%
+     - 11.43 dB, +17.9%
    * - fT, ss 1.08 V (unmet)
      - 1.93 GHz, -60.5%
      - 2.02 GHz, -58.5%
@@ -439,13 +439,18 @@ The three are compared in the following table from their reports
    * - Drain room ratio, ff 1.08 V
      - 1.733, +73.3%
      - 1.724, +72.4%
-     - 1.353, +35.3%
+     - 1.357, +35.7%
    * - Fingers of mixer_gm
      - 58, +51.7%
      - 66, +45.0%
      - 58, +51.7%
 
-None of the three misses a judgement that another meets. The whole
+The simulated figures of trial 546 (the gains and the drain room) are
+those of the search record made again with the benches at a 20 ps step
+with KLU and the trapezoid Fourier sum (note Run time of the benches,
+section 10), and those of trials 573 and 570 were simulated at 10 ps with
+the earlier sum, which read the gain about 0.03 dB higher. None of the
+three misses a judgement that another meets. The whole
 sign-off run of this landing (``signoff run signoff/mixer.toml``) read the
 noise of the RC-extracted mixer_gm at 1.86 nV/rtHz at ss and 1.08 V, the
 worst of the nine points, and ``make check-prediction`` put the divided

@@ -4,11 +4,11 @@ alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4
 
 ## 1 Status
 
-The full mixer is built as a schematic: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json, the report design/sizing.md and its search record design/sizing_trials.csv from spec/mixer.toml, with RF from the RF study. `make check-size` replays that record on the host, holds each recomputed figure within a measured tolerance of the committed one and requires the same design and report byte for byte (note Sizer of the mixer, section 4). No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 1.94 GHz. The netlists in cells/ are generated from the sizing file. mixer_gm is laid out at the sizer's 20 um fingers, and the switch quad and the load pair are laid out in common centroid with their dummies and wired by the project's own grid router (note Layout of the mixer cells). All three pass DRC, LVS and PEX in `signoff run signoff/mixer.toml`, and the top cell is not laid out yet. In that run the gm_noise row is met on the RC-extracted mixer_gm at all nine corner points, at 1.86 nV/rtHz or less against the 2 nV/rtHz row. Every other binding row is met on the schematic at all nine corner points and in its Monte Carlo samples, and stands in signoff/pending until the top cell is laid out. The quarter-width fault is listed and caught by the gm_noise row.
+The full mixer is built and laid out: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json, the report design/sizing.md and its search record design/sizing_trials.csv from spec/mixer.toml, with RF from the RF study. `make check-size` replays that record on the host, holds each recomputed figure within a measured tolerance of the committed one and requires the same design and report byte for byte (note Sizer of the mixer, section 4). No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 1.94 GHz. The netlists in cells/ are generated from the sizing file. mixer_gm is laid out at the sizer's 20 um fingers, the switch quad and the load pair are laid out in common centroid with their dummies, and the top cell places them with the capacitors, the resistors and the replica, every net wired by the project's own grid router, with the RF path drawn as two mirrored halves (note Layout of the mixer cells). All four cells pass DRC, LVS and PEX in `signoff run signoff/mixer.toml`, and every binding row is met on the RC-extracted top cell at all nine corner points and in its Monte Carlo samples (note First schematic results of the mixer, section 5). The benches run at a 20 ps step with the KLU solver, after both were measured against 10 ps and the default solver (note Run time of the benches, section 10). The faults nmos_w_quarter, rf_short_layout and doubled_gm_prediction are listed and caught.
 
 The RF study (`alymixsizer study`) chose RF = 1.50 kohm from a sweep of 100 ohm to 3 kohm, trading the isolation in the 40 mismatch samples of the isolation row against the noise at ss and 1.08 V. `make check-prediction` holds the gain predicted from the tables and the current division against the gain simulated on the schematic at tt and 1.2 V within 1.5 dB, and the doubled-gm fault is caught by it. Both are described in the note RF study and the gain prediction.
 
-The device tables of sg13_lv_nmos and sg13_lv_pmos, with a finger-width axis of 5, 10 and 20 um, and the mixer equations (input impedance, its inverse, the square-wave gain and the current division) are described in the note Device tables and mixer equations. The layout of the top cell and every other open item stand in signoff/pending, each with its reason.
+The device tables of sg13_lv_nmos and sg13_lv_pmos, with a finger-width axis of 5, 10 and 20 um, and the mixer equations (input impedance, its inverse, the square-wave gain and the current division) are described in the note Device tables and mixer equations. Every open item (the own layout checks, the views, the model, the noise-figure bench, the 500-sample yield run and the crossing study) stands in signoff/pending, each with its reason.
 
 ## 2 Set-up and use
 
@@ -37,7 +37,7 @@ The following tools must be on the path. They are part of the machine image and 
 | Magic and Netgen | used by signoff for LVS and extraction |
 | python3 (3.11 or later) | the tool and its tests, and the post script of the benches, which signoff runs outside the virtual environment and which therefore imports only the standard library |
 
-The kit is read from $PDK_ROOT/ihp-sg13g2 (default /opt/pdk). The machine sets PDK to another kit, so the Makefile and the tool set PDK=ihp-sg13g2 for every run. Only a run whose last line is SIGNOFF PASS is signed off. While signoff/pending holds rows, the verdict is SIGNOFF OPEN at best, and no release is cut.
+The kit is read from $PDK_ROOT/ihp-sg13g2 (default /opt/pdk). The machine sets PDK to another kit, so the Makefile and the tool set PDK=ihp-sg13g2 for every run. Only a run whose last line is SIGNOFF PASS is signed off. signoff judges the rows of signoff/pending that carry the design's name, and a run stays SIGNOFF OPEN at best while one of them is open. The rows that start with todo: or later: are the project's own list of what is not built yet, which signoff does not judge, so a run can end SIGNOFF PASS while they stand. No release is cut while signoff/pending holds any row.
 
 ## 3 Commands
 
@@ -50,7 +50,7 @@ The stages below each write their output under build/, except the committed netl
 | `make check-size` (`alymixsizer size spec/mixer.toml --replay design/sizing_trials.csv`) | build/sizing/out/, and fails when a suggestion or a recomputed figure departs from the record, or when the design, report or record written differs from the committed one; CI runs it |
 | `make tolerance` (`alymixsizer tolerance spec/mixer.toml`) | build/tolerance/, and prints the largest deviation of each figure of the replay with the tables and ngspice's printed values perturbed (note Sizer of the mixer, section 4); not run by CI |
 | `make samplers` (`alymixsizer samplers spec/mixer.toml`) | nothing; prints the trials to the first feasible design for TPE and random sampling (Run time of the benches) |
-| `make netlist` (`alymixsizer netlist`) | cells/*.spice from design/mixer.json, and benches/gm_load.spice, the load of mixer_gm in the noise bench |
+| `make netlist` (`alymixsizer netlist`) | cells/*.spice from design/mixer.json |
 | `make layout` | build/gds/*.gds |
 | `alymixsizer runtime CELL ...` | build/runtime/, and prints the transient cost per simulated ns (Run time of the benches) |
 | `make study` (`alymixsizer study`) | build/study/, and design/rf_study.md, rf_study.json and rf_study.png, the RF trade study; about 7 min on 8 cores, not run by CI |
