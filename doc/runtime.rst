@@ -197,12 +197,23 @@ gm/ID along the whole VGS axis before it solves.
 
 Architecture section 4.5 asks every issue that adds a bench or a cell to
 measure the whole CI on 2 cores. The latest measurement was made on a fresh
-clone of project commit bb2689b (the replay of the search record in
-``make check-size``, the re-sized trial 546 and 685 tests), by the command
-below on cores 0 and 1 of an AMD EPYC machine with 8 cores, while a 2-core
-``make`` of the same commit ran on cores 2 and 3. It
-ended green in 818.5 s, 23% of the 60 min, with SIGNOFF OPEN. The
-measurement before it was made on a fresh clone of project commit c57531d (mixer_switch and mixer_load laid out and
+clone of project commit 6780cf3 (the top cell laid out, every bench on the
+extracted top cell at 20 ps with KLU, and 694 tests), cloned beside
+../shared with an empty HOME, by the command below on cores 0 and 1 of an
+AMD EPYC machine with 8 cores. A second fresh clone of the same commit ran
+the same CI on cores 2 to 7 during the first 16 min of it. The 2-core run
+ended green in 1961.8 s, 55% of the 60 min, with SIGNOFF PASS, and the
+6-core run ended green in 16 min 24 s, with the sign-off run at 483 s and
+its spec check at 456 s. The extracted transients make up most of the
+2-core time: the spec check took 1386 s, about the 2886 core-s of the whole
+sign-off run of section 11 shared by two cores.
+
+The measurement before it was made on a fresh clone of project commit
+bb2689b (the replay of the search record in ``make check-size``, the
+re-sized trial 546 and 685 tests), on cores 0 and 1, while a 2-core
+``make`` of the same commit ran on cores 2 and 3. It ended green in
+818.5 s, 23% of the 60 min, with SIGNOFF OPEN. The measurement before that
+was made on a fresh clone of project commit c57531d (mixer_switch and mixer_load laid out and
 in the sign-off, the placement and the router, with 619 tests, and
 otherwise the content of commit 0561e1d below), cloned beside ../shared,
 with an empty HOME, on this machine restricted to cores 0 and 1, by the
@@ -212,9 +223,10 @@ following command from the clone's root, as was the run of 0561e1d:
 
    HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c "time bash .ci/run"
 
-Both ended green, with SIGNOFF OPEN as their verdict because the spec rows
-of the full mixer stay pending for their extracted items. Their figures are
-listed in the following table, beside those of the earlier fresh clones of
+The runs of bb2689b and c57531d ended green, with SIGNOFF OPEN as their
+verdict because the spec rows of the full mixer stayed pending for their
+extracted items. The figures of all three are listed in the following
+table, beside those of the earlier fresh clones of
 commits 781ecbb, e909e75 and 31f2ee4, which ran
 ``HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0,1 bash .ci/run``,
 and commit 1a7e9ad, which ran ``HOME=$(mktemp -d) CI=true taskset -c 0,1
@@ -226,9 +238,10 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 11 11 11 11 11 11 12
+   :widths: 20 10 10 10 10 10 10 10 10
 
    * - Step
+     - 6780cf3 (s)
      - bb2689b (s)
      - c57531d (s)
      - 0561e1d (s)
@@ -237,6 +250,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 31f2ee4 (s)
      - 1a7e9ad (s)
    * - Whole .ci/run, wall time
+     - 1961.8
      - 818.5
      - 762.3
      - 712.6
@@ -245,6 +259,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 96.3
      - 84.5
    * - ``make tables``, 18 tables with 2 workers
+     - 25.9
      - 20.0
      - 20.6
      - 22.6
@@ -253,6 +268,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 8.4
      - 7.3
    * - ``make test`` in all (venv, tables, netlists, layouts, tests)
+     - 376
      - 297
      - 191
      - 167
@@ -261,6 +277,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 81
      - 69
    * - The tests alone (pytest)
+     - 294.6
      - 241.1
      - 135.8
      - 113.9
@@ -269,6 +286,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 39.8
      - 32.6
    * - ``make check-size``, the sizing again, from bb2689b the replay of its record
+     - 140
      - 132
      - 142
      - 143
@@ -277,6 +295,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      -
      -
    * - ``signoff run signoff/mixer.toml``, wall time
+     - 1433
      - 380
      - 416
      - 393
@@ -285,6 +304,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 12
      - 14
    * - The spec check inside it
+     - 1386
      - 354
      - 392
      - 370
@@ -293,6 +313,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      -
      -
    * - The faults check inside it
+     - 47
      - 25
      - 24
      - 22
@@ -301,7 +322,11 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      -
      -
 
-The run of bb2689b took 56 s more than that of c57531d. Its tests took
+The run of 6780cf3 took 1143 s more than that of bb2689b, of which 1053 s
+in the sign-off run, whose benches now simulate the extracted top cell at
+117 ms/ns to 131 ms/ns (section 11) where they simulated the schematic
+before. Its tests took 54 s more, with the build and the tests of the top
+cell. The run of bb2689b took 56 s more than that of c57531d. Its tests took
 105 s more, with the new tests of the search record, which size and replay
 the short spec several times, and of the layouts, which were not timed
 apart. The replay of ``make check-size`` took 132 s against 142 s for the
@@ -311,14 +336,11 @@ and that of 781ecbb 17%. The run of c57531d took 50 s more than that of
 0561e1d, of which 22 s in the tests and 23 s in the sign-off run, and
 those parts were not timed step by step. The sizing adds 143 s. The spec
 check of 0561e1d took 370 s against 447 s for 781ecbb, a difference whose
-cause was not taken apart. The sign-off run holds the
-schematic transients of section 6, about 630 core-s, which on 2 cores take
-most of the spec check. It still holds no extracted transient:
-the noise bench, the only one run on an extracted netlist, is a ``.noise``
-analysis. The 3000 core-s of extracted transients of architecture section
-4.5 are therefore still unspent, and section 6 shows that the windows of
-the present benches would take 2.6 times that at the transconductor's
-extracted cost.
+cause was not taken apart. Up to bb2689b the sign-off run held the
+schematic transients of section 6, about 630 core-s, which on 2 cores took
+most of the spec check, and no extracted transient. From 6780cf3 it holds
+the same windows on the extracted top cell, about 2800 core-s at the cost
+of section 11.
 
 
 6 Full mixer on the schematic
