@@ -138,34 +138,32 @@ class Child:
         if unknown:
             raise LayoutError(f"{cell.name} has no label for {', '.join(unknown)}")
 
-    def _boxes(self, layout, layer, number, purpose):
+    def _shapes(self, layout, number, purpose):
+        """Each shape of one layer of the child with its placement in the top cell."""
         index = layout.find_layer(number, purpose)
         if index is None:
-            return []
-        found = []
+            return
         shapes = self.cell.begin_shapes_rec(index)
         while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_box() or shape.is_polygon() or shape.is_path():
-                placed = shape.dbbox().transformed(shapes.dtrans()).transformed(self.trans)
-                found.append((placed.left, placed.bottom, placed.right, placed.top))
+            yield shapes.shape(), shapes.dtrans()
             shapes.next()
-        return sorted(set(found))
+
+    def _boxes(self, layout, layer, number, purpose):
+        found = set()
+        for shape, trans in self._shapes(layout, number, purpose):
+            if shape.is_box() or shape.is_polygon() or shape.is_path():
+                placed = shape.dbbox().transformed(trans).transformed(self.trans)
+                found.add((placed.left, placed.bottom, placed.right, placed.top))
+        return sorted(found)
 
     def _labels(self, layout, number, nets):
-        index = layout.find_layer(number, LABEL_PURPOSE)
-        if index is None:
-            return []
         found = []
-        shapes = self.cell.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
+        for shape, trans in self._shapes(layout, number, LABEL_PURPOSE):
             if shape.is_text():
-                text = shape.dtext.transformed(shapes.dtrans()).transformed(self.trans)
+                text = shape.dtext.transformed(trans).transformed(self.trans)
                 if text.string not in nets:
                     raise LayoutError(f"{self.cell.name} labels {text.string!r}, which the top cell does not join")
                 found.append((nets[text.string], pya.DPoint(text.x, text.y)))
-            shapes.next()
         return found
 
     def label(self, net):

@@ -46,16 +46,21 @@ def test_layers_must_be_adjacent():
 # Routing
 # ------------------------------------------------------------------------------
 
-def test_two_pin_net_is_routed_around_a_blockage():
+def walled(layers=("Metal1", "Metal2")):
+    """Two Metal1 pins of net a on either side of a Metal1 wall."""
     drawing = canvas()
-    router = Router(drawing, box(0, 0, 6.2, 6.2), layers=("Metal1", "Metal2"))
+    router = Router(drawing, box(0, 0, 6.2, 6.2), layers=layers)
     for pin in (box(0.43, 2.91, 0.81, 3.29), box(5.39, 2.91, 5.77, 3.29)):
         drawing.box("Metal1", pin)
         router.pin("a", "Metal1", pin)
     wall = box(2.9, 0, 3.3, 6.2)
     drawing.box("Metal1", wall)
     router.shape(None, "Metal1", wall)
+    return drawing, router
 
+
+def test_two_pin_net_is_routed_around_a_blockage():
+    drawing, router = walled()
     paths = router.route("a")
     router.finish()
 
@@ -262,22 +267,10 @@ def test_node_inside_its_own_metal_beside_more_of_it_is_free():
 # Layers of a route
 # ------------------------------------------------------------------------------
 
-def walled(layers=("Metal1", "Metal2")):
-    drawing = canvas()
-    router = Router(drawing, box(0, 0, 6.2, 6.2), layers=layers)
-    for pin in (box(0.43, 2.91, 0.81, 3.29), box(5.39, 2.91, 5.77, 3.29)):
-        drawing.box("Metal1", pin)
-        router.pin("a", "Metal1", pin)
-    wall = box(2.9, 0, 3.3, 6.2)
-    drawing.box("Metal1", wall)
-    router.shape(None, "Metal1", wall)
-    return router
-
-
 def test_route_keeps_to_the_layers_it_is_given():
     with pytest.raises(RouteError, match="net a cannot be routed: no free path"):
-        walled().route("a", layers=("Metal1",))
-    router = walled()
+        walled()[1].route("a", layers=("Metal1",))
+    _, router = walled()
     paths = router.route("a", layers=("Metal1", "Metal2"))
     router.finish()
     assert paths[0].layers == ["Metal1", "Metal2", "Metal1"]
@@ -285,12 +278,12 @@ def test_route_keeps_to_the_layers_it_is_given():
 
 def test_route_on_a_layer_the_router_lacks_fails():
     with pytest.raises(RouteError, match="net a: Metal3 is not a layer of this router"):
-        walled().route("a", layers=("Metal1", "Metal3"))
+        walled()[1].route("a", layers=("Metal1", "Metal3"))
 
 
 def test_route_with_a_pin_off_its_layers_fails():
     with pytest.raises(RouteError, match="net a has a pin on Metal1, which this route does not use"):
-        walled().route("a", layers=("Metal2",))
+        walled()[1].route("a", layers=("Metal2",))
 
 
 # ------------------------------------------------------------------------------
