@@ -299,7 +299,9 @@ table from the bottom of the cell to the top.
      - vdd and vss on Metal2 at the left edge
 
 The RF enters at the bottom, the LO from the right and the IF leaves at the
-top. The cell measures 84.71 um by 182.66 um. The two halves of the RF path
+top. The dimensions in this section are those of the GDS that ``make layout``
+draws from design/mixer.json at project commit 1b9ebb3, whose whole sign-off
+run reports 15473 um2. The cell measures 84.71 um by 182.66 um. The two halves of the RF path
 are mirror images of each other at the axis. The router of the top cell
 has its columns at odd multiples of half the pitch, so that the axis lies
 between two columns and every node of one half has a node in the other.

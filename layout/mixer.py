@@ -10,7 +10,7 @@ from .draw import CUTS, LABEL_PURPOSE, LAYERS, Canvas, LayoutError, box, snap
 from .guard import RING_WIDTH, register, substrate_ring
 from .mixer_gm import mixer_gm
 from .mixer_load import mixer_load
-from .mixer_switch import mixer_switch
+from .mixer_switch import gate_bar, mixer_switch
 from .pcells import Capacitor, Mos, Resistor, boxes
 from .router import STACK, VIAS, Router, head_pin
 
@@ -55,11 +55,6 @@ SPACE5     = 0.24
 SPACE_TOP  = 1.64
 WIDTH_TOP  = 1.64
 KEEP_REACH = 0.24 + 0.19 + 0.01    # a track beside a keep-out: the wide space and half the track
-
-# Gate bar of the replica, measured from the top of its Activ
-BAR_POLY  = (0.13, 0.43)
-BAR_CONT  = (0.20, 0.36)
-BAR_METAL = (0.20, 0.48)
 
 
 class Grid:
@@ -226,26 +221,20 @@ def _replica(canvas, router, device, x, y):
     """Diode-connected NMOS at (x, y) in a substrate ring; returns the ring."""
     canvas.place(device.cell, x, y)
     top = y + device.finger_width
-    source, drain = device.strips
-    strips = boxes(device.cell, "Metal1")
-    router.shape("vss", "Metal1", strips[0].moved(x, y))
-    router.shape("vbias", "Metal1", strips[1].moved(x, y))
+    strips = [strip.moved(x, y) for strip in boxes(device.cell, "Metal1")]
+    router.shape("vss", "Metal1", strips[0])
+    router.shape("vbias", "Metal1", strips[1])
 
     # gate bar joined to the drain
-    centre = device.gate_centres[0]
-    reach = max(0.15, device.length / 2)
-    canvas.rect("GatPoly", x + centre - reach, top + BAR_POLY[0], x + centre + reach, top + BAR_POLY[1])
-    canvas.rect("Cont", x + centre - 0.08, top + BAR_CONT[0], x + centre + 0.08, top + BAR_CONT[1])
-    drain_box = strips[1].moved(x, y)
-    router.wire("vbias", "Metal1", box(x + centre - 0.13, top + BAR_METAL[0], drain_box.right, top + BAR_METAL[1]))
-    column = router.wire("vbias", "Metal1", box(drain_box.left, drain_box.bottom, drain_box.right, top + BAR_METAL[1]))
+    bar = gate_bar(router, device, x, top, 1, "vbias")
+    router.wire("vbias", "Metal1", box(bar.left, bar.bottom, strips[1].right, bar.top))
+    column = router.wire("vbias", "Metal1", box(strips[1].left, strips[1].bottom, strips[1].right, bar.top))
     router.pin("vbias", "Metal1", column)
 
-    inner = box(x, y - 0.18, x + device.width, top + BAR_METAL[1]).enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    inner = box(x, y - 0.18, x + device.width, bar.top).enlarged(RING_CLEARANCE, RING_CLEARANCE)
     ring = substrate_ring(canvas, inner)
     register(router, ring)
-    source_box = strips[0].moved(x, y)
-    router.wire("vss", "Metal1", box(ring.left.right - 0.01, y + 0.10, source_box.right, top - 0.10))
+    router.wire("vss", "Metal1", box(ring.left.right - 0.01, y + 0.10, strips[0].right, top - 0.10))
     return ring
 
 

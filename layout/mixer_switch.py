@@ -163,14 +163,17 @@ def _strips(router, placed, device, nets):
 
 def _bar(router, canvas, placed, device, net):
     """Gate bar on the outer edge of the row; returns its Metal1 box."""
-    x = placed.x
     outer = placed.y if placed.flipped else placed.y + device.finger_width
-    sense = -1 if placed.flipped else 1
+    return gate_bar(router, device, placed.x, outer, -1 if placed.flipped else 1, net)
 
+
+def gate_bar(router, device, x, outer, sense, net):
+    """Poly bar with a contact on each finger beyond the Activ edge at outer, sense 1 upward; returns its Metal1."""
     def span(offsets):
         low, high = (outer + sense * offset for offset in offsets)
         return min(low, high), max(low, high)
 
+    canvas = router.canvas
     centres = device.gate_centres
     reach = max(0.15, device.length / 2)
     low, high = span(BAR_POLY)

@@ -60,19 +60,7 @@ def gds(tmp_path_factory):
 
 
 def labels(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cells()
-    assert [cell.name for cell in top] == ["mixer_gm"]
-    found = []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.datatype != 25:
-            continue
-        shapes = top[0].shapes(index)
-        for shape in shapes.each(db.Shapes.STexts):
-            found.append((shape.text_string, info.layer, shape.text_pos))
-    return layout, top[0], found
+    return cell_labels(path, "mixer_gm")
 
 
 # ------------------------------------------------------------------------------
@@ -154,17 +142,11 @@ def top_gds(tmp_path_factory):
 
 
 def top_cell(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cells()
-    assert [cell.name for cell in top] == ["mixer"]
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.datatype == 25:
-            for shape in top[0].shapes(index).each(db.Shapes.STexts):
-                found.setdefault(shape.text_string, []).append((info.layer, shape.text_pos))
-    return layout, top[0], found
+    layout, top, found = cell_labels(path, "mixer")
+    places = {}
+    for text, number, point in found:
+        places.setdefault(text, []).append((number, point))
+    return layout, top, places
 
 
 def own_metal(layout, top, number, window):
