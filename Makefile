@@ -17,7 +17,7 @@ SCALE   ?= 1e-7
 PRINTED ?= 1e-5
 TT      := build/tables/sg13_lv_nmos_tt_27C.npz build/tables/sg13_lv_pmos_tt_27C.npz
 
-.PHONY: all venv tables bench-tables size check-size tolerance samplers netlist layout study check-prediction signoff-setup signoff test clean
+.PHONY: all venv tables bench-tables size check-size tolerance samplers netlist layout check-layout study check-prediction signoff-setup signoff test clean
 
 all: check-size signoff
 
@@ -82,7 +82,16 @@ build/gds/%.gds: $(DESIGN) $(wildcard layout/*.py) alymixsizer/design.py alymixs
 	mkdir -p build/gds
 	scratch=$$(mktemp -d) && \
 	TMPDIR="$$scratch" $(KLAYOUT) -rd design=$(DESIGN) -rd cell=$* -rd out=$@ -r layout/build.py; \
-	status=$$?; rm -rf "$$scratch"; exit $$status
+	status=$$?; rm -rf "$$scratch"; [ $$status -eq 0 ] || rm -f $@; exit $$status
+
+# Every cell that builds is checked even when another does not, and a missing GDS fails the check
+check-layout: venv
+	mkdir -p build/check
+	status=0; \
+	$(MAKE) -k layout || status=1; \
+	$(PY) -m checks.structure --gds build/gds --out build/check/structure.json $(CELLS) || status=1; \
+	$(PY) -m checks.rules --gds build/gds --out build/check/rules.json $(CELLS) || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # RF study and the gain prediction

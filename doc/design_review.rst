@@ -507,6 +507,14 @@ the pending rows that each item closes.
      - todo:cell:mixer_switch, todo:cell:mixer_load and todo:tool:router
        (closed), todo:cell:mixer, todo:fault:rf_short_layout, and the
        extracted items of the six mixer:spec rows
+   * - Own layout checks
+     - The guard-ring and common-centroid checks and the LU.b and
+       wide-metal spacing script on the GDS of every cell, with the faults
+       guard_ring_removed and centroid_broken.
+     - none
+     - todo:check:structure, todo:check:rules,
+       todo:fault:guard_ring_removed, todo:fault:centroid_broken (all
+       closed)
    * - RF study and gain prediction
      - The RF trade study with its AC cross-check, the divided gain
        prediction against the schematic gain, and the doubled-gm fault.

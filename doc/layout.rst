@@ -249,8 +249,7 @@ tests/test_layout.py checks the least Metal2 area of mixer_gm with PMOS
 rows of 6, 7 and 20 fingers by its own measurement on the GDS. A design file
 with an odd switch finger count (tests/cases/design_odd_switch_fingers.json)
 stops the layout with the key switch.nmos.ng named. The guard-ring and
-common-centroid checks on the GDS itself come with the project's structure
-check.
+common-centroid checks on the GDS itself are described in section 7.
 
 
 6 Top cell
@@ -357,3 +356,156 @@ draws Metal2 over the feedback resistor of the inverter on rf_p, from head
 to head, and the lvs check fails on it. The extracted figures and their
 cost are given in the notes First schematic results of the mixer,
 section 5, and Run time of the benches, section 11.
+
+
+7 Own layout checks
+===================
+
+``make check-layout`` reads the GDS of each of the four cells and checks
+what the kit's decks do not. checks/structure.py checks the guard rings and
+the common centroid, and checks/rules.py measures LU.b and the space beside
+wide metal. Both read the GDS alone, flattened, and neither reads the
+placement data of the generator. Each writes its report to build/check/
+(structure.json and rules.json) and prints one line per ring, device and
+rule. The target first builds every cell that it can, and a cell whose GDS
+is missing or which fails a check makes it fail, after the other cells have
+been checked. CI runs it after the prediction check and before the sign-off
+run.
+
+The structure check finds the devices by their layers. An NMOS gate finger
+is GatPoly over Activ outside the N-well and outside pSD, a PMOS gate
+finger is GatPoly over Activ inside the N-well, and an rppd segment is the
+PolyRes body. The nets at the terminals are those of KLayout's connectivity
+extraction through Activ, GatPoly, the contacts, Metal1 to Metal5 and the
+vias, named by the labels on each metal. A device is the set of fingers
+with the same kind, gate net and diffusion or head nets, and a dummy has
+every terminal on one net. The guard rings are the taps that close around
+a hole, Activ under pSD outside the N-well for the substrate ring and
+Activ in the N-well outside pSD for the well ring. Every NMOS finger must
+lie in a hole of a substrate ring, every PMOS finger in a hole of a well
+ring, and the segments of the load pair in a substrate ring, the innermost
+ring being the guard. The Metal1 over that ring must close around the
+fingers, and its contacts must close around them when each is grown by
+0.5 um, so that no gap between neighbouring contacts exceeds 1.0 um in x
+or y. An open tap, open Metal1 or a contact gap is reported at its
+position, found by closing the layer by 1.0 um. The largest contact gap
+is reported as twice the least growth that closes the contacts, which may
+read 1 nm above the drawn gap. The resistors RF and Rdd of
+mixer_gm, the resistors of the top cell outside the load and the MIM
+capacitors lie outside the rings and are not required in one.
+
+The matched arrays are the NMOS of mixer_switch and the rppd segments of
+mixer_load, in their own GDS and as the child cells in the GDS of mixer.
+The centroid of a device is the area-weighted centre of its fingers and
+the centre of the array is the centre of the box around the fingers of all
+its devices, dummies left out. Each device must lie at the centre within
+less than one grid step of 5 nm in x and in y, and every two devices, so
+each pair of the quad and the pair of loads, must share their centroid to
+the same step.
+
+The rules script measures the two rules in the following table on every
+cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Rule
+     - Measure
+   * - LU.b
+     - every part of the N+ area outside an N-well (Activ without pSD) lies
+       within 20 um of a substrate tie (Activ under pSD outside the
+       N-well, with a contact)
+   * - Metal1
+     - 0.22 um beside a part wider than 0.3 um over a parallel run above
+       1 um, 0.6 um where the width and the run exceed 10 um
+   * - Metal2 to Metal5
+     - 0.24 um beside a part wider than 0.39 um over a parallel run above
+       1 um, 0.6 um where the width and the run exceed 10 um
+   * - TopMetal2
+     - 5 um beside a part wider than 5 um over a parallel run above 50 um
+
+For LU.b each tie rectangle is grown by a radius, with corner arcs of 64
+segments whose vertices lie on the circle, and the largest distance is
+found by bisection to 1 nm. The wide part of a metal is what remains after
+it is shrunk and grown by half the width, so a line of exactly the width
+is not wide. The parallel run is the length of the wide part's edge that
+the other edge faces, and the space is that of the facing edges, within
+one polygon as well as between two.
+
+``make check-layout`` on the layouts of the commit that brought the checks
+in gave the figures in the following table. Every ring is closed and every
+centroid lies at the centre of its array with no offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 20 20
+
+   * - Cell
+     - Rings (largest contact gap)
+     - LU.b, largest
+     - Least wide space
+   * - mixer_gm
+     - substrate ring with 46 NMOS fingers (0.516 um), well ring with 12
+       PMOS fingers (0.520 um)
+     - 8.820 um
+     - 0.240 um on Metal2
+   * - mixer_switch
+     - substrate ring with 28 NMOS fingers (0.470 um), devices of 6
+       fingers each
+     - 7.715 um
+     - 0.240 um on Metal2 to Metal4
+   * - mixer_load
+     - substrate ring with 6 rppd segments (0.446 um), devices of 2
+       segments each
+     - no N+
+     - 0.240 um on Metal2
+   * - mixer
+     - the rings of its three children and the replica's substrate ring
+       with 1 NMOS finger (0.480 um)
+     - 8.820 um
+     - 0.240 um on Metal2 to Metal4
+
+The LU.b figure of mixer_gm agrees with the floorplan by hand: the N+
+nearest the axis lies 0.30 um from it, and the inner edge of the substrate
+ring lies 9.12 um from the axis, which leaves 8.82 um.
+
+The first run of the rules script found six places in mixer_gm where the
+Metal2 source and drain straps of a row face each other at 0.21 um over
+3.06 um to 6.92 um, both straps being wider than 0.39 um. The straps are
+now drawn 0.24 um apart. The kit's DRC deck as the sign-off runs it had
+passed them. Its Mn.e rule, run by hand on two small layouts, reports
+0.21 um between a 2 um line and a 0.2 um line, but nothing between two
+2 um lines, and the straps are of the second kind.
+
+The faults guard_ring_removed and centroid_broken are run by the sign-off
+with the command ``make check-layout``. The first patch
+(tests/faults/guard_ring_removed.patch) draws the substrate ring of
+mixer_switch into a scratch cell that is deleted, and the check prints
+that the 28 NMOS fingers lie in no closed substrate ring. The LU.b
+measure fails on the same cell, and the top cell is not built, because
+mixer_switch then has no vss on Metal2 for it to join. The second patch
+(tests/faults/centroid_broken.patch) exchanges the units 1b and 4b of the
+quad and leaves out the generator's own check of the pair wires, which
+refuses that placement. The check prints that switches 1 and 4 lie
+3.72 um off the centre of their array, in mixer_switch and in mixer.
+
+tests/test_structure.py and tests/test_rules.py run both scripts on small
+layouts that the tests draw. They hold a ring with a gap of one grid step
+in its Activ or its Metal1, contact gaps of 1.00 um and 1.01 um, a finger
+outside every ring, a PMOS in a substrate ring only, two nested rings, a
+centroid one grid step off, an area-weighted centroid against the value by
+hand, LU.b at 20 um and 20.01 um and across a corner at 15 um, and each
+spacing rule at its width, its run and its space and at 0.01 um past each.
+Where the scripts pick a largest or least value, two unequal values are
+drawn in both orders. A missing GDS, a cell that is not in the file, a
+GDS that cannot be read and a missing Activ or Metal1 layer each fail with
+a message.
+
+The checks have limits that the tests do not lift. A ring counts only when
+its tap closes as one polygon, so taps that meet only at their corners read
+as an open ring. Of two nested rings the outer one guards nothing, and its
+closure is not checked. Nets are told apart by their label names, so two
+unconnected pieces with one label count as one net. LU.b counts a tie only
+when it holds a contact and takes only Manhattan ties.
+

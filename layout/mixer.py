@@ -536,6 +536,8 @@ def _child_labels(cell):
 def _ring_inside(child):
     """The inner edge of the ring of a cell, from its ground pieces on Metal2."""
     pieces = [area for layer, area in child.pieces.get("vss", []) if layer == "Metal2"]
+    if not pieces:
+        raise LayoutError(f"{child.cell.name} has no vss on Metal2, where its ring should be")
     outer = pieces[0]
     for area in pieces[1:]:
         outer = outer + area
@@ -545,6 +547,8 @@ def _ring_inside(child):
 def _ring_row(quad, grid, router):
     """A grid row inside the bottom side of the quad's ring."""
     pieces = [area for layer, area in quad.pieces.get("vss", []) if layer == "Metal2"]
+    if not pieces:
+        raise LayoutError(f"{quad.cell.name} has no vss on Metal2, where its ring should be")
     bottom = min(area.bottom for area in pieces)
     side = max((area for area in pieces if abs(area.bottom - bottom) < 1e-6), key=lambda area: area.width())
     row = grid.row(side.bottom + router.half("Metal2"))
