@@ -13,7 +13,8 @@ from alymixsizer.files import write_atomic
 
 GRID = 0.005
 
-# Drawing layers of the kit (sg13g2.lyp)
+# Drawing layers of the kit (sg13g2.lyp), kept apart from layout/draw.py so
+# that a wrong number in the generator is not shared by its check
 LAYERS = {
     "Activ":     (1, 0),
     "GatPoly":   (5, 0),
