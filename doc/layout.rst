@@ -433,8 +433,8 @@ is not wide. The parallel run is the length of the wide part's edge that
 the other edge faces, and the space is that of the facing edges, within
 one polygon as well as between two.
 
-``make check-layout`` on the layouts of the commit that brought the checks
-in gave the figures in the following table. Every ring is closed and every
+``make check-layout`` in the fresh-clone CI of project commit 819ae3a gave
+the figures in the following table. Every ring is closed and every
 centroid lies at the centre of its array with no offset.
 
 .. list-table::
@@ -476,10 +476,15 @@ Metal2 source and drain straps of a row face each other at 0.21 um over
 now drawn 0.24 um apart. The kit's DRC deck as the sign-off runs it had
 passed them. Its Mn.e rule, run by hand on two small layouts, reports
 0.21 um between a 2 um line and a 0.2 um line, but nothing between two
-2 um lines, and the straps are of the second kind.
+2 um lines, and the straps are of the second kind. The whole sign-off run in the same
+CI, with the straps 0.24 um apart, met every binding row and gave a worst
+gain of 9.047 dB at ss and 1.08 V and a worst isolation under mismatch of
+62.303 dB. The other worst figures equal those of the note First schematic
+results of the mixer, section 5, to the digits given there.
 
 The faults guard_ring_removed and centroid_broken are run by the sign-off
-with the command ``make check-layout``. The first patch
+with the command ``make check-layout``, and that CI caught both, with the
+three earlier faults. The first patch
 (tests/faults/guard_ring_removed.patch) draws the substrate ring of
 mixer_switch into a scratch cell that is deleted, and the check prints
 that the 28 NMOS fingers lie in no closed substrate ring. The LU.b

@@ -197,10 +197,22 @@ gm/ID along the whole VGS axis before it solves.
 
 Architecture section 4.5 asks every issue that adds a bench or a cell to
 measure the whole CI on 2 cores. The latest measurement was made on a fresh
-clone of project commit 6780cf3 (the top cell laid out, every bench on the
+clone of project commit 819ae3a (the own layout checks of ``make
+check-layout`` with the faults guard_ring_removed and centroid_broken, and
+776 tests), cloned beside ../shared with an empty HOME, by the command
+below on cores 0 and 1 of an AMD EPYC machine with 8 cores. A second fresh clone of the
+same commit ran the same CI on cores 2 to 7, started 90 s later. The 2-core
+run ended green in 2008.1 s, 56% of the 60 min, with SIGNOFF PASS and all
+five faults caught, and the 6-core run ended green in 17 min 23 s, with the
+sign-off run at 515 s, its spec check at 484 s and its faults check at
+30 s. The own layout checks add two faults, whose check took 75 s on 2
+cores against 47 s for the three faults of 6780cf3.
+
+The measurement before it was made on a fresh clone of project commit
+6780cf3 (the top cell laid out, every bench on the
 extracted top cell at 20 ps with KLU, and 694 tests), cloned beside
-../shared with an empty HOME, by the command below on cores 0 and 1 of an
-AMD EPYC machine with 8 cores. A second fresh clone of the same commit ran
+../shared with an empty HOME, by the same command on cores 0 and 1 of the
+same machine. A second fresh clone of the same commit ran
 the same CI on cores 2 to 7 during the first 16 min of it. The 2-core run
 ended green in 1961.8 s, 55% of the 60 min, with SIGNOFF PASS, and the
 6-core run ended green in 16 min 24 s, with the sign-off run at 483 s and
@@ -208,11 +220,11 @@ its spec check at 456 s. The extracted transients make up most of the
 2-core time: the spec check took 1386 s, about the 2886 core-s of the whole
 sign-off run of section 11 shared by two cores.
 
-The measurement before it was made on a fresh clone of project commit
+The measurement before that was made on a fresh clone of project commit
 bb2689b (the replay of the search record in ``make check-size``, the
 re-sized trial 546 and 685 tests), on cores 0 and 1, while a 2-core
 ``make`` of the same commit ran on cores 2 and 3. It ended green in
-818.5 s, 23% of the 60 min, with SIGNOFF OPEN. The measurement before that
+818.5 s, 23% of the 60 min, with SIGNOFF OPEN. The one before that
 was made on a fresh clone of project commit c57531d (mixer_switch and mixer_load laid out and
 in the sign-off, the placement and the router, with 619 tests, and
 otherwise the content of commit 0561e1d below), cloned beside ../shared,
@@ -225,7 +237,7 @@ following command from the clone's root, as was the run of 0561e1d:
 
 The runs of bb2689b and c57531d ended green, with SIGNOFF OPEN as their
 verdict because the spec rows of the full mixer stayed pending for their
-extracted items. The figures of all three are listed in the following
+extracted items. The figures of these runs are listed in the following
 table, beside those of the earlier fresh clones of
 commits 781ecbb, e909e75 and 31f2ee4, which ran
 ``HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0,1 bash .ci/run``,
@@ -238,9 +250,10 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 10 10 10 10 10 10 10
+   :widths: 20 8 8 8 8 8 8 8 8 8
 
    * - Step
+     - 819ae3a (s)
      - 6780cf3 (s)
      - bb2689b (s)
      - c57531d (s)
@@ -250,6 +263,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 31f2ee4 (s)
      - 1a7e9ad (s)
    * - Whole .ci/run, wall time
+     - 2008.1
      - 1961.8
      - 818.5
      - 762.3
@@ -259,6 +273,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 96.3
      - 84.5
    * - ``make tables``, 18 tables with 2 workers
+     - not taken
      - 25.9
      - 20.0
      - 20.6
@@ -268,6 +283,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 8.4
      - 7.3
    * - ``make test`` in all (venv, tables, netlists, layouts, tests)
+     - 405
      - 376
      - 297
      - 191
@@ -277,6 +293,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 81
      - 69
    * - The tests alone (pytest)
+     - 321.2
      - 294.6
      - 241.1
      - 135.8
@@ -286,6 +303,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 39.8
      - 32.6
    * - ``make check-size``, the sizing again, from bb2689b the replay of its record
+     - 152
      - 140
      - 132
      - 142
@@ -296,6 +314,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      -
    * - ``signoff run signoff/mixer.toml``, wall time
      - 1433
+     - 1433
      - 380
      - 416
      - 393
@@ -304,6 +323,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      - 12
      - 14
    * - The spec check inside it
+     - 1356
      - 1386
      - 354
      - 392
@@ -313,6 +333,7 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      -
      -
    * - The faults check inside it
+     - 75
      - 47
      - 25
      - 24
@@ -322,6 +343,9 @@ part of CI. Cores 5 to 7 of the machine ran other work during the run of
      -
      -
 
+The run of 819ae3a took 46 s more than that of 6780cf3. Its tests took
+29 s more, with the 82 tests of the own checks, and its faults check 28 s
+more. Its spec check took 30 s less and its sign-off run the same 1433 s.
 The run of 6780cf3 took 1143 s more than that of bb2689b, of which 1053 s
 in the sign-off run, whose benches now simulate the extracted top cell at
 117 ms/ns to 131 ms/ns (section 11) where they simulated the schematic
