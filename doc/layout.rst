@@ -466,21 +466,22 @@ centroid lies at the centre of its array with no offset.
      - 8.820 um
      - 0.240 um on Metal2 to Metal4
 
-The LU.b figure of mixer_gm agrees with the floorplan by hand: the N+
-nearest the axis lies 0.30 um from it, and the inner edge of the substrate
-ring lies 9.12 um from the axis, which leaves 8.82 um.
+The LU.b figure of mixer_gm agrees with a hand calculation from the
+floorplan: the N+ nearest the axis lies 0.30 um from it, and the inner edge
+of the substrate ring lies 9.12 um from the axis, which leaves 8.82 um.
 
-The first run of the rules script found six places in mixer_gm where the
-Metal2 source and drain straps of a row face each other at 0.21 um over
-3.06 um to 6.92 um, both straps being wider than 0.39 um. The straps are
-now drawn 0.24 um apart. The kit's DRC deck as the sign-off runs it had
-passed them. Its Mn.e rule, run by hand on two small layouts, reports
-0.21 um between a 2 um line and a 0.2 um line, but nothing between two
-2 um lines, and the straps are of the second kind. The whole sign-off run in the same
-CI, with the straps 0.24 um apart, met every binding row and gave a worst
-gain of 9.047 dB at ss and 1.08 V and a worst isolation under mismatch of
-62.303 dB. The other worst figures equal those of the note First schematic
-results of the mixer, section 5, to the digits given there.
+The first run of the rules script, on the mixer_gm drawn at project commit
+3005752, found six places where the Metal2 source and drain straps of a row
+face each other at 0.21 um over 3.06 um to 6.92 um, both straps being wider
+than 0.39 um. The straps are now drawn 0.24 um apart. The kit's DRC deck as
+the sign-off runs it had passed them. Its Mn.e rule, run alone with no_feol
+on two small layouts, reports 0.21 um between a 2 um line and a 0.2 um
+line, but nothing between two 2 um lines, and the straps are of the second
+kind. The whole sign-off run in the fresh-clone CI of 819ae3a, with the
+straps 0.24 um apart, met every binding row and gave a worst gain of 9.047
+dB at ss and 1.08 V and a worst isolation under mismatch of 62.303 dB. The
+other worst figures equal those of the note First schematic results of the
+mixer, section 5, to the digits given there.
 
 The faults guard_ring_removed and centroid_broken are run by the sign-off
 with the command ``make check-layout``, and that CI caught both, with the
