@@ -8,8 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import design, equations, netlist, ngspice, passives, predict, record, runtime, sizing, spec, study, tables
-from . import tolerance
+from . import design, equations, judgement, netlist, ngspice, passives, predict, record, runtime, schematic, sizing
+from . import spec, study, tables, tolerance
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -266,8 +266,8 @@ def main(argv=None):
     try:
         return args.run(args)
     except (design.DesignError, ngspice.SimulationError, tables.TableError, equations.EquationError,
-            passives.PassiveError, predict.PredictionError, study.StudyError, sizing.SizingError,
-            spec.SpecError, record.RecordError) as error:
+            passives.PassiveError, predict.PredictionError, schematic.SchematicError, study.StudyError,
+            judgement.SizingError, spec.SpecError, record.RecordError) as error:
         print(f"alymixsizer: {error}", file=sys.stderr)
         return 2
 

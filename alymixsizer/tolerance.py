@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import record as trials_file, sizing, tables
+from . import judgement, record as trials_file, sizing, tables
 
 FOLDER  = Path("build/tolerance")
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -52,7 +52,7 @@ def measure(spec_path, record_path, scale, print_scale, seed=1, folder=FOLDER, j
             raise trials_file.RecordError(f"a perturbation {name} is a positive number, found {value!r}")
     folder = Path(folder)
     shaken = perturbed_tables(table_folder, folder / "tables", scale, seed)
-    audit = trials_file.Audit(strict=False, exact=sizing.EXACT)
+    audit = trials_file.Audit(strict=False, exact=judgement.EXACT)
     sizing.run(spec_path, folder / "runs", jobs=jobs, table_folder=shaken, replay=record_path, audit=audit,
                progress=progress, jitter=Jitter(print_scale, seed))
     return audit

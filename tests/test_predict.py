@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from alymixsizer import design, predict
+from alymixsizer import design, operating, predict
 from alymixsizer.cli import main
 
 RECORD = {
@@ -140,4 +140,4 @@ def test_prediction_refuses_fingers_the_tables_do_not_hold(tmp_path):
 
 @pytest.mark.parametrize("count, finger", [(40, 5.0), (20, 10.0), (10, 20.0)])
 def test_prediction_takes_every_finger_width_of_the_table_axis(count, finger):
-    assert predict._finger({"w_um": 200.0, "l_um": 0.3, "ng": count}, "gm.nmos") == finger
+    assert operating.axis_finger({"w_um": 200.0, "l_um": 0.3, "ng": count}, "gm.nmos") == finger

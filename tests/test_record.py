@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from alymixsizer import cli, record, sizing, tables, tolerance
+from alymixsizer import cli, judgement, record, search, sizing, tables, tolerance
 
 ROOT    = Path(__file__).resolve().parents[1]
 SMALL   = Path("tests") / "cases" / "sizing_small.toml"
@@ -168,17 +168,17 @@ def _replay(tmp_path, spec_path, text, capsys):
 
 def _loose_figure(row, spec):
     """A judged figure of a solved trial that binds neither its objective nor its carried value."""
-    verdicts = sizing.judge(sizing.results_of(row.figures), spec)
-    rows = sizing.row_margin(verdicts)
+    verdicts = judgement.judge(search.results_of(row.figures), spec)
+    rows = judgement.row_margin(verdicts)
     for verdict in verdicts:
-        if verdict["figure"] not in sizing.GUIDES + sizing.EXACT and verdict["margin"] > rows + 0.01:
+        if verdict["figure"] not in judgement.GUIDES + judgement.EXACT and verdict["margin"] > rows + 0.01:
             return verdict["figure"], verdict["corner"]
     return None
 
 
 def _scaled_figure(text, spec, stage, share, tolerance):
     """The record with one loose figure of the first solved trial of stage moved by share of tolerance."""
-    parsed = record.parse(text, sizing.record_layout(spec), "record")
+    parsed = record.parse(text, search.record_layout(spec), "record")
     rows = parsed.search if stage == "search" else parsed.fallback
     for row in rows:
         if row.reason:
@@ -187,7 +187,7 @@ def _scaled_figure(text, spec, stage, share, tolerance):
         if found:
             figure, point = found
             row.figures[point][figure] *= 1 + share * tolerance
-            return record.text(parsed, sizing.record_layout(spec)), row.number, figure
+            return record.text(parsed, search.record_layout(spec)), row.number, figure
     raise AssertionError(f"no loose figure in the {stage} rows")
 
 
@@ -196,11 +196,11 @@ def test_replay_gives_the_same_files_and_holds_figures_just_inside(sized, tmp_pa
     monkeypatch.chdir(ROOT)
     text = (out / record.NAME).read_text()
     text, _, _ = _scaled_figure(text, spec, "search", 0.9, record.TABLE_TOLERANCE)
-    parsed = record.parse(text, sizing.record_layout(spec), "record")
+    parsed = record.parse(text, search.record_layout(spec), "record")
     number, results = parsed.verified[0]
     point = next(iter(results))
     results[point]["v_loc"] *= 1 + 0.9 * record.SIMULATION_TOLERANCE
-    text = record.text(parsed, sizing.record_layout(spec))
+    text = record.text(parsed, search.record_layout(spec))
 
     code, error = _replay(tmp_path, SMALL, text, capsys)
     assert code == 0, error
@@ -225,11 +225,11 @@ def test_replay_of_a_verified_figure_just_outside_fails_with_the_candidate(sized
                                                                              monkeypatch):
     out, spec = sized
     monkeypatch.chdir(ROOT)
-    parsed = record.parse((out / record.NAME).read_text(), sizing.record_layout(spec), "record")
+    parsed = record.parse((out / record.NAME).read_text(), search.record_layout(spec), "record")
     number, results = parsed.verified[0]
     point = list(results)[-1]
     results[point]["v_loc"] *= 1 + 1.1 * record.SIMULATION_TOLERANCE
-    code, error = _replay(tmp_path, SMALL, record.text(parsed, sizing.record_layout(spec)), capsys)
+    code, error = _replay(tmp_path, SMALL, record.text(parsed, search.record_layout(spec)), capsys)
     assert code == 2
     assert f"candidate 1, trial {number} at {point}: v_loc" in error
 
@@ -237,10 +237,10 @@ def test_replay_of_a_verified_figure_just_outside_fails_with_the_candidate(sized
 def test_replay_of_a_changed_parameter_fails_with_the_trial(sized, tmp_path, capsys, monkeypatch):
     out, spec = sized
     monkeypatch.chdir(ROOT)
-    parsed = record.parse((out / record.NAME).read_text(), sizing.record_layout(spec), "record")
+    parsed = record.parse((out / record.NAME).read_text(), search.record_layout(spec), "record")
     row = parsed.search[3]
     row.params["rb_ohm"] = row.params["rb_ohm"] * (1 + 1e-15) + 1e-12
-    code, error = _replay(tmp_path, SMALL, record.text(parsed, sizing.record_layout(spec)), capsys)
+    code, error = _replay(tmp_path, SMALL, record.text(parsed, search.record_layout(spec)), capsys)
     assert code == 2
     assert "trial 3: the sampler suggests rb_ohm" in error
 
@@ -248,10 +248,10 @@ def test_replay_of_a_changed_parameter_fails_with_the_trial(sized, tmp_path, cap
 def test_replay_of_an_objective_that_its_figures_do_not_give_fails(sized, tmp_path, capsys, monkeypatch):
     out, spec = sized
     monkeypatch.chdir(ROOT)
-    parsed = record.parse((out / record.NAME).read_text(), sizing.record_layout(spec), "record")
+    parsed = record.parse((out / record.NAME).read_text(), search.record_layout(spec), "record")
     row = next(row for row in parsed.search if not row.reason)
     row.objective += 1e-6
-    code, error = _replay(tmp_path, SMALL, record.text(parsed, sizing.record_layout(spec)), capsys)
+    code, error = _replay(tmp_path, SMALL, record.text(parsed, search.record_layout(spec)), capsys)
     assert code == 2
     assert f"trial {row.number} of the record: objective" in error
 
@@ -326,7 +326,7 @@ def test_measured_deviation_of_a_printed_figure_is_its_perturbation(sized, tmp_p
     monkeypatch.chdir(ROOT)
     audit = tolerance.measure(SMALL, out / record.NAME, 1e-7, 1e-4, folder=tmp_path)
     assert audit.largest[("simulation", "idd_a")][0] == pytest.approx(1e-4, rel=1e-6)
-    parsed = record.parse((out / record.NAME).read_text(), sizing.record_layout(sized[1]), "record")
+    parsed = record.parse((out / record.NAME).read_text(), search.record_layout(sized[1]), "record")
     highest = max(values["gain_db"] for _, results in parsed.verified for values in results.values())
     measured, where = audit.largest[("simulation", "gain_db")]
     assert measured == pytest.approx(10 ** (highest * 1e-4 / 20) - 1, rel=1e-3)

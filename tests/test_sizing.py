@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from alymixsizer import cli, design, equations, ngspice, passives, predict, sizing
+from alymixsizer import candidate, cli, design, equations, judgement, ngspice, operating, passives, schematic, search
+from alymixsizer import sizing, verification
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "mixer.toml"
@@ -26,7 +27,7 @@ def passing(spec):
         "idd_a": 2.0e-3, "noise_v": 1.5e-9, "gate_noise_v": 0.2e-9, "gain_db": 14.0,
         "ft_hz": 20e9, "switch_ratio": 1.2, "swing_ratio": 1.5, "gm_fingers": 100,
     }
-    return {sizing.point_name(*point): dict(good) for point in sizing.model_points(spec)}
+    return {judgement.point_name(*point): dict(good) for point in judgement.model_points(spec)}
 
 
 def verdict(verdicts, figure, group):
@@ -44,12 +45,12 @@ def verdict(verdicts, figure, group):
     ("min", {"a": 2.0, "b": 1.0}, ("b", 1.0)),
 ])
 def test_worst_picks_in_both_orders(sense, values, expected):
-    assert sizing.worst(values, sense) == expected
+    assert judgement.worst(values, sense) == expected
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(sizing.SizingError):
-        sizing.worst({}, "max")
+    with pytest.raises(judgement.SizingError):
+        judgement.worst({}, "max")
 
 
 @pytest.mark.parametrize("order", [("ff 1.32 V", "ss 1.08 V"), ("ss 1.08 V", "ff 1.32 V")])
@@ -57,15 +58,15 @@ def test_switch_judgement_takes_the_worse_end(spec, order):
     results = passing(spec)
     results[order[0]]["switch_ratio"] = 0.9
     results[order[1]]["switch_ratio"] = 0.8
-    found = verdict(sizing.judge(results, spec), "switch_ratio", "switch")
+    found = verdict(judgement.judge(results, spec), "switch_ratio", "switch")
     assert (found["corner"], found["value"]) == (order[1], 0.8)
 
 
 def test_judgement_without_a_point_fails(spec):
     results = passing(spec)
     del results["ff 1.32 V"]
-    with pytest.raises(sizing.SizingError, match="ff 1.32 V"):
-        sizing.judge(results, spec)
+    with pytest.raises(judgement.SizingError, match="ff 1.32 V"):
+        judgement.judge(results, spec)
 
 
 # ------------------------------------------------------------------------------
@@ -87,10 +88,10 @@ def test_bounds_just_inside_and_just_past(spec, point, figure, group, inside, pa
     for value, sign in ((inside, 1), (past, -1)):
         results = passing(spec)
         results[point][figure] = value
-        found = verdict(sizing.judge(results, spec), figure, group)
+        found = verdict(judgement.judge(results, spec), figure, group)
         assert found["corner"] == point
         assert math.copysign(1, found["margin"]) == sign
-        assert sizing.closed(sizing.judge(results, spec)) == (sign > 0)
+        assert judgement.closed(judgement.judge(results, spec)) == (sign > 0)
 
 
 @pytest.mark.parametrize("count, closes", [(120, True), (122, False)])
@@ -98,18 +99,18 @@ def test_finger_budget_just_inside_and_just_past(spec, count, closes):
     results = passing(spec)
     for here in results.values():
         here["gm_fingers"] = count
-    found = verdict(sizing.judge(results, spec), "gm_fingers", None)
+    found = verdict(judgement.judge(results, spec), "gm_fingers", None)
     assert found["corner"] == "layout"
     assert (found["margin"] >= 0) == closes
 
 
 def test_headroom_guard_holds_the_allowance(spec):
-    found = verdict(sizing.judge(passing(spec), spec), "gain_db", "headroom")
+    found = verdict(judgement.judge(passing(spec), spec), "gain_db", "headroom")
     assert found["limit"] == pytest.approx(7.0 + 3.0)
 
 
 def test_gain_margin_is_a_voltage_ratio():
-    assert sizing.margin(17.0, 11.0, "gain_db", "min") == pytest.approx(10 ** 0.3 - 1)
+    assert judgement.margin(17.0, 11.0, "gain_db", "min") == pytest.approx(10 ** 0.3 - 1)
 
 
 # ------------------------------------------------------------------------------
@@ -123,12 +124,12 @@ def test_gate_resistance_by_hand():
 
 def test_swing_ratio_by_hand():
     # 200 mV of drain room against 10 dB of gain on 20 mV per pin
-    assert sizing.swing_ratio(0.2, 10.0, 0.02) == pytest.approx(0.2 / (10 ** 0.5 * 0.02))
+    assert operating.swing_ratio(0.2, 10.0, 0.02) == pytest.approx(0.2 / (10 ** 0.5 * 0.02))
 
 
 def test_emf_of_the_p1db_level():
     # -20 dBm available from 100 ohm differential: 44.7 mV peak on each pin
-    assert sizing.emf_peak(-20, 50) == pytest.approx(44.72e-3, rel=1e-3)
+    assert operating.emf_peak(-20, 50) == pytest.approx(44.72e-3, rel=1e-3)
 
 
 def test_cmim_side_returns_the_capacitance():
@@ -148,7 +149,7 @@ PARAMS = {
 
 
 def test_compose_puts_every_finger_on_the_axis(spec):
-    data = sizing.compose(PARAMS, spec, {"w_um": 1.0, "l_um": 5.565})
+    data = candidate.compose(PARAMS, spec, {"w_um": 1.0, "l_um": 5.565})
     assert data["gm"]["nmos"] == {"w_um": 200.0, "l_um": 0.3, "ng": 20}
     assert data["gm"]["pmos"] == {"w_um": 400.0, "l_um": 0.35, "ng": 20}
     assert data["switch"]["nmos"]["ng"] % 2 == 0
@@ -158,18 +159,18 @@ def test_compose_puts_every_finger_on_the_axis(spec):
 
 
 def test_ranking_keeps_distinct_designs_and_the_earlier_tie(spec):
-    one = sizing.compose(PARAMS, spec, {"w_um": 1.0, "l_um": 5.565})
+    one = candidate.compose(PARAMS, spec, {"w_um": 1.0, "l_um": 5.565})
     two = copy.deepcopy(one)
     two["mixer"]["rb"]["l_um"] += 1
     record = [
-        sizing.Trial(0, {}, one, feasible=True, score=0.2),
-        sizing.Trial(1, {}, two, feasible=True, score=0.2),
-        sizing.Trial(2, {}, copy.deepcopy(one), feasible=True, score=0.3),
-        sizing.Trial(3, {}, two, feasible=False, score=0.5),
+        search.Trial(0, {}, one, feasible=True, score=0.2),
+        search.Trial(1, {}, two, feasible=True, score=0.2),
+        search.Trial(2, {}, copy.deepcopy(one), feasible=True, score=0.3),
+        search.Trial(3, {}, two, feasible=False, score=0.5),
     ]
-    chosen = sizing.ranked(record, 3)
+    chosen = search.ranked(record, 3)
     assert [entry.number for entry in chosen] == [2, 1]
-    assert sizing.first_feasible(record) == 1
+    assert search.first_feasible(record) == 1
 
 
 @pytest.mark.parametrize("rows, guide, expected", [
@@ -178,26 +179,26 @@ def test_ranking_keeps_distinct_designs_and_the_earlier_tie(spec):
     (0.09, -0.3, 0.09 - 0.1 - 1),
 ])
 def test_fallback_score_holds_the_margin_first(rows, guide, expected):
-    assert sizing.fallback_score(rows, guide, 0.1) == pytest.approx(expected)
+    assert search.fallback_score(rows, guide, 0.1) == pytest.approx(expected)
 
 
 def test_fallback_score_ranks_any_trial_that_holds_the_margin_above_one_that_does_not():
-    assert sizing.fallback_score(0.1, -0.99, 0.1) > sizing.fallback_score(0.0999, 5.0, 0.1)
+    assert search.fallback_score(0.1, -0.99, 0.1) > search.fallback_score(0.0999, 5.0, 0.1)
 
 
 @pytest.mark.parametrize("exact, expected", [(0.0, -0.3), (-0.01, -1.01)])
 def test_fallback_score_holds_the_counts_at_their_limit(exact, expected):
-    assert sizing.fallback_score(0.2, -0.3, 0.1, exact) == pytest.approx(expected)
+    assert search.fallback_score(0.2, -0.3, 0.1, exact) == pytest.approx(expected)
 
 
 def test_closure_without_the_guides(spec):
     results = passing(spec)
     results["ss 1.08 V"]["ft_hz"] = 1e9
-    verdicts = sizing.judge(results, spec)
-    assert not sizing.closed(verdicts)
-    assert sizing.closed(verdicts, guides=False)
+    verdicts = judgement.judge(results, spec)
+    assert not judgement.closed(verdicts)
+    assert judgement.closed(verdicts, guides=False)
     results["ss 1.08 V"]["noise_v"] = 2.1e-9
-    assert not sizing.closed(sizing.judge(results, spec), guides=False)
+    assert not judgement.closed(judgement.judge(results, spec), guides=False)
 
 
 # ------------------------------------------------------------------------------
@@ -254,23 +255,23 @@ def test_bad_spec_files_leave_the_design_untouched(tmp_path, monkeypatch, capsys
 
 
 def test_verification_widens_every_judgement_but_the_guard(spec):
-    wide = sizing.widened(spec)
+    wide = judgement.widened(spec)
     assert wide["corners"]["current"] == [("tt", 1.2), ("ss", 1.2), ("ff", 1.2)]
     assert len(wide["corners"]["noise"]) == 9
     assert wide["corners"]["headroom"] == [("tt", 1.0)]
     small = sizing.read_spec(SMALL, ROOT / "signoff" / "mixer.limits.toml")
-    assert sizing.widened(small)["corners"]["current"] == [("ff", 1.2)]
+    assert judgement.widened(small)["corners"]["current"] == [("ff", 1.2)]
 
 
 def test_lo_factor_of_a_square_wave_is_one():
-    phases = np.sin(2 * math.pi * (np.arange(sizing.LO_PHASES) + 0.5) / sizing.LO_PHASES)
+    phases = np.sin(2 * math.pi * (np.arange(operating.LO_PHASES) + 0.5) / operating.LO_PHASES)
     gain = {"gm_s": 0.03, "gds_s": 1e-3, "cgd_f": 1e-13, "cdg_f": 2e-13, "cdb_f": 1e-13, "rf_ohm": 1500.0,
             "cc_f": 1e-12, "rb_ohm": 1200.0, "cp_f": 4e-14}
-    pair = {"phases": phases, "steering": np.sign(phases), "conductance": np.full(sizing.LO_PHASES, 5e-3)}
+    pair = {"phases": phases, "steering": np.sign(phases), "conductance": np.full(operating.LO_PHASES, 5e-3)}
     gain["switch_ratio"] = abs(equations.division(2.44e9, gain["gm_s"], gain["gds_s"], gain["cgd_f"],
                                                   gain["cdg_f"], gain["cdb_f"], gain["rf_ohm"], gain["cc_f"],
                                                   gain["rb_ohm"], gain["cp_f"], 5e-3))
-    assert sizing.lo_factor(gain, pair, 2.44e9) == pytest.approx(1.0, abs=2e-3)
+    assert operating.lo_factor(gain, pair, 2.44e9) == pytest.approx(1.0, abs=2e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -304,8 +305,8 @@ print arriving
 def test_arriving_current_matches_an_ac_analysis(tmp_path, spec, monkeypatch):
     monkeypatch.chdir(ROOT)
     data = design.load(ROOT / "design" / "mixer.json")
-    cells = sizing._write_candidate(data, tmp_path / "candidate")
-    op = predict.operating_point(cells, tmp_path / "op", "tt", 1.2)
+    cells = verification.write_candidate(data, tmp_path / "candidate")
+    op = schematic.operating_point(cells, tmp_path / "op", "tt", 1.2)
 
     # A zero-volt source between the common sources of one pair and its switches
     top = tmp_path / "candidate" / "cells" / "mixer.spice"
@@ -319,5 +320,5 @@ def test_arriving_current_matches_an_ac_analysis(tmp_path, spec, monkeypatch):
     deck = ngspice.compose(bench, cells, "tt", 1.2)
     simulated = ngspice.run(deck, tmp_path / "ac", expect=["arriving"])["arriving"]
 
-    modelled = sizing.figures(sizing.Devices(), data, "tt", 1.2, None, spec, op=op)["arriving_a"]
+    modelled = operating.figures(operating.Devices(), data, "tt", 1.2, None, spec, op=op)["arriving_a"]
     assert modelled == pytest.approx(simulated, rel=0.15)

@@ -1,0 +1,65 @@
+# ==============================================================================
+# schematic.py    Operating point and gain runs of the mixer schematic
+# ==============================================================================
+
+import re
+from pathlib import Path
+
+from . import measure, ngspice
+
+BENCH  = Path("benches/gain.sp")
+CORNER = "tt"
+VDD    = 1.2
+
+# Operating point with the LO and RF sources at their DC value
+NODES = {
+    "v_in":   "v(rf_p)",
+    "v_out":  "v(xdut.gm_n)",
+    "v_loc":  "v(xdut.xgm.vloc)",
+    "v_src":  "v(xdut.src_p)",
+    "v_gp":   "v(xdut.gate_p)",
+    "v_gn":   "v(xdut.gate_n)",
+    "v_ifp":  "v(if_p)",
+    "v_ifn":  "v(if_n)",
+}
+
+
+class SchematicError(RuntimeError):
+    pass
+
+
+def _op_bench(folder):
+    text = BENCH.read_text()
+    lines = ["set num_threads=1", "op"]
+    lines += [f"let {name} = {node}" for name, node in NODES.items()]
+    lines += ["let idd = -i(vdd)", "print " + " ".join(list(NODES) + ["idd"])]
+    control = ".control\n" + "\n".join(lines) + "\n.endc"
+    text, count = re.subn(r"^\.control\s*$.*?^\.endc\s*$", lambda _: control, text,
+                          flags=re.DOTALL | re.MULTILINE)
+    if count != 1:
+        raise SchematicError(f"{BENCH}: expected one .control block")
+    bench = Path(folder) / "op.sp"
+    bench.parent.mkdir(parents=True, exist_ok=True)
+    bench.write_text(text)
+    return bench
+
+
+def operating_point(cells, folder, corner=CORNER, vdd=VDD):
+    deck = ngspice.compose(_op_bench(folder), cells, corner, vdd)
+    return ngspice.run(deck, Path(folder) / "op", expect=list(NODES) + ["idd"])
+
+
+def conversion_run(cells, run, corner=CORNER, vdd=VDD):
+    """The gain bench in the run folder, measured as its post script does."""
+    deck = ngspice.compose(BENCH, cells, corner, vdd)
+    ngspice.run(deck, run)
+    params = ngspice.conditions(corner)
+    path = Path(run) / "tran.txt"
+    try:
+        return measure.conversion(measure.read_waves(path), params["f_rf"], params["f_lo"], path)
+    except measure.MeasureError as error:
+        raise SchematicError(str(error)) from None
+
+
+def simulated_gain(cells, folder, corner=CORNER, vdd=VDD):
+    return conversion_run(cells, Path(folder) / "gain", corner, vdd)["vcg_db"]
