@@ -28,6 +28,7 @@ LIMITS = limits_file.LIMITS
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ONE_THREAD = re.compile(r"^\.control\s*$(?:\n\*.*$)*\nset\s+num_threads\s*=\s*1\s*$", re.MULTILINE | re.IGNORECASE)
+INCLUDE = re.compile(r"^(\.include\s+)(['\"]?)([^'\"\s]+)\2[ \t]*$", re.MULTILINE | re.IGNORECASE)
 FAILURE = re.compile(r"\berror\b|\bfatal\b|undefined parameter|cannot compute|unknown subckt|could not find|singular matrix|timestep too small", re.IGNORECASE)
 
 
@@ -94,6 +95,16 @@ def override(text, name, value):
     return result
 
 
+def resolved(text, folder):
+    """The deck text with each .include of a file in folder given by its full path, to run the deck elsewhere."""
+    def absolute(match):
+        path = Path(folder) / match.group(3)
+        if Path(match.group(3)).is_absolute() or not path.is_file():
+            return match.group(0)
+        return match.group(1) + path.resolve().as_posix()
+    return INCLUDE.sub(absolute, text)
+
+
 def compose(bench, cells, corner, vdd, params=None, temp=27, kit=KIT, limits=LIMITS, seed=None, root=ROOT,
             changes=None):
     """A deck as signoff writes it; root stands for $ROOT, where a run keeps its own generated bench files."""
@@ -101,7 +112,7 @@ def compose(bench, cells, corner, vdd, params=None, temp=27, kit=KIT, limits=LIM
     lines = text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise SimulationError(f"{bench}: a deck starts with a title line")
-    body = "\n".join(lines[1:])
+    body = resolved("\n".join(lines[1:]), Path(bench).parent)
     for name, value in (params or {}).items():
         body = override(body, name, value)
     # signoff reads $ROOT in a deck as the project's root

@@ -29,7 +29,7 @@ class SchematicError(RuntimeError):
 
 
 def _op_bench(folder):
-    text = BENCH.read_text()
+    text = ngspice.resolved(BENCH.read_text(), BENCH.parent)
     lines = ["set num_threads=1", "op"]
     lines += [f"let {name} = {node}" for name, node in NODES.items()]
     lines += ["let idd = -i(vdd)", "print " + " ".join(list(NODES) + ["idd"])]

@@ -95,3 +95,30 @@ def test_run_refuses_a_deck_without_one_thread(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="set num_threads=1"):
         ngspice.run(deck, tmp_path / "threads")
     assert not (tmp_path / "threads").exists()
+
+
+# ------------------------------------------------------------------------------
+# Include files beside a bench
+# ------------------------------------------------------------------------------
+
+def test_include_beside_the_bench_runs_from_another_folder(tmp_path):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "load.inc").write_text("* load.inc    a resistor\nr1 a 0 2k\n.control\nset nodes = ( v(a) )\n.endc\n")
+    (benches / "divider.sp").write_text("* divider.sp    1 V over the included load\nv1 a 0 1\n.include load.inc\n"
+                                        ".control\nset num_threads=1\nop\nlet i_load = -i(v1)\nprint i_load\n"
+                                        "echo $nodes\n.endc\n.end\n")
+    deck = ngspice.compose(benches / "divider.sp", [], "tt", 1.2, limits=LIMITS)
+    assert f".include {(benches / 'load.inc').resolve().as_posix()}" in deck
+    assert ngspice.run(deck, tmp_path / "run", expect=["i_load"])["i_load"] == pytest.approx(0.5e-3)
+    assert "v(a)" in (tmp_path / "run" / "run.log").read_text()
+
+
+def test_include_that_is_not_beside_the_bench_is_left_and_fails(tmp_path):
+    text = ".include absent.inc\n.include /abs/other.inc\n.INCLUDE 'quoted.inc'\n"
+    (tmp_path / "quoted.inc").write_text("r1 a 0 1k\n")
+    assert ngspice.resolved(text, tmp_path) == (".include absent.inc\n.include /abs/other.inc\n"
+                                                f".INCLUDE {(tmp_path / 'quoted.inc').resolve().as_posix()}\n")
+    deck = "* lost include\nv1 a 0 1\n.include absent.inc\n.control\nset num_threads=1\nop\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, tmp_path / "lost")
