@@ -53,8 +53,11 @@ BOUNDS = {
              "cdec": CMIM_UM,   "cc":  CMIM_UM,   "clo":  CMIM_UM},
 }
 
-FINGER_MIN_UM = 0.3
+FINGER_MIN_UM  = 0.3
 LENGTH_GRID_UM = 0.005
+DRAWN_GRID_UM  = 0.005     # the kit's manufacturing grid, for the drawn sides of rppd and cap_cmim
+
+PASSIVES = ("gm.rf", "gm.rdd", "gm.cdec", "load.rl", "mixer.cc", "mixer.rb", "mixer.clo", "mixer.rg", "mixer.rrep")
 
 
 class DesignError(ValueError):
@@ -112,15 +115,19 @@ def _device(path, section, key, device, fields):
     return entry
 
 
+def _on_grid(path, key, value, grid):
+    steps = value / grid
+    if abs(steps - round(steps)) > 1e-6:
+        raise DesignError(f"{path}: key {key}: {value} um is off the {grid * 1000:g} nm grid")
+
+
 def _fingers(path, key, sizes):
     finger = sizes["w_um"] / sizes["ng"]
     if finger < FINGER_MIN_UM - 1e-9:
         raise DesignError(f"{path}: key {key}.ng: finger width {finger:.3f} um is under {FINGER_MIN_UM} um")
     if abs(finger * 100 - round(finger * 100)) > 1e-6:
         raise DesignError(f"{path}: key {key}.ng: finger width {finger:.4f} um is off the 10 nm grid")
-    steps = sizes["l_um"] / LENGTH_GRID_UM
-    if abs(steps - round(steps)) > 1e-6:
-        raise DesignError(f"{path}: key {key}.l_um: {sizes['l_um']} um is off the 5 nm grid")
+    _on_grid(path, f"{key}.l_um", sizes["l_um"], LENGTH_GRID_UM)
 
 
 def load(path):
@@ -156,6 +163,9 @@ def load(path):
 
     for key in ("gm.nmos", "gm.pmos", "switch.nmos", "mixer.nrep"):
         _fingers(path, key, _lookup(result, key))
+    for key in PASSIVES:
+        for field in PASSIVE:
+            _on_grid(path, f"{key}.{field}", _lookup(result, key)[field], DRAWN_GRID_UM)
 
     # Each switch is drawn as two units, one in each row of the quad
     switch = result["switch"]["nmos"]

@@ -12,4 +12,5 @@ BAD_DESIGNS = [
     ("design_missing_load.json",       "key load: missing"),
     ("design_missing_mixer_key.json",  "key mixer.rb.l_um: missing"),
     ("design_odd_switch_fingers.json", "key switch.nmos.ng: must be even to split each switch into two units"),
+    ("design_rppd_off_grid.json",      "key gm.rf.l_um: 5.566 um is off the 5 nm grid"),
 ]

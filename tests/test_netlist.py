@@ -197,6 +197,18 @@ def test_length_on_and_off_the_5_nm_grid(tmp_path, key, length, good):
             design.load(path)
 
 
+@pytest.mark.parametrize("key", ["gm.rf.l_um", "load.rl.l_um", "mixer.rb.w_um", "mixer.cc.l_um", "gm.cdec.w_um"])
+@pytest.mark.parametrize("value, good", [(5.565, True), (5.566, False)])
+def test_passive_side_on_and_off_the_5_nm_grid(tmp_path, key, value, good):
+    path = variant(tmp_path, key, value)
+    if good:
+        section, device, field = key.split(".")
+        assert design.load(path)[section][device][field] == value
+    else:
+        with pytest.raises(design.DesignError, match=rf"key {key}: 5.566 um is off the 5 nm grid"):
+            design.load(path)
+
+
 def test_cli_reports_error_with_exit_code_2(tmp_path, capsys):
     code = main(["netlist", "--design", str(CASES / "design_wrong_type.json"),
                  "--out", str(tmp_path / "cells")])
