@@ -179,7 +179,7 @@ serious first, and R10 to R22 follow them in the order of their reading.
        cell, on the assumption that signoff runs benches one at a time
        (section 4.5).
      - The cost per simulated ns of mixer_gm is measured in the present
-       work and given in the run-time note (Run time of the benches), and
+       work and given in the note Run time of the benches, section 1.3, and
        CI prints the wall time of the sign-off run with the core count.
        After RC extraction it is 363 ms/ns on one thread (alymixsizer
        runtime on the extracted netlist), five to eight times the cost
@@ -271,11 +271,12 @@ serious first, and R10 to R22 follow them in the order of their reading.
        extracted transients, caps the extracted top cell at 99 ms/ns with
        the LO on, and orders six levers from the time step to an own
        finger-merged extracted netlist.
-     - The cost per ns of mixer_gm is in the run-time note (Run time of the
-       benches, section 1), and the 2-core fresh-clone CI run with its
-       command and wall times is in section 5 of that note. The cost with
-       the LO on is 29.4 ms/ns on the top-cell schematic (section 6 of
-       that note). On the extracted cells it needs the layouts of the
+     - The cost per ns of mixer_gm is in the note Run time of the
+       benches, section 1.3, and the 2-core fresh-clone CI run with its
+       command and wall times is in section 3 of that note. The cost with
+       the LO on is 29.4 ms/ns on the top-cell schematic (gain deck at tt
+       and 1.2 V with a 10 ps step, median of three runs, recorded with
+       project commit 7b0b172). On the extracted cells it needs the layouts of the
        quad and the top cell, which the rows todo:cell:mixer_switch and
        todo:cell:mixer hold.
    * - R12 The isolation window leaks the DC level and left out settling
@@ -316,9 +317,10 @@ serious first, and R10 to R22 follow them in the order of their reading.
        prf_ss_dbm, on the top-cell schematic and on the first extracted
        quad.
      - The cost with the LO at lo_vpk and the RF at prf_ss_dbm is
-       29.4 ms/ns on the top-cell schematic, 4.7 times the 6.2 ms/ns of
-       the transconductor schematic without LO (Run time of the benches,
-       section 6). The extracted quad is not drawn yet, and the row
+       29.4 ms/ns on the top-cell schematic (gain deck at tt and 1.2 V
+       with a 10 ps step, recorded with project commit 7b0b172), 4.7 times
+       the 6.2 ms/ns of the transconductor schematic without LO (Run time
+       of the benches, section 1.3). The extracted quad is not drawn yet, and the row
        todo:cell:mixer_switch holds that measurement.
    * - R15 The settling check could not pass and did not bound drift
      - The means over two consecutive half-periods differ by up to 0.38 V
@@ -337,7 +339,7 @@ serious first, and R10 to R22 follow them in the order of their reading.
        1 mV limit just inside and just past it. The settling times (20 ns
        for the gain, Monte Carlo and isolation benches, 25 ns for P1dB)
        are the shortest of a 5 ns grid that passed at every point and
-       sample (Run time of the benches, section 6).
+       sample (Run time of the benches, section 5).
    * - R16 The fault line counted a transient for an LVS fault and left the
        catching row open
      - rf_short_layout is caught by LVS and runs no transient, while
@@ -389,10 +391,12 @@ serious first, and R10 to R22 follow them in the order of their reading.
      - The sizer judges the fingers of mixer_gm at 120 or fewer and the
        gate-resistance noise at 0.5 nV/rtHz or less, both tested just
        inside and just past the bound. The sized mixer_gm has 58 fingers of
-       20 um, passes DRC, LVS and PEX in the whole sign-off run, and its
-       extracted device count and cost per ns are in the note Run time of
-       the benches, section 7, and the 2-core CI time of the landing in its
-       section 5.
+       20 um and passes DRC, LVS and PEX in the whole sign-off run. Its
+       extraction on the tree of project commit 0561e1d held 58 MOS
+       instances, 340 wire resistors and 117 capacitors, and with the rest
+       of the mixer at schematic level it cost 73.4 ms/ns in the gain deck
+       at tt and 1.2 V with a 20 ps step and KLU (recorded with project
+       commit 567e0e3). The 2-core CI of 0561e1d took 712.6 s.
    * - R19 The 1.0 V gain guard had no extraction allowance
      - A design at the 7 dB median guard at tt and 1.0 V keeps about
        5.3 dB after the 1.7 dB that the extracted transconductor alone
@@ -432,9 +436,9 @@ serious first, and R10 to R22 follow them in the order of their reading.
        at its own corners, and section 4.2 asks for 3.55 (11 dB) while the
        allowance is 3 dB.
      - The sizer holds the gain at 8 dB plus the 3 dB allowance, 11 dB,
-       tested just inside and just past. The run-time note gives the step
-       and solver of every figure of the redrawn mixer_gm (section 7). The
-       shift tests of levers 1 and 3 come with the top cell.
+       tested just inside and just past. The cost of the redrawn mixer_gm
+       in R18 names its step and solver, and the shift tests of levers 1
+       and 3 are given in the note Run time of the benches, section 4.
    * - R22 Rounding does not make the search the same on every host
      - TPE follows the exact order of its objective values. On a host with
        AVX-512 the sizer gave trial 570 where the committed sizing held
@@ -481,8 +485,8 @@ the pending rows that each item closes.
      - Pending rows
    * - Transconductor cell
      - The transconductor cell mixer_gm, its noise bench with 1 nF coupling
-       (ccoup), the coupling test, the cost per simulated ns in the
-       run-time note and the sign-off run time printed by CI.
+       (ccoup), the coupling test, the cost per simulated ns in the note
+       Run time of the benches and the sign-off run time printed by CI.
      - R2, R5, R7
      - mixer:spec:gm_noise, todo:cell:mixer_gm (both closed)
    * - Device-table and equations issue

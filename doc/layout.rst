@@ -5,8 +5,8 @@ Layout of the mixer cells
 The cells are drawn by the layout generator in layout/, which runs under
 ``klayout -zz`` and reads design/mixer.json (``make layout``, one GDS a cell
 in build/gds/). The transconductor mixer_gm is drawn with its guard rings
-without the router, and its extraction is given in the note Run time of
-the benches, section 7. This note covers the placement and the router, the
+without the router, and the extraction of the top cell that holds it is
+given in the note Run time of the benches, section 1.2. This note covers the placement and the router, the
 switch quad mixer_switch and the load pair mixer_load that are drawn with
 them, and the top cell mixer that places and wires all of them. Each cell
 has a module of its own (layout/mixer_gm.py, layout/mixer_switch.py,
@@ -218,19 +218,14 @@ from the tab, and keeps a head without a tab blocked, and
 tests/test_layout.py draws the load at 6.625 um and 7.185 um beside the
 other lengths.
 
-The if_p trunk is longer than that of if_n, and the extraction of the
-earlier sizing, with segments of 6.775 um, gave
-5.34 fF on if_p against 3.33 fF on if_n, a difference of 0.4% of the
-0.5 pF IF load of each pin (the note Run time of the benches, section 9).
-
 
 5 Sign-off
 ==========
 
 In the whole sign-off run of CI (``signoff run signoff/mixer.toml``),
-mixer_switch and mixer_load pass DRC, LVS and PEX beside mixer_gm. The
-extraction of both cells and the cost of the gain deck with the extracted
-switch quad are given in the note Run time of the benches, section 9.
+mixer_switch and mixer_load pass DRC, LVS and PEX beside mixer_gm. Their
+extraction within the top cell is given in the note Run time of the
+benches, section 1.2.
 tests/test_layout.py builds both cells from design/mixer.json and checks
 that every port is labelled once on its metal, that the twelve MOS and six
 rppd instances are placed, and that the same design gives the same GDS.
@@ -355,7 +350,7 @@ specification. The fault rf_short_layout (tests/faults/rf_short_layout.patch)
 draws Metal2 over the feedback resistor of the inverter on rf_p, from head
 to head, and the lvs check fails on it. The extracted figures and their
 cost are given in the notes First schematic results of the mixer,
-section 5, and Run time of the benches, section 11.
+section 5, and Run time of the benches, section 1.2.
 
 
 7 Own layout checks

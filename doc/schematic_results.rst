@@ -229,7 +229,7 @@ The present design (design/mixer.json, trial 546 of the sizer) is laid out
 in all four cells (note Layout of the mixer cells, section 6), so every
 binding row is now judged on the RC-extracted top cell. The benches run at
 a 20 ps step with the KLU solver (note Run time of the benches, section
-10), and the noise bench loads the transconductor with the rest of the top
+4), and the noise bench loads the transconductor with the rest of the top
 cell. The extracted figures come from the whole
 ``signoff run signoff/mixer.toml`` of the working tree that became the
 commit which adds this section, which ended with SIGNOFF PASS. The

@@ -448,7 +448,7 @@ The three are compared in the following table from their reports
 The simulated figures of trial 546 (the gains and the drain room) are
 those of the search record made again with the benches at a 20 ps step
 with KLU and the trapezoid Fourier sum (note Run time of the benches,
-section 10), and those of trials 573 and 570 were simulated at 10 ps with
+section 4), and those of trials 573 and 570 were simulated at 10 ps with
 the earlier sum, which read the gain about 0.03 dB higher. None of the
 three misses a judgement that another meets. The whole
 sign-off run of this landing (``signoff run signoff/mixer.toml``) read the

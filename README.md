@@ -4,7 +4,7 @@ alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4
 
 ## 1 Status
 
-The full mixer is built and laid out: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json, the report design/sizing.md and its search record design/sizing_trials.csv from spec/mixer.toml, with RF from the RF study. `make check-size` replays that record on the host, holds each recomputed figure within a measured tolerance of the committed one and requires the same design and report byte for byte (note Sizer of the mixer, section 4). No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 1.94 GHz. The netlists in cells/ are generated from the sizing file. mixer_gm is laid out at the sizer's 20 um fingers, the switch quad and the load pair are laid out in common centroid with their dummies, and the top cell places them with the capacitors, the resistors and the replica, every net wired by the project's own grid router, with the RF path drawn as two mirrored halves (note Layout of the mixer cells). All four cells pass DRC, LVS and PEX in `signoff run signoff/mixer.toml`, and every binding row is met on the RC-extracted top cell at all nine corner points and in its Monte Carlo samples (note First schematic results of the mixer, section 5). The benches run at a 20 ps step with the KLU solver, after both were measured against 10 ps and the default solver (note Run time of the benches, section 10). `make check-layout` checks from each GDS that every guard ring is closed around what it guards and that the switch quad and the load pair are in common centroid, and measures LU.b and the space beside wide metal (note Layout of the mixer cells, section 7). The faults nmos_w_quarter, rf_short_layout, doubled_gm_prediction, guard_ring_removed and centroid_broken are listed and caught.
+The full mixer is built and laid out: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json, the report design/sizing.md and its search record design/sizing_trials.csv from spec/mixer.toml, with RF from the RF study. `make check-size` replays that record on the host, holds each recomputed figure within a measured tolerance of the committed one and requires the same design and report byte for byte (note Sizer of the mixer, section 4). No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 1.94 GHz. The netlists in cells/ are generated from the sizing file. mixer_gm is laid out at the sizer's 20 um fingers, the switch quad and the load pair are laid out in common centroid with their dummies, and the top cell places them with the capacitors, the resistors and the replica, every net wired by the project's own grid router, with the RF path drawn as two mirrored halves (note Layout of the mixer cells). All four cells pass DRC, LVS and PEX in `signoff run signoff/mixer.toml`, and every binding row is met on the RC-extracted top cell at all nine corner points and in its Monte Carlo samples (note First schematic results of the mixer, section 5). The benches run at a 20 ps step with the KLU solver, after both were measured against 10 ps and the default solver (note Run time of the benches, section 4). `make check-layout` checks from each GDS that every guard ring is closed around what it guards and that the switch quad and the load pair are in common centroid, and measures LU.b and the space beside wide metal (note Layout of the mixer cells, section 7). The faults nmos_w_quarter, rf_short_layout, doubled_gm_prediction, guard_ring_removed and centroid_broken are listed and caught.
 
 The RF study (`alymixsizer study`) chose RF = 1.50 kohm from a sweep of 100 ohm to 3 kohm, trading the isolation in the 40 mismatch samples of the isolation row against the noise at ss and 1.08 V. `make check-prediction` holds the gain predicted from the tables and the current division against the gain simulated on the schematic at tt and 1.2 V within 1.5 dB, and the doubled-gm fault is caught by it. Both are described in the note RF study and the gain prediction.
 
@@ -19,7 +19,7 @@ make
 make test
 ```
 
-On a fresh clone of commit 819ae3a with an empty HOME on an 8-core machine, the whole CI (.ci/run, which runs `make test`, the replay of the sizing, the prediction check, `make check-layout` and the sign-off run) took 17 min 23 s held to 6 cores and 33 min 28 s held to 2 cores, both ending with SIGNOFF PASS. The sign-off run took 515 s and 1433 s of those, and `make test` 382 s and 405 s. On commit bb2689b, before the top cell was laid out, `make` took 4 min 7 s with all 8 cores and 9 min 14 s held to 2 cores (note Run time of the benches, section 5).
+On a fresh clone of commit 819ae3a with an empty HOME on an 8-core machine, the whole CI (.ci/run, which runs `make test`, the replay of the sizing, the prediction check, `make check-layout` and the sign-off run) took 17 min 23 s held to 6 cores and 33 min 28 s held to 2 cores, both ending with SIGNOFF PASS (note Run time of the benches, section 3). The sign-off run took 515 s and 1433 s of those, and `make test` 382 s and 405 s. On commit bb2689b, before the top cell was laid out, `make` took 4 min 7 s with all 8 cores and 9 min 14 s held to 2 cores.
 
 Where the re-sizing check fails, `make` stops there with the trial and the figure that differ, or with the diff of the two files, and neither the netlists nor the sign-off run. design/ is left as it was. `make size` then searches afresh from the spec and overwrites design/mixer.json, design/sizing.md and design/sizing_trials.csv, which are committed together with the netlists that `make netlist` writes from them.
 
@@ -49,17 +49,17 @@ The stages below each write their output under build/, except the committed netl
 | `make size` (`alymixsizer size spec/mixer.toml`) | design/mixer.json, design/sizing.md and design/sizing_trials.csv, and build/sizing/; a fresh search, about 3 min on 2 cores |
 | `make check-size` (`alymixsizer size spec/mixer.toml --replay design/sizing_trials.csv`) | build/sizing/out/, and fails when a suggestion or a recomputed figure departs from the record, or when the design, report or record written differs from the committed one; CI runs it |
 | `make tolerance` (`alymixsizer tolerance spec/mixer.toml`) | build/tolerance/, and prints the largest deviation of each figure of the replay with the tables and ngspice's printed values perturbed (note Sizer of the mixer, section 4); not run by CI |
-| `make samplers` (`alymixsizer samplers spec/mixer.toml`) | nothing; prints the trials to the first feasible design for TPE and random sampling (Run time of the benches) |
+| `make samplers` (`alymixsizer samplers spec/mixer.toml`) | nothing; prints the trials to the first feasible design for TPE and random sampling (Run time of the benches, section 6) |
 | `make netlist` (`alymixsizer netlist`) | cells/*.spice from design/mixer.json |
 | `make layout` | build/gds/*.gds |
 | `make check-layout` | build/check/structure.json and build/check/rules.json, from the GDS of every cell: guard rings, common centroid, LU.b and the space beside wide metal; CI runs it |
-| `alymixsizer runtime CELL ...` | build/runtime/, and prints the transient cost per simulated ns (Run time of the benches) |
+| `alymixsizer runtime CELL ...` | build/runtime/, and prints the transient cost per simulated ns (Run time of the benches, section 1.3) |
 | `make study` (`alymixsizer study`) | build/study/, and design/rf_study.md, rf_study.json and rf_study.png, the RF trade study; about 7 min on 8 cores, not run by CI |
 | `make check-prediction` | build/check/prediction.json (`alymixsizer predict`), then judges it (`alymixsizer check-prediction`): predicted against simulated gain within 1.5 dB |
 | `make signoff` | build/signoff/mixer/report.json and build/signoff/mixer/spec/table.md |
 | `make test` | builds the tables, netlists and layouts and runs the tests in tests/ |
-| `make bench-tables` | build/bench/, and prints the table build time and the lookup rate (Run time of the benches) |
-| `python3 -m alymixsizer.measure settle if FOLDER...` | nothing; prints the worst settling drift of the waveforms of a sign-off run for settling times of 10 ns to 25 ns, from records that run at least 25 ns plus their window (Run time of the benches, section 6) |
+| `make bench-tables` | build/bench/, and prints the table build time and the lookup rate (Run time of the benches, section 7) |
+| `python3 -m alymixsizer.measure settle if FOLDER...` | nothing; prints the worst settling drift of the waveforms of a sign-off run for settling times of 10 ns to 25 ns, from records that run at least 25 ns plus their window (Run time of the benches, section 5) |
 
 Two commands read the tables and the equations without writing anything. The first prints the feedback resistor RF for each wanted input impedance, and the second prints the device figures at a gm/ID. Values take SPICE suffixes, and a bad argument gives a one-line error and exit code 2.
 
