@@ -261,10 +261,6 @@ current row applies at 1.2 V only.
    :header-rows: 1
    :widths: 9 9 16 16 14 18 18
 
-The P1dB, the isolation without mismatch and the transconductor noise are
-listed in the following table. No point shows gain expansion on the P1dB
-grid, on the schematic or after extraction.
-
    * - Corner
      - VDD (V)
      - Gain, schematic (dB)
@@ -342,8 +338,9 @@ at 1.32 V, and 3.2% to 3.8% off the supply current. The loss at ss and
 the schematic top cell lost at the same point on the earlier sizing
 (architecture section 4.3), so the top-cell wiring adds about 0.5 dB. The
 P1dB rises by 1.25 dB to 1.75 dB, because less RF current reaches the
-switch pairs. The noise rises by 0.082 nV/rtHz to 0.097 nV/rtHz, 4.6% to
-7.8%, with the resistance and capacitance of the extracted wiring. The
+switch pairs. No point shows gain expansion on the P1dB grid, on the
+schematic or after extraction. The noise rises by 0.082 nV/rtHz to
+0.097 nV/rtHz, 4.6% to 7.8%, with the resistance and capacitance of the extracted wiring. The
 contributions of single nets to it were not taken apart. Without mismatch the
 extracted isolation reads 67.7 dB to 68.9 dB, well under the 103 dB to
 115 dB of the matched schematic, which sits at its numerical floor (design
