@@ -102,10 +102,10 @@ serious first, and R10 to R22 follow them in the order of their reading.
        the first of the three attempts (note Sizer of the mixer, section
        5). The fallback design closes current and noise with margin and
        leaves the fT rule unmet at 1.94 GHz. Row supply_current reads
-       2.78 mA at ff and 1.2 V on the schematic, and row gm_noise reads
+       2.78 mA at ff and 1.2 V on the schematic, and row gm_noise read
        1.86 nV/rtHz at ss and 1.08 V on the RC-extracted mixer_gm in the
-       whole sign-off run of the re-sizing on the replay's host (note
-       Sizer of the mixer, section 5). The PMOS current-source
+       whole sign-off run of the re-sizing to trial 546 (project commit
+       899c52d). The PMOS current-source
        feed is not built and stays for the second attempt.
    * - R3 The gain prediction leaves out the output capacitance
      - The plan divided the RF current between ROUT, RB, Cp and the switch

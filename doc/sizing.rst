@@ -158,7 +158,7 @@ points are those of spec/mixer.toml.
      - at least the IF peak
    * - Fingers of mixer_gm
      - the drawn cell
-     - at most 120, half of the 5 um cell's 240 extracted instances
+     - at most 120 (design review R18)
 
 The margin of a judgement is relative to its limit, and a gain margin is
 taken as a voltage ratio. A trial scores the least margin of all its
@@ -200,8 +200,7 @@ following table.
    * - Arriving RF current
      - an AC analysis of the mixer with a probe between the common sources
        and the switches of one pair, at tt and 1.2 V
-       (tests/test_sizing.py); on the design of the sizer's first landing
-       the model read 302 uA against 292 uA, and the test allows 15%
+       (tests/test_sizing.py), within 15%
    * - LO factor
      - a square-wave steering at a constant conductance gives 1 within 0.2%
    * - Gate resistance, EMF, drain room
@@ -217,12 +216,11 @@ simulated gain at ss and 1.08 V and 1.11 dB above it at tt and 1.0 V
 verification judges the simulated gain.
 
 The prediction check (note RF study and the gain prediction, section 3)
-uses the same gain model. With the LO factor, ``make check-prediction`` on
-the present design printed a bare gain of 22.10 dB, a division of
--5.13 dB, an LO steering of -0.88 dB, a divided prediction of 16.09 dB and
-a simulated gain of 15.14 dB, 0.95 dB apart. Without the LO factor the
-prediction on the design of the sizer's first landing lay 1.75 dB above
-the simulation and the check failed.
+uses the same gain model. With the whole sign-off run of project commit
+6780cf3 in build/signoff/, ``make check-prediction`` on the present design
+printed a bare gain of 22.10 dB, a division of -5.13 dB, an LO steering of
+-0.88 dB and a divided prediction of 16.09 dB, against 15.11 dB simulated
+on the schematic at tt and 1.2 V, 0.98 dB apart.
 
 
 4 Reproducibility
@@ -240,17 +238,15 @@ The design still depends on the host. TPE follows the exact order of its
 objective values, and the last bits of what ngspice and the compiled PSP
 models return differ between CPUs. A table value that lands one count
 apart in its ninth printed digit moves a trial's figures by about 1e-9,
-and from the first trial whose order changes the two searches part. The
-earlier sizing (trial 573, NMOS 440 um in 22 fingers at L 0.265 um) came
-from another host, and on this machine the same spec, code and packages
-give trial 570 (NMOS 520 um in 26 fingers at L 0.25 um) in every repeat,
-as on an Intel host with AVX-512 (design review R22).
+and from the first trial whose order changes the two searches part
+(design review R22).
 
 The sampler itself depends on the host as well. TPE computes its
-suggestions with numpy, whose SIMD kernels are picked by the CPU. A replay
-of a record of trial 570 with numpy's AVX-512 kernels switched off
-(``NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL"``) stopped at trial 10,
-where the sampler suggested a PMOS width of 265.3282509341522 um against
+suggestions with numpy, whose SIMD kernels are picked by the CPU. The
+record of trial 570, which this machine sized with numpy's own choice of
+kernels, was replayed with numpy's AVX-512 kernels switched off
+(``NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL"``). The replay stopped at
+trial 10, where the sampler suggested a PMOS width of 265.3282509341522 um against
 265.32825093415244 um in the record. The package therefore switches off
 every numpy kernel level above the baseline X86_V2 before numpy loads
 (alymixsizer/__init__.py), so that the sampler runs the same kernels on
@@ -382,84 +378,64 @@ scale.
 No trial of the first search met every judgement. Its best trial missed
 by 23.6% at worst, with the supply current, the gate-resistance noise,
 the gain at both points, the fT and the switch pair current all short
-(design/sizing.md section 1). A probe run during the sizer's first
-landing, with an earlier form of the trial model, 1000 trials and neither
-the drain-room nor the finger judgement, came no closer than 1.7% short
-on the current, the noise and the fT together. This is the first of the
-three recorded attempts of the specification to close the current and
-noise rows together with fT of at least twice f_rf at ss (design review
-R2), made with the Rdd feed.
+(design/sizing.md section 1). The second search then held the fallback
+margin of 5% on every other judgement and raised the fT as far as it
+would go.
 
 The committed design is trial 546 of the second search, sized on the
 machine of section 4 with numpy held to its baseline kernels. It closes
 every other judgement on the schematic, with the supply current at
-2.78 mA (7.3% margin) and the noise at 1.79 nV/rtHz, and its fT is
-1.94 GHz against 4.88 GHz. The design that it replaces, trial 573 of the
-earlier host, closed the same judgements, and so does trial 570 of this
-machine with numpy's own choice of kernels, which was never committed.
-The three are compared in the following table from their reports
+2.78 mA (7.3% margin) and the noise at 1.79 nV/rtHz. The search with the
+Rdd feed (trial 546 of the committed record, fT unmet at 1.94 GHz against
+4.88 GHz) is the first of the specification's three recorded attempts to
+close the supply current and noise rows together with fT of at least
+twice f_rf at ss (design review R2). The verified figures of trial 546 at the worst corner
+point of each judgement are listed in the following table
 (design/sizing.md section 3).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 40 30 30
 
    * - Judgement, worst corner point
-     - Trial 573, replaced
-     - Trial 570, not committed
-     - Trial 546, committed
+     - Figure
+     - Margin
    * - Supply current, ff 1.2 V
-     - 2.789 mA, +7.0%
-     - 2.823 mA, +5.9%
-     - 2.781 mA, +7.3%
+     - 2.781 mA
+     - +7.3%
    * - Transconductor noise, ss 1.08 V
-     - 1.743 nV/rtHz, +12.9%
-     - 1.725 nV/rtHz, +13.7%
-     - 1.788 nV/rtHz, +10.6%
+     - 1.788 nV/rtHz
+     - +10.6%
    * - Gate-resistance noise, ss 1.08 V
-     - 0.464 nV/rtHz, +7.2%
-     - 0.471 nV/rtHz, +5.7%
-     - 0.471 nV/rtHz, +5.9%
+     - 0.471 nV/rtHz
+     - +5.9%
    * - Conversion gain, ss 1.08 V
-     - 11.65 dB, +7.8%
-     - 11.53 dB, +6.3%
-     - 11.88 dB, +10.7%
+     - 11.88 dB
+     - +10.7%
    * - Median gain at 1.0 V, tt
-     - 11.19 dB, +14.7%
-     - 11.11 dB, +13.7%
-     - 11.43 dB, +17.9%
+     - 11.43 dB
+     - +17.9%
    * - fT, ss 1.08 V (unmet)
-     - 1.93 GHz, -60.5%
-     - 2.02 GHz, -58.5%
-     - 1.94 GHz, -60.3%
+     - 1.94 GHz
+     - -60.3%
    * - Switch pair ratio, ss 1.32 V
-     - 0.778, +3.7%
-     - 0.796, +6.1%
-     - 0.845, +12.6%
+     - 0.845
+     - +12.6%
    * - Drain room ratio, ff 1.08 V
-     - 1.733, +73.3%
-     - 1.724, +72.4%
-     - 1.357, +35.7%
+     - 1.357
+     - +35.7%
    * - Fingers of mixer_gm
-     - 58, +51.7%
-     - 66, +45.0%
-     - 58, +51.7%
+     - 58
+     - +51.7%
 
-The simulated figures of trial 546 (the gains and the drain room) are
-those of the search record made again with the benches at a 20 ps step
-with KLU and the trapezoid Fourier sum (note Run time of the benches,
-section 4), and those of trials 573 and 570 were simulated at 10 ps with
-the earlier sum, which read the gain about 0.03 dB higher. None of the
-three misses a judgement that another meets. The whole
-sign-off run of this landing (``signoff run signoff/mixer.toml``) read the
-noise of the RC-extracted mixer_gm at 1.86 nV/rtHz at ss and 1.08 V, the
-worst of the nine points, and ``make check-prediction`` put the divided
-prediction of 16.09 dB 0.95 dB above the simulated 15.14 dB at tt and
-1.2 V. In the same run the faults check caught nmos_w_quarter, whose patch
-now draws 115 um in place of 460 um, by row gm_noise at 2.58 nV/rtHz at ss
-and 1.08 V, with six of the nine points over the row.
+The simulated figures (the gains and the drain room) are those of the
+search record made with the benches at a 20 ps step with KLU and the
+trapezoid Fourier sum (note Run time of the benches, section 4). The
+figures of the design after extraction, from the whole sign-off run, and
+the fault nmos_w_quarter caught by row gm_noise are given in the note
+First schematic results of the mixer, section 5.
 
-The PMOS current-source feed of architecture section 4.1 is not built, so
-the spec's feed list holds rdd alone. It is the lever left for the second
-attempt, because it narrows the current spread between ff at 1.2 V and ss
-at 1.08 V, which sets the trade of current, noise and fT.
+The PMOS current-source feed of architecture section 4.1 is not built
+yet, so the spec's feed list holds rdd alone. It is the lever left for the
+second attempt, because it narrows the current spread between ff at 1.2 V
+and ss at 1.08 V, which sets the trade of current, noise and fT.
