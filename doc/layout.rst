@@ -185,8 +185,8 @@ table, each labelled on its metal outside the ring.
      - Metal2
      - bottom side of the substrate ring
 
-The cell is 21.46 um by 34.12 um, and the whole sign-off run of the
-re-sizing of the note Sizer of the mixer, section 5, reports 732.22 um2.
+The cell is 21.46 um by 34.12 um, and the whole sign-off run of project
+commit 899c52d, which sized the mixer to trial 546, reports 732.22 um2.
 
 
 4 Load pair
@@ -212,7 +212,7 @@ The lower heads sit on a grid row. Where no row crosses an upper head, as
 at 7.185 um, the head takes a Metal1 tab up to the next row, 0.165 um
 above it, and the supply stub is anchored on the tab. The router's map of
 free nodes passes over a shape that lies inside more metal of its own net,
-so the head under the tab no longer blocks that anchor as a notch.
+so the head under the tab does not block that anchor as a notch.
 tests/test_router.py draws a head and its tab in both orders and routes
 from the tab, and keeps a head without a tab blocked, and
 tests/test_layout.py draws the load at 6.625 um and 7.185 um beside the
@@ -234,17 +234,20 @@ the load with segments of 4.27 um, 6.625 um, 7.185 um, 8 um and 12.35 um,
 and those layouts are checked only by the router's own rules, not by the
 kit's DRC.
 
-The re-sizing of the note Sizer of the mixer, section 5, gave mixer_gm a
-PMOS of 6 fingers, whose gate bar is short enough that a gate line crosses
-its end over 0.54 um only, and the Metal2 pad under that crossing fell to
-0.108 um2 against the least area of 0.144 um2 (M2.d), which the kit's DRC
-reported. Such a pad now grows along the bar to the least area, with its
-Via1 and Via2 cuts kept where the line and the bar meet.
+The PMOS of mixer_gm has 6 fingers, and its gate bar is short enough that
+a gate line crosses its end over 0.54 um only. The Metal2 pad under such a
+crossing grows along the bar to the least area of 0.144 um2 (M2.d), with
+its Via1 and Via2 cuts kept where the line and the bar meet.
 tests/test_layout.py checks the least Metal2 area of mixer_gm with PMOS
-rows of 6, 7 and 20 fingers by its own measurement on the GDS. A design file
-with an odd switch finger count (tests/cases/design_odd_switch_fingers.json)
-stops the layout with the key switch.nmos.ng named. The guard-ring and
-common-centroid checks on the GDS itself are described in section 7.
+rows of 6, 7 and 20 fingers by its own measurement on the GDS.
+
+The design file reader (alymixsizer/design.py) refuses a MOS length and an
+rppd length off the 5 nm grid, so that such a length stops the build before
+the layout is drawn, where the kit's DRC would find it only afterwards. A
+design file with an odd switch finger count
+(tests/cases/design_odd_switch_fingers.json) stops the layout with the key
+switch.nmos.ng named. The guard-ring and common-centroid checks on the GDS
+itself are described in section 7.
 
 
 6 Top cell
@@ -465,22 +468,21 @@ The LU.b figure of mixer_gm agrees with a hand calculation from the
 floorplan: the N+ nearest the axis lies 0.30 um from it, and the inner edge
 of the substrate ring lies 9.12 um from the axis, which leaves 8.82 um.
 
-The first run of the rules script, on the mixer_gm drawn at project commit
-3005752, found six places where the Metal2 source and drain straps of a row
-face each other at 0.21 um over 3.06 um to 6.92 um, both straps being wider
-than 0.39 um. The straps are now drawn 0.24 um apart. The kit's DRC deck as
-the sign-off runs it had passed them. Its Mn.e rule, run alone with no_feol
-on two small layouts, reports 0.21 um between a 2 um line and a 0.2 um
-line, but nothing between two 2 um lines, and the straps are of the second
-kind. The whole sign-off run in the fresh-clone CI of 819ae3a, with the
-straps 0.24 um apart, met every binding row and gave a worst gain of 9.047
+The Metal2 source and drain straps of a row of mixer_gm are both wider
+than 0.39 um and face each other over more than 1 um, so they are drawn
+0.24 um apart (Mn.e). The kit's DRC deck as the sign-off runs it does not
+report a narrower space between two such lines, and the rules script
+measures it. The deck's Mn.e rule, run alone with no_feol on two small
+layouts, reports 0.21 um between a 2 um line and a 0.2 um line, but
+nothing between two 2 um lines. The whole sign-off run in the fresh-clone
+CI of 819ae3a met every binding row and gave a worst gain of 9.047
 dB at ss and 1.08 V and a worst isolation under mismatch of 62.303 dB. The
 other worst figures equal those of the note First schematic results of the
 mixer, section 5, to the digits given there.
 
 The faults guard_ring_removed and centroid_broken are run by the sign-off
 with the command ``make check-layout``, and that CI caught both, with the
-three earlier faults. The first patch
+other three faults. The first patch
 (tests/faults/guard_ring_removed.patch) draws the substrate ring of
 mixer_switch into a scratch cell that is deleted, and the check prints
 that the 28 NMOS fingers lie in no closed substrate ring. The LU.b
@@ -510,3 +512,32 @@ closure is not checked. Nets are told apart by their label names, so two
 unconnected pieces with one label count as one net. LU.b counts a tie only
 when it holds a contact and takes only Manhattan ties.
 
+
+8 Known misses
+==============
+
+A random draw of design mutations at review left two survivors, each a
+change of the design that moved no judged figure. They are listed in the
+following table with what would catch them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 42 32
+
+   * - Mutation
+     - Effect
+     - What would catch it
+   * - Cdec, the local-supply decoupling capacitor of the transconductor
+       (gm.cdec of design/mixer.json), four times as wide
+     - No judged figure changed. The area of mixer_gm rose from 2450 um2
+       to 9517 um2, which only the stretch row active_area of the top cell
+       (at most 20000 um2) will see. No binding row sees it.
+     - A bound on the cell area in the project's own layout check, or the
+       stretch area row once it is judged
+   * - One Via2 block of the drain line of a switch column of
+       mixer_switch left out
+     - Nothing changed, because the other stitch vias of the strap carry
+       the current.
+     - A count of the stitch vias per drain column in the own structure
+       check, which is not built, or a current-density and electromigration
+       check, which is not in the flow
