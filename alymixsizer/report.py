@@ -153,10 +153,8 @@ def _result(outcome):
         "",
     ] + _model_margins(first) + [
         "",
-        "This is the first of the specification's three recorded attempts to close the supply current and "
-        "noise rows together with an fT of at least twice f_rf at ss (design review R2), made with the Rdd "
-        f"feed. A second search of {search_spec['trials']} trials then held a margin of {margin * 100:g}% on "
-        "every other judgement and raised the fT as far as it would go.",
+        f"A second search of {search_spec['trials']} trials then held a margin of {margin * 100:g}% on every "
+        "judgement but the fT of the transconductor and raised the fT as far as it would go.",
     ]
     if entry is not None:
         lines[-1] += (f" Its trial {entry.number} is the design below, which closes every other judgement in "

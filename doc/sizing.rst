@@ -6,11 +6,45 @@ The sizer sizes the whole mixer from the spec file spec/mixer.toml, the
 device tables and the equations, and proves the result on the schematic in
 ngspice. ``alymixsizer size spec/mixer.toml`` (``make size``) writes
 design/mixer.json, its report design/sizing.md and its search record
-design/sizing_trials.csv. The code is in alymixsizer/sizing.py, the record
-in alymixsizer/record.py, and the spec file is read by
-alymixsizer/spec.py.
-The report holds the figures of the present design, and this note
-describes how they are made.
+design/sizing_trials.csv. The report holds the figures of the present
+design, and this note describes how they are made.
+
+The sizer is split into modules along its stages, as listed in the
+following table. Each module imports only those above it in the table, and
+the gain prediction (alymixsizer/predict.py) reads the operating point and
+the schematic runs from the same modules as the sizer, so that neither
+imports the other. tests/test_imports.py walks the imports of every module
+and fails on a cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Module
+     - Job
+   * - alymixsizer/spec.py
+     - reads and checks the spec file
+   * - alymixsizer/record.py
+     - the search record as CSV, and the audit of a replay
+   * - alymixsizer/operating.py
+     - inverter and switch bias from the tables, the LO factor, the gain at
+       an operating point and the figures of one corner point
+   * - alymixsizer/schematic.py
+     - operating point and gain runs of the mixer schematic in ngspice
+   * - alymixsizer/candidate.py
+     - the sizing file of one point of the search space
+   * - alymixsizer/judgement.py
+     - the judgement of a design against the spec, its worst corner
+       points and margins
+   * - alymixsizer/search.py
+     - the optuna search, the scores of its trials and the columns of the
+       search record
+   * - alymixsizer/verification.py
+     - the replica bias and the schematic figures of a candidate
+   * - alymixsizer/report.py
+     - the report design/sizing.md
+   * - alymixsizer/sizing.py
+     - the sizing run, its replay and the written files
 
 
 1 Flow

@@ -18,7 +18,7 @@ No trial of the search met every judgement on the tables. The best, trial 209, m
 | switch drain room over the IF peak | ff 1.08 V | 2.810 | +181.0% |
 | fingers of the transconductor | layout | 52 | +56.7% |
 
-This is the first of the specification's three recorded attempts to close the supply current and noise rows together with an fT of at least twice f_rf at ss (design review R2), made with the Rdd feed. A second search of 300 trials then held a margin of 5% on every other judgement and raised the fT as far as it would go. Its trial 546 is the design below, which closes every other judgement in the schematic verification, and its fT judgement stays unmet.
+A second search of 300 trials then held a margin of 5% on every judgement but the fT of the transconductor and raised the fT as far as it would go. Its trial 546 is the design below, which closes every other judgement in the schematic verification, and its fT judgement stays unmet.
 
 ## 2 Design
 
