@@ -185,27 +185,20 @@ def test_switch_unit_finger_at_and_under_minimum(tmp_path, width, good):
         assert not (tmp_path / "cells").exists()
 
 
-@pytest.mark.parametrize("key", ["gm.pmos.l_um", "switch.nmos.l_um", "mixer.nrep.l_um"])
-@pytest.mark.parametrize("length, good", [(0.135, True), (0.1325, False)])
-def test_length_on_and_off_the_5_nm_grid(tmp_path, key, length, good):
-    path = variant(tmp_path, key, length)
-    if good:
-        section, device, field = key.split(".")
-        assert design.load(path)[section][device][field] == length
-    else:
-        with pytest.raises(design.DesignError, match=rf"key {key}: 0.1325 um is off the 5 nm grid"):
-            design.load(path)
+GRID_CASES = [(key, 0.135, 0.1325) for key in ("gm.pmos.l_um", "switch.nmos.l_um", "mixer.nrep.l_um")]
+GRID_CASES += [(key, 5.565, 5.566) for key in ("gm.rf.l_um", "load.rl.l_um", "mixer.rb.w_um", "mixer.cc.l_um",
+                                                "gm.cdec.w_um")]
 
 
-@pytest.mark.parametrize("key", ["gm.rf.l_um", "load.rl.l_um", "mixer.rb.w_um", "mixer.cc.l_um", "gm.cdec.w_um"])
-@pytest.mark.parametrize("value, good", [(5.565, True), (5.566, False)])
-def test_passive_side_on_and_off_the_5_nm_grid(tmp_path, key, value, good):
-    path = variant(tmp_path, key, value)
+@pytest.mark.parametrize("key, on_grid, off_grid", GRID_CASES)
+@pytest.mark.parametrize("good", [True, False])
+def test_drawn_size_on_and_off_the_5_nm_grid(tmp_path, key, on_grid, off_grid, good):
+    path = variant(tmp_path, key, on_grid if good else off_grid)
     if good:
         section, device, field = key.split(".")
-        assert design.load(path)[section][device][field] == value
+        assert design.load(path)[section][device][field] == on_grid
     else:
-        with pytest.raises(design.DesignError, match=rf"key {key}: 5.566 um is off the 5 nm grid"):
+        with pytest.raises(design.DesignError, match=rf"key {key}: {off_grid} um is off the 5 nm grid"):
             design.load(path)
 
 
