@@ -1,10 +1,12 @@
 # ==============================================================================
-# draw.py    Layers, rectangles, cut arrays and labels
+# draw.py    Canvas, rectangles, cut arrays and labels
 # ==============================================================================
 
 import math
 
 import pya
+
+from .kit import CUTS, GRID, LABEL_PURPOSE, LAYERS
 
 
 class LayoutError(Exception):
@@ -12,44 +14,8 @@ class LayoutError(Exception):
 
 
 # ------------------------------------------------------------------------------
-# Kit layers and cut rules
+# Grid
 # ------------------------------------------------------------------------------
-
-GRID = 0.005
-
-LAYERS = {
-    "Activ":     (1, 0),
-    "GatPoly":   (5, 0),
-    "Cont":      (6, 0),
-    "Metal1":    (8, 0),
-    "Metal2":    (10, 0),
-    "pSD":       (14, 0),
-    "Via1":      (19, 0),
-    "Via2":      (29, 0),
-    "Metal3":    (30, 0),
-    "NWell":     (31, 0),
-    "MIM":       (36, 0),
-    "Via3":      (49, 0),
-    "Metal4":    (50, 0),
-    "Via4":      (66, 0),
-    "Metal5":    (67, 0),
-    "TopVia1":   (125, 0),
-    "TopMetal1": (126, 0),
-}
-
-LABEL_PURPOSE = 25
-
-# Cut size, space, and the wider space of an array with more than `crowd`
-# rows and more than `crowd` columns (Cnt.b1, V1.b1, Vn.b1).
-CUTS = {
-    "Cont":    (0.16, 0.18, 0.20, 4),
-    "Via1":    (0.19, 0.22, 0.29, 3),
-    "Via2":    (0.19, 0.22, 0.29, 3),
-    "Via3":    (0.19, 0.22, 0.29, 3),
-    "Via4":    (0.19, 0.22, 0.29, 3),
-    "TopVia1": (0.42, 0.42, 0.42, 0),
-}
-
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)

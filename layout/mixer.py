@@ -6,13 +6,14 @@ import math
 
 import pya
 
-from .draw import CUTS, LABEL_PURPOSE, LAYERS, Canvas, LayoutError, box, snap
+from .draw import Canvas, LayoutError, box, snap
 from .guard import RING_WIDTH, register, substrate_ring
+from .kit import CUTS, LABEL_PURPOSE, LAYERS, STACK, VIAS
 from .mixer_gm import mixer_gm
 from .mixer_load import mixer_load
 from .mixer_switch import gate_bar, mixer_switch
 from .pcells import Capacitor, Mos, Resistor, boxes
-from .router import STACK, VIAS, Router, head_pin
+from .router import Router, head_pin
 
 ROUTED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 LOW    = ("Metal1", "Metal2", "Metal3", "Metal4")

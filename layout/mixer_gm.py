@@ -4,8 +4,9 @@
 
 import math
 
-from .draw import GRID, Canvas, LayoutError, box, overlap, snap, snap_down
+from .draw import Canvas, LayoutError, box, overlap, snap, snap_down
 from .guard import PSD_OVERHANG, RING_WIDTH, WELL_OVERHANG, substrate_ring, well_ring
+from .kit import GRID
 from .pcells import Capacitor, Mos, Resistor
 
 # ------------------------------------------------------------------------------

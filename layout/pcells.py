@@ -4,7 +4,8 @@
 
 import pya
 
-from .draw import LAYERS, LayoutError
+from .draw import LayoutError
+from .kit import LAYERS
 
 LIBRARY = "SG13_dev"
 

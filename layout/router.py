@@ -8,7 +8,8 @@ import math
 import numpy as np
 import pya
 
-from .draw import CUTS, LayoutError, box, cut_boxes
+from .draw import LayoutError, box, cut_boxes
+from .kit import CUTS, GRID, METALS, STACK, VIAS, nm, um
 
 
 class RouteError(LayoutError):
@@ -16,60 +17,15 @@ class RouteError(LayoutError):
 
 
 # ------------------------------------------------------------------------------
-# Kit rules, in um
+# Search costs and boxes in nm
 # ------------------------------------------------------------------------------
 
-class Metal:
-    def __init__(self, width, space, wide_space, wide_width, area, direction):
-        self.width = width
-        self.space = space
-        self.wide_space = wide_space
-        self.wide_width = wide_width
-        self.area = area
-        self.direction = direction
-
-    def space_beside(self, first, second):
-        """Space between lines of the given widths (M*.b, M*.e and M*.f)."""
-        if self.wide_width is None:
-            return self.space
-        if min(first, second) > HUGE_WIDTH:
-            return HUGE_SPACE
-        if max(first, second) > self.wide_width:
-            return self.wide_space
-        return self.space
-
-
-HUGE_WIDTH = 10.0
-HUGE_SPACE = 0.60
-
-# Width, space, space beside a wide line, the width above which a line is
-# wide, least area and preferred direction
-METALS = {
-    "Metal1":    Metal(0.16, 0.18, 0.22, 0.30, 0.090, "y"),
-    "Metal2":    Metal(0.20, 0.21, 0.24, 0.39, 0.144, "x"),
-    "Metal3":    Metal(0.20, 0.21, 0.24, 0.39, 0.144, "y"),
-    "Metal4":    Metal(0.20, 0.21, 0.24, 0.39, 0.144, "x"),
-    "Metal5":    Metal(0.20, 0.21, 0.24, 0.39, 0.144, "y"),
-    "TopMetal1": Metal(1.64, 1.64, 1.64, None, None, "x"),
-}
-
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-
-# Via between STACK[k] and STACK[k + 1], with the enclosure on each side
-VIAS = [("Via1", 0.05, 0.05), ("Via2", 0.05, 0.05), ("Via3", 0.05, 0.05),
-        ("Via4", 0.05, 0.05), ("TopVia1", 0.10, 0.42)]
+# Preferred direction of each metal
+DIRECTIONS = {"Metal1": "y", "Metal2": "x", "Metal3": "y", "Metal4": "x", "Metal5": "y", "TopMetal1": "x"}
 
 EXPANSIONS = 400000
 VIA_COST   = 3
 TURN_COST  = 1
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def um(value):
-    return round(value / 1000, 3)
 
 
 def gap(first, second):
@@ -173,7 +129,7 @@ class Router:
                     least = max(least, size + 2 * below)
                 if STACK[k + 1] == layer and STACK[k] in self.layers:
                     least = max(least, size + 2 * above)
-            least = max(least, math.ceil(math.sqrt(metal.area) / 0.005 - 1e-6) * 0.005)
+            least = max(least, math.ceil(math.sqrt(metal.area) / GRID - 1e-6) * GRID)
         chosen = least if width is None or layer == "TopMetal1" else width
         if chosen < least - 1e-9:
             raise RouteError(f"track width {chosen:g} um on {layer} is under the {least:g} um "
@@ -503,7 +459,7 @@ class Router:
             if expansions > EXPANSIONS:
                 break
             k, i, j = state
-            direction = METALS[self.layers[k]].direction
+            direction = DIRECTIONS[self.layers[k]]
             steps = []
             for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
                 ni, nj = i + di, j + dj

@@ -5,7 +5,8 @@
 import klayout.db as db
 import pytest
 
-from layout.draw import LAYERS, Canvas, box
+from layout.draw import Canvas, box
+from layout.kit import LAYERS
 from layout.router import Router, RouteError
 
 
