@@ -3,10 +3,10 @@
 # ==============================================================================
 
 from .draw import box, cut_boxes
+from .kit import VIA_ENDCAP
 
 RING_WIDTH     = 0.80
 CONT_MARGIN    = 0.14
-VIA_MARGIN     = 0.05
 CORNER_SPACE   = 0.13
 PSD_OVERHANG   = 0.10
 WELL_OVERHANG  = 0.31
@@ -40,7 +40,7 @@ def _tap(canvas, ring):
         canvas.box("Metal2", side)
     for area in ring.cut_areas(CORNER_SPACE):
         canvas.cuts("Cont", area, CONT_MARGIN)
-        canvas.cuts("Via1", area, VIA_MARGIN)
+        canvas.cuts("Via1", area, VIA_ENDCAP)
 
 
 # ------------------------------------------------------------------------------
@@ -73,5 +73,5 @@ def register(router, ring, net="vss"):
         router.shape(net, "Metal1", side)
         router.shape(net, "Metal2", side)
     for area in ring.cut_areas(CORNER_SPACE):
-        for cut in cut_boxes("Via1", area, VIA_MARGIN):
+        for cut in cut_boxes("Via1", area, VIA_ENDCAP):
             router.cut(net, "Via1", cut)

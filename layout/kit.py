@@ -58,6 +58,13 @@ CUTS = {
     "TopVia1": (0.42, 0.42, 0.42, 0),
 }
 
+# Metal around a cut
+VIA1_SIDE     = 0.01     # V1.c
+VIA_SIDE      = 0.005    # M2.c to M5.c, Vn.c
+VIA_ENDCAP    = 0.05     # V1.c1, Vn.c1, M2.c1 to M5.c1
+TOPVIA1_BELOW = 0.10     # TV1.c
+TOPVIA1_ABOVE = 0.42     # TV1.d
+
 # ------------------------------------------------------------------------------
 # Metals
 # ------------------------------------------------------------------------------
@@ -99,5 +106,32 @@ METALS = {
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 # Via between STACK[k] and STACK[k + 1], with the enclosure on each side
-VIAS = [("Via1", 0.05, 0.05), ("Via2", 0.05, 0.05), ("Via3", 0.05, 0.05),
-        ("Via4", 0.05, 0.05), ("TopVia1", 0.10, 0.42)]
+VIAS = [("Via1", VIA_ENDCAP, VIA_ENDCAP), ("Via2", VIA_ENDCAP, VIA_ENDCAP), ("Via3", VIA_ENDCAP, VIA_ENDCAP),
+        ("Via4", VIA_ENDCAP, VIA_ENDCAP), ("TopVia1", TOPVIA1_BELOW, TOPVIA1_ABOVE)]
+
+# Least pads
+VIA_PAD    = round(CUTS["Via1"][0] + 2 * VIA_ENDCAP, 4)    # a Via1 to Via4 cut with its end caps
+METAL5_PAD = CUTS["TopVia1"][0] + 2 * TOPVIA1_BELOW        # Metal5 under a TopVia1
+
+# ------------------------------------------------------------------------------
+# PCell devices
+# ------------------------------------------------------------------------------
+
+GATE_ENDCAP = 0.18       # Gat.c, the PCell's poly beyond the Activ
+PSD_GATE    = 0.30       # pSD.i, pSD around a PFET gate
+PSD_ACTIV   = 0.18       # pSD.c, pSD around P+ Activ in the N-well
+CONT_HALF   = 0.08       # Cnt.a
+
+# Source and drain strips: the PCell's 0.16 um Metal1 widened to hold Via1
+# (V1.a, V1.c); an outer strip, centred Cnt.c + Cnt.a / 2 from the Activ
+# edge, then starts STRIP_INSET inside it
+STRIP_HALF  = 0.105
+STRIP_INSET = 0.045
+
+# Gate bar beyond the Activ edge: contacts of Cnt.a, poly around them by Cnt.d,
+# Metal1 past the end contacts by M1.c1
+BAR_POLY    = (0.13, 0.43)
+BAR_CONT    = (0.20, 0.36)
+BAR_METAL   = (0.20, 0.48)
+BAR_REACH   = 0.15       # poly beyond the end gate centres, at least
+BAR_END     = 0.13       # Metal1 beyond the end gate centres

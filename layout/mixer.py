@@ -8,7 +8,7 @@ import pya
 
 from .draw import Canvas, LayoutError, box, snap
 from .guard import RING_WIDTH, register, substrate_ring
-from .kit import CUTS, LABEL_PURPOSE, LAYERS, STACK, VIAS
+from .kit import GATE_ENDCAP, LABEL_PURPOSE, LAYERS, METAL5_PAD, METALS, STACK, VIAS
 from .mixer_gm import mixer_gm
 from .mixer_load import mixer_load
 from .mixer_switch import gate_bar, mixer_switch
@@ -50,12 +50,11 @@ REPLICA_REACH  = 2.50      # replica NMOS to the outer edge of its ring
 BODY_KEEP      = 0.40      # Metal1 kept off a resistor body this far in from each end
 RING_KEEP      = 0.45      # searched wires kept this far inside the inner edge of a cell's ring
 
-# Via pads and spaces of the upper metals, in um
-METAL5_PAD = CUTS["TopVia1"][0] + 2 * VIAS[4][1]
-SPACE5     = 0.24
-SPACE_TOP  = 1.64
-WIDTH_TOP  = 1.64
-KEEP_REACH = 0.24 + 0.19 + 0.01    # a track beside a keep-out: the wide space and half the track
+# Spaces of the upper metals, in um
+SPACE5     = METALS["Metal5"].wide_space
+SPACE_TOP  = METALS["TopMetal1"].space
+WIDTH_TOP  = METALS["TopMetal1"].width
+KEEP_REACH = METALS["Metal2"].wide_space + 0.19 + 0.01    # a track beside a keep-out: the wide space and half the track
 
 
 class Grid:
@@ -232,7 +231,7 @@ def _replica(canvas, router, device, x, y):
     column = router.wire("vbias", "Metal1", box(strips[1].left, strips[1].bottom, strips[1].right, bar.top))
     router.pin("vbias", "Metal1", column)
 
-    inner = box(x, y - 0.18, x + device.width, bar.top).enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    inner = box(x, y - GATE_ENDCAP, x + device.width, bar.top).enlarged(RING_CLEARANCE, RING_CLEARANCE)
     ring = substrate_ring(canvas, inner)
     register(router, ring)
     router.wire("vss", "Metal1", box(ring.left.right - 0.01, y + 0.10, strips[0].right, top - 0.10))

@@ -6,7 +6,8 @@ import math
 
 from .draw import Canvas, LayoutError, box, overlap, snap, snap_down
 from .guard import PSD_OVERHANG, RING_WIDTH, WELL_OVERHANG, substrate_ring, well_ring
-from .kit import GRID
+from .kit import (BAR_CONT, BAR_END, BAR_METAL, BAR_POLY, BAR_REACH, CONT_HALF, GATE_ENDCAP, GRID, METALS,
+                  PSD_ACTIV, PSD_GATE, STRIP_HALF, TOPVIA1_BELOW, VIA1_SIDE, VIA_ENDCAP, VIA_PAD, VIA_SIDE)
 from .pcells import Capacitor, Mos, Resistor
 
 # ------------------------------------------------------------------------------
@@ -22,18 +23,14 @@ BAND_SPACE      = 0.60     # NWell edge to the resistors
 RESISTOR_SPACE  = 0.60
 LINE_WIDTH      = 1.20
 LINE_PAIR_WIDTH = 5.50     # row width per pair of gate and drain lines
-STRIP_HALF      = 0.105    # source and drain Metal1, widened to hold Via1
-STRAP_SPACE     = 0.24     # Metal2 beside a strap wider than 0.39 um (Mn.e)
+STRAP_SPACE     = METALS["Metal2"].wide_space    # beside a strap wider than 0.39 um
 STACK_HALF      = 0.40
 PLATE_SPACE     = 1.50     # well ring to the capacitor plate, room for the tab
 TAB_HALF        = 1.10
 
-# Gate bar above every row, measured from the top of its Activ
-BAR_POLY        = (0.13, 0.43)
-BAR_CONT        = (0.20, 0.36)
-BAR_METAL       = (0.20, 0.48)
+# Metal2 pad of a gate line on the bar above every row, from the top of its Activ
 BAR_PAD         = (0.24, 0.44)
-PAD_AREA        = 0.144    # least Metal2 area (M2.d)
+PAD_AREA        = METALS["Metal2"].area
 
 
 def _split(fingers):
@@ -46,7 +43,7 @@ def _straps(finger):
     """Source strap low and drain strap high over each row, both Metal2."""
     top = snap(finger - 0.03)
     height = snap_down((top - STRAP_SPACE) / 2)
-    if height < 0.29:
+    if height < VIA_PAD:
         raise LayoutError(f"fingers of {finger:g} um leave no room for separate source and drain straps")
     return (0.0, height), (snap(top - height), top)
 
@@ -78,7 +75,7 @@ class Group:
 
         self.kind = kind
         self.sources, self.drains = _straps(self.finger)
-        self.below, self.side = (0.30, 0.18) if kind == "pmos" else (0.18, 0.0)
+        self.below, self.side = (PSD_GATE, PSD_ACTIV) if kind == "pmos" else (GATE_ENDCAP, 0.0)
         self.width = max(device.width for device in self.devices.values())
 
     def place(self, bottom, width):
@@ -102,24 +99,26 @@ def _row(canvas, group, row, lines):
         canvas.rect("Metal1", x + strip - STRIP_HALF, y, x + strip + STRIP_HALF, y + finger)
     for strips, (low, high) in ((device.sources, group.sources), (device.drains, group.drains)):
         for strip in strips:
-            canvas.cuts("Via1", box(x + strip - STRIP_HALF, y + low, x + strip + STRIP_HALF, y + high), 0.01, 0.05)
+            column = box(x + strip - STRIP_HALF, y + low, x + strip + STRIP_HALF, y + high)
+            canvas.cuts("Via1", column, VIA1_SIDE, VIA_ENDCAP)
     low, high = group.drains
     strap = canvas.rect("Metal2", x + device.drains[0] - 0.16, y + low, x + device.drains[-1] + 0.16, y + high)
 
     # gate bar
     centres = device.gate_centres
-    reach = max(0.15, device.length / 2)
+    reach = max(BAR_REACH, device.length / 2)
     canvas.rect("GatPoly", x + centres[0] - reach, row.top + BAR_POLY[0], x + centres[-1] + reach, row.top + BAR_POLY[1])
     for centre in centres:
-        canvas.rect("Cont", x + centre - 0.08, row.top + BAR_CONT[0], x + centre + 0.08, row.top + BAR_CONT[1])
-    bar = canvas.rect("Metal1", x + centres[0] - 0.13, row.top + BAR_METAL[0], x + centres[-1] + 0.13, row.top + BAR_METAL[1])
+        canvas.rect("Cont", x + centre - CONT_HALF, row.top + BAR_CONT[0], x + centre + CONT_HALF, row.top + BAR_CONT[1])
+    bar = canvas.rect("Metal1", x + centres[0] - BAR_END, row.top + BAR_METAL[0], x + centres[-1] + BAR_END,
+                      row.top + BAR_METAL[1])
 
     # taps onto the lines
     taps = {"gate": 0, "drain": 0}
     for line in lines:
         if line.kind == "drain":
             area = overlap(strap, box(line.left, y + low, line.right, y + high))
-            taps["drain"] += canvas.cuts("Via2", area, 0.05) if area else 0
+            taps["drain"] += canvas.cuts("Via2", area, VIA_ENDCAP) if area else 0
         else:
             left, right = max(line.left, bar.left), min(line.right, bar.right)
             if right - left < 0.5:
@@ -129,8 +128,8 @@ def _row(canvas, group, row, lines):
             spot = box(left, row.top + BAR_PAD[0], right, row.top + BAR_PAD[1])
             grow = max(0.0, math.ceil((PAD_AREA / spot.height() - spot.width()) / 2 / GRID) * GRID)
             canvas.rect("Metal2", left - grow, spot.bottom, right + grow, spot.top)
-            canvas.cuts("Via1", spot, 0.05, 0.005)
-            taps["gate"] += canvas.cuts("Via2", spot, 0.05, 0.005)
+            canvas.cuts("Via1", spot, VIA_ENDCAP, VIA_SIDE)
+            taps["gate"] += canvas.cuts("Via2", spot, VIA_ENDCAP, VIA_SIDE)
     if not all(taps.values()):
         raise LayoutError(f"a {group.kind} row of {device.fingers} fingers reaches no {min(taps, key=taps.get)} line")
 
@@ -243,11 +242,11 @@ def mixer_gm(layout, design):
         # feedback resistor between the outer lines
         canvas.place(feedback.cell, *feedback_origin)
         low, high = (head.moved(*feedback_origin) for head in feedback.heads)
-        canvas.cuts("Via1", low, 0.05)
-        canvas.cuts("Via1", high, 0.05)
+        canvas.cuts("Via1", low, VIA_ENDCAP)
+        canvas.cuts("Via1", high, VIA_ENDCAP)
         for head, line in ((low, outer_gate), (high, outer_drain)):
             jog = canvas.rect("Metal2", min(head.left, line.left), head.bottom, max(head.right, line.right), head.top)
-            canvas.cuts("Via2", overlap(jog, box(line.left, head.bottom, line.right, head.top)), 0.05)
+            canvas.cuts("Via2", overlap(jog, box(line.left, head.bottom, line.right, head.top)), VIA_ENDCAP)
 
         canvas.label("Metal3", rf_port, outer_gate.centre, substrate.outer.bottom + 0.4)
         canvas.label("Metal3", out_port, outer_drain.centre, top - 0.4)
@@ -256,7 +255,7 @@ def mixer_gm(layout, design):
     low, high = (head.moved(*feed_origin) for head in feed.heads)
     whole.rect("Metal1", low.left, well.top.bottom, low.right, low.top)
     whole.box("Metal2", high)
-    whole.cuts("Via1", high, 0.05)
+    whole.cuts("Via1", high, VIA_ENDCAP)
     whole.label("Metal2", "vdd", high.center().x, high.center().y)
 
     # capacitor top plate to the well ring at the axis
@@ -264,18 +263,18 @@ def mixer_gm(layout, design):
     stack = box(-STACK_HALF, side.bottom, STACK_HALF, side.top)
     for via, metal in (("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5")):
         whole.box(metal, stack)
-        whole.cuts(via, stack, 0.05)
+        whole.cuts(via, stack, VIA_ENDCAP)
     island = whole.rect("Metal5", -2 * STACK_HALF, side.bottom, 2 * STACK_HALF, side.top)
-    whole.cuts("TopVia1", island, 0.10)
+    whole.cuts("TopVia1", island, TOPVIA1_BELOW)
     whole.rect("TopMetal1", -TAB_HALF, side.bottom - 0.30, TAB_HALF, mim_bottom + 1.0)
 
     # capacitor bottom plate to the substrate ring sides
     for side in (substrate.left, substrate.right):
         for via, metal in (("Via2", "Metal3"), ("Via3", "Metal4")):
             whole.box(metal, side)
-            whole.cuts(via, side, 0.05)
+            whole.cuts(via, side, VIA_ENDCAP)
         whole.rect("Metal5", side.left, side.bottom, side.right, plate_bottom + 1.0)
-        whole.cuts("Via4", side, 0.05)
+        whole.cuts("Via4", side, VIA_ENDCAP)
     whole.rect("Metal5", substrate.left.left, plate_bottom, substrate.right.right, plate_bottom + 1.0)
 
     whole.label("Metal2", "vss", 0.0, substrate.bottom.center().y)

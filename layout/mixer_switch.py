@@ -6,6 +6,8 @@ import math
 
 from .draw import Canvas, LayoutError, box
 from .guard import PSD_OVERHANG, RING_WIDTH, register, substrate_ring
+from .kit import (BAR_CONT, BAR_END, BAR_METAL, BAR_POLY, BAR_REACH, CONT_HALF, GRID, METALS, STRIP_HALF, STRIP_INSET,
+                  VIA1_SIDE, VIA_ENDCAP)
 from .pcells import Mos, boxes
 from .placement import Template, place
 from .router import Router
@@ -33,18 +35,13 @@ GATE_NODE       = 0.40     # gate access node beyond the Activ edge
 RING_CLEARANCE  = 0.60
 PORT_REACH      = 1.00     # ports beyond the ring's outer edge
 EDGE            = 0.50     # routing area beyond everything drawn
-STRAP_SPACE     = 0.24
+STRAP_SPACE     = METALS["Metal2"].wide_space
 STRAP_MARGIN    = 0.03
-
-# Gate bar beyond the Activ edge
-BAR_POLY        = (0.13, 0.43)
-BAR_CONT        = (0.20, 0.36)
-BAR_METAL       = (0.20, 0.48)
 
 
 def _straps(finger):
     """Source strap on the inner half and drain strap on the outer half, from the inner edge."""
-    height = math.floor(((finger - STRAP_MARGIN - STRAP_SPACE) / 2) / 0.005 + 1e-6) * 0.005
+    height = math.floor(((finger - STRAP_MARGIN - STRAP_SPACE) / 2) / GRID + 1e-6) * GRID
     if height < 0.62:
         raise LayoutError(f"fingers of {finger:g} um leave no room for a source and a drain strap")
     return (0.0, round(height, 3)), (round(finger - STRAP_MARGIN - height, 3), round(finger - STRAP_MARGIN, 3))
@@ -158,7 +155,7 @@ def _strips(router, placed, device, nets):
     for k, (strip, shape) in enumerate(zip(device.strips, boxes(device.cell, "Metal1"))):
         net = nets[k % 2]
         router.shape(net, "Metal1", box(x + shape.left, y, x + shape.right, top))
-        router.wire(net, "Metal1", box(x + strip - 0.105, y, x + strip + 0.105, top))
+        router.wire(net, "Metal1", box(x + strip - STRIP_HALF, y, x + strip + STRIP_HALF, top))
 
 
 def _bar(router, canvas, placed, device, net):
@@ -175,14 +172,14 @@ def gate_bar(router, device, x, outer, sense, net):
 
     canvas = router.canvas
     centres = device.gate_centres
-    reach = max(0.15, device.length / 2)
+    reach = max(BAR_REACH, device.length / 2)
     low, high = span(BAR_POLY)
     canvas.rect("GatPoly", x + centres[0] - reach, low, x + centres[-1] + reach, high)
     low, high = span(BAR_CONT)
     for centre in centres:
-        canvas.rect("Cont", x + centre - 0.08, low, x + centre + 0.08, high)
+        canvas.rect("Cont", x + centre - CONT_HALF, low, x + centre + CONT_HALF, high)
     low, high = span(BAR_METAL)
-    return router.wire(net, "Metal1", box(x + centres[0] - 0.13, low, x + centres[-1] + 0.13, high))
+    return router.wire(net, "Metal1", box(x + centres[0] - BAR_END, low, x + centres[-1] + BAR_END, high))
 
 
 def _unit(router, plan, placed, device, straps):
@@ -199,7 +196,8 @@ def _unit(router, plan, placed, device, straps):
             low, high = device.finger_width - high, device.finger_width - low
         bottom, top = y + low, y + high
         for strip in strips:
-            router.cuts(net, "Via1", box(x + strip - 0.105, bottom, x + strip + 0.105, top), 0.01, 0.05)
+            column = box(x + strip - STRIP_HALF, bottom, x + strip + STRIP_HALF, top)
+            router.cuts(net, "Via1", column, VIA1_SIDE, VIA_ENDCAP)
         placed.straps[net] = router.wire(net, "Metal2", box(left, bottom, right, top))
 
     _bar(router, router.canvas, placed, device, gate)
@@ -208,7 +206,7 @@ def _unit(router, plan, placed, device, straps):
 def _dummy(router, placed, device, ring):
     _strips(router, placed, device, ("vss", "vss"))
     bar = _bar(router, router.canvas, placed, device, "vss")
-    plate = box(placed.x + 0.045, min(bar.bottom, placed.y), placed.x + device.width - 0.045,
+    plate = box(placed.x + STRIP_INSET, min(bar.bottom, placed.y), placed.x + device.width - STRIP_INSET,
                 max(bar.top, placed.y + device.finger_width))
     router.wire("vss", "Metal1", plate)
     middle = placed.y + device.finger_width / 2
