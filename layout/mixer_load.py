@@ -68,7 +68,7 @@ def mixer_load(layout, design):
 
     # supply trunk over the upper heads, IF trunks below the lower heads
     def column(name):
-        return router.x(round((placement.units[name].x + sizes["w_um"] / 2 - pitch / 2 - router.x0 / 1000) / pitch))
+        return router.x(round(router.column_of(placement.units[name].x + sizes["w_um"] / 2 - pitch / 2)))
 
     top_row = heads["pa"][1]
     router.path("vdd", [("Metal2", column("pa"), router.y(top_row)), ("Metal2", column("pb"), router.y(top_row))],
@@ -95,7 +95,7 @@ def mixer_load(layout, design):
              "if_p": (column("pa"), ring.edge.bottom - PORT_REACH),
              "if_n": (column("na"), ring.edge.bottom - PORT_REACH)}
     for net, (x, level) in ports.items():
-        x = router.x(round((x - router.x0 / 1000) / pitch))
+        x = router.x(round(router.column_of(x)))
         j = math.ceil(level / pitch) if level > y else math.floor(level / pitch) - SPAN + 1
         area = router.extent("Metal3", x, router.y(j), SPAN)
         router.wire(net, "Metal3", area)

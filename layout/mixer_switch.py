@@ -223,8 +223,8 @@ def _dummy(router, placed, device, ring):
 def _trunks(router, plan, ring):
     """Source trunks leave on the left and IF trunks on the right, two tracks wide."""
     pitch = router.pitch_um
-    left = router.x(math.floor((ring.edge.left - PORT_REACH - router.x0 / 1000) / pitch))
-    right = router.x(math.ceil((ring.edge.right + PORT_REACH - router.x0 / 1000) / pitch))
+    left = router.x(math.floor(router.column_of(ring.edge.left - PORT_REACH)))
+    right = router.x(math.ceil(router.column_of(ring.edge.right + PORT_REACH)))
     first = router.x(plan.column(1, DRAIN_TRACK))
     last = router.x(plan.column(plan.slots - 2, STUB_TRACK[1]))
     ports = {}
@@ -243,7 +243,7 @@ def _trunks(router, plan, ring):
 
 def _rows_inside(router, low, high):
     half = router.half("Metal2")
-    rows = [j for j in range(router.ny) if low + half <= router.y(j) <= high - half]
+    rows = router.rows_within(low + half, high - half)
     if not rows:
         raise LayoutError(f"a strap from {low:g} to {high:g} um holds no grid row")
     return rows
@@ -315,7 +315,6 @@ def _check_pairs(lengths):
 
 def _gates(router, plan, placement, ring):
     """Metal1 from each gate bar to its row's trunk, then the trunks joined to the ports."""
-    pitch = router.pitch_um
     first = router.x(plan.column(0, 0))
     last = router.x(plan.column(plan.slots - 1, plan.tracks - 1))
 
@@ -332,7 +331,7 @@ def _gates(router, plan, placement, ring):
         start, end = router.y(plan.gate_row[placed.row]), router.y(plan.gate_trunk[(placed.row, net)])
         router.path(net, [("Metal1", x, start), ("Metal1", x, end), ("Metal2", x, end)])
 
-    top = math.ceil((ring.edge.top + PORT_REACH - router.y0 / 1000) / pitch)
+    top = math.ceil(router.row_of(ring.edge.top + PORT_REACH))
     for track, net in ((1, "gate_p"), (3, "gate_n")):
         x = router.x(plan.column(0, track))
         area = router.extent("Metal3", x, router.y(top))

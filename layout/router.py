@@ -177,6 +177,17 @@ class Router:
     def track_y(self, y):
         return self.y(max(0, -(-(nm(y) - self.y0) // self.pitch)))
 
+    def column_of(self, x):
+        """Where x lies in pitches from the first column, not rounded."""
+        return (x - self.x0 / 1000) / self.pitch_um
+
+    def row_of(self, y):
+        return (y - self.y0 / 1000) / self.pitch_um
+
+    def rows_within(self, low, high):
+        """The rows whose y lies from low to high."""
+        return [j for j in range(self.ny) if low <= self.y(j) <= high]
+
     def span_width(self, layer, span):
         return um(self.widths[layer] + (span - 1) * self.pitch)
 
@@ -665,19 +676,19 @@ class Router:
 def head_pin(router, head, net, outward):
     """Registers a head as a pin, with a Metal1 tab away from the body to a grid row when none crosses it."""
     router.shape(net, "Metal1", head)
-    rows = [j for j in range(router.ny) if head.bottom <= router.y(j) <= head.top]
+    rows = router.rows_within(head.bottom, head.top)
     if rows:
         router.pin(net, "Metal1", head)
         return rows[0]
-    below = router.y(math.floor((head.bottom - router.y0 / 1000) / router.pitch_um))
-    above = router.y(math.ceil((head.top - router.y0 / 1000) / router.pitch_um))
+    below = router.y(math.floor(router.row_of(head.bottom)))
+    above = router.y(math.ceil(router.row_of(head.top)))
     if outward < 0:
         tab = box(head.left, below - 0.15, head.right, head.top)
     else:
         tab = box(head.left, head.bottom, head.right, above + 0.15)
     router.wire(net, "Metal1", tab)
     router.pin(net, "Metal1", tab)
-    return round(((below if outward < 0 else above) - router.y0 / 1000) / router.pitch_um)
+    return round(router.row_of(below if outward < 0 else above))
 
 
 def _block(free, span):
