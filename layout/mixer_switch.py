@@ -50,39 +50,39 @@ def _straps(finger):
 class Plan:
     """Node rows and columns of the quad for a given first column and axis row."""
 
-    def __init__(self, router, unit, finger, slots, i0, jm):
-        self.r = router
-        self.i0, self.jm = i0, jm
+    def __init__(self, router, unit, finger, slots, first_column, axis_row):
+        self.router = router
+        self.first_column, self.axis_row = first_column, axis_row
         self.tracks = max(SLOT_TRACKS, math.ceil((unit.width + SLOT_GAP) / router.pitch_um))
         self.slot = round(self.tracks * router.pitch_um, 4)
         self.slots = slots
 
         # src_p above the axis and src_n below, two rows each
-        self.src = {"src_p": jm, "src_n": jm - 2}
-        self.axis = round(router.y(jm) - router.pitch_um / 2, 4)
+        self.src = {"src_p": axis_row, "src_n": axis_row - 2}
+        self.axis = round(router.y(axis_row) - router.pitch_um / 2, 4)
 
         # upper row: its Activ clear of the src_p trunk, gate node GATE_NODE above it
-        j = jm + 2
-        while router.y(j) - GATE_NODE - finger < router.y(jm + 1) + router.pitch_um / 2 - 1e-9:
+        j = axis_row + 2
+        while router.y(j) - GATE_NODE - finger < router.y(axis_row + 1) + router.pitch_um / 2 - 1e-9:
             j += 1
-        self.gate_row = {1: j, 0: 2 * jm - 1 - j}
+        self.gate_row = {1: j, 0: 2 * axis_row - 1 - j}
         self.bottom = {1: round(router.y(j) - GATE_NODE - finger, 4)}
         self.bottom[0] = round(2 * self.axis - self.bottom[1] - finger, 4)
 
         # gate trunks beyond each gate node, then the IF trunk of two rows
         self.gate_trunk = {(1, "gate_p"): j + 1, (1, "gate_n"): j + 2,
-                           (0, "gate_p"): 2 * jm - 2 - j, (0, "gate_n"): 2 * jm - 3 - j}
-        self.if_trunk = {"if_p": j + 3, "if_n": 2 * jm - 5 - j}
+                           (0, "gate_p"): 2 * axis_row - 2 - j, (0, "gate_n"): 2 * axis_row - 3 - j}
+        self.if_trunk = {"if_p": j + 3, "if_n": 2 * axis_row - 5 - j}
 
     def column(self, slot, track):
-        return self.i0 + slot * self.tracks + track
+        return self.first_column + slot * self.tracks + track
 
     def slot_left(self, slot):
-        return round(self.r.x(self.column(slot, 0)) - self.r.pitch_um / 2, 4)
+        return round(self.router.x(self.column(slot, 0)) - self.router.pitch_um / 2, 4)
 
     def content(self):
-        top = self.r.y(self.if_trunk["if_p"] + 1) + self.r.half("Metal4")
-        bottom = self.r.y(self.if_trunk["if_n"]) - self.r.half("Metal4")
+        top = self.router.y(self.if_trunk["if_p"] + 1) + self.router.half("Metal4")
+        bottom = self.router.y(self.if_trunk["if_n"]) - self.router.half("Metal4")
         return box(self.slot_left(0), bottom, self.slot_left(self.slots), top)
 
 
@@ -113,12 +113,12 @@ def mixer_switch(layout, design):
     trial = Plan(probe, unit, finger, slots, 0, 0)
     reach = RING_CLEARANCE + RING_WIDTH + PSD_OVERHANG + PORT_REACH + EDGE + 1.0
     content = trial.content()
-    i0 = math.ceil((reach - content.left) / probe.pitch_um)
-    jm = math.ceil((reach - content.bottom) / probe.pitch_um)
+    first_column = math.ceil((reach - content.left) / probe.pitch_um)
+    axis_row = math.ceil((reach - content.bottom) / probe.pitch_um)
     width = content.width() + 2 * reach
     height = content.height() + 2 * reach
     router = Router(canvas, box(0, 0, width, height))
-    plan = Plan(router, unit, finger, slots, i0, jm)
+    plan = Plan(router, unit, finger, slots, first_column, axis_row)
 
     placement = place(ORDER, _template(unit), _template(dummy), plan.slot, round(plan.bottom[1] - plan.bottom[0], 4),
                       origin=(plan.slot_left(0), plan.bottom[0]), flipped=(0,))
@@ -256,7 +256,7 @@ def _stubs(router, plan, placement, straps, ports):
 
     # drain lines, one a slot, from the far unit's strap to the IF trunk
     for column in range(1, plan.slots - 1):
-        units = sorted((u for u in placement.units.values() if u.column == column), key=lambda u: u.row)
+        units = sorted((unit for unit in placement.units.values() if unit.column == column), key=lambda unit: unit.row)
         net = NETS[units[0].symbol][0]
         x = router.x(plan.column(column, DRAIN_TRACK))
         upward = net == "if_p"
@@ -274,7 +274,7 @@ def _stubs(router, plan, placement, straps, ports):
                 round(abs(router.y(junction) - centre) + abs(ports[net] - (x + pitch / 2)), 4), path.layers)
 
     # source stubs, each from its unit's strap to its trunk
-    for placed in sorted(placement.units.values(), key=lambda u: u.name):
+    for placed in sorted(placement.units.values(), key=lambda unit: unit.name):
         if not placed.symbol:
             continue
         net = NETS[placed.symbol][2]
@@ -303,10 +303,10 @@ def _check_pairs(lengths):
             total, sequences = totals.get(symbol, (0.0, set()))
             totals[symbol] = (round(total + length, 4), sequences | {tuple(layers)})
         for first, second in PAIRS:
-            (a, la), (b, lb) = totals[first], totals[second]
-            if abs(a - b) > 0.001 or la != lb or len(la) != 1:
-                raise LayoutError(f"the {kind} wires of switch {first} ({a:g} um on {sorted(la)}) and switch "
-                                  f"{second} ({b:g} um on {sorted(lb)}) differ")
+            (first_length, first_layers), (second_length, second_layers) = totals[first], totals[second]
+            if abs(first_length - second_length) > 0.001 or first_layers != second_layers or len(first_layers) != 1:
+                raise LayoutError(f"the {kind} wires of switch {first} ({first_length:g} um on {sorted(first_layers)}) "
+                                  f"and switch {second} ({second_length:g} um on {sorted(second_layers)}) differ")
 
 
 # ------------------------------------------------------------------------------
@@ -323,7 +323,7 @@ def _gates(router, plan, placement, ring):
         router.path(net, [("Metal2", first, y), ("Metal2", last, y)])
         router.pin(net, "Metal2", router.extent("Metal2", first, y) + router.extent("Metal2", last, y))
 
-    for placed in sorted(placement.units.values(), key=lambda u: u.name):
+    for placed in sorted(placement.units.values(), key=lambda unit: unit.name):
         if not placed.symbol:
             continue
         net = NETS[placed.symbol][1]

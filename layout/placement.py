@@ -153,5 +153,5 @@ class Placement:
 
     def extent(self):
         boxes = [unit.extent() for unit in self.units.values()]
-        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
-                max(b[2] for b in boxes), max(b[3] for b in boxes))
+        return (min(each[0] for each in boxes), min(each[1] for each in boxes),
+                max(each[2] for each in boxes), max(each[3] for each in boxes))

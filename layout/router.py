@@ -63,7 +63,7 @@ class Path:
         self.net = net
         self.states = states
         self.points = [(router.layers[layer], router.x(i), router.y(j)) for layer, i, j in states]
-        self.length = round(sum(router.pitch_um for a, b in zip(states, states[1:]) if a[0] == b[0]), 3)
+        self.length = round(sum(router.pitch_um for start, end in zip(states, states[1:]) if start[0] == end[0]), 3)
         self.layers = []
         for layer, _, _ in self.points:
             if not self.layers or self.layers[-1] != layer:
@@ -438,14 +438,15 @@ class Router:
         return free, vias
 
     def _search(self, net, sources, targets, free, vias):
-        ti = [state[1] for state in targets]
-        tj = [state[2] for state in targets]
-        box_i, box_j = (min(ti), max(ti)), (min(tj), max(tj))
+        target_columns = [state[1] for state in targets]
+        target_rows = [state[2] for state in targets]
+        columns = (min(target_columns), max(target_columns))
+        rows = (min(target_rows), max(target_rows))
 
         def estimate(state):
-            di = max(box_i[0] - state[1], 0, state[1] - box_i[1])
-            dj = max(box_j[0] - state[2], 0, state[2] - box_j[1])
-            return di + dj
+            columns_off = max(columns[0] - state[1], 0, state[1] - columns[1])
+            rows_off = max(rows[0] - state[2], 0, state[2] - rows[1])
+            return columns_off + rows_off
 
         heap = []
         cost = {}
@@ -472,11 +473,11 @@ class Router:
             k, i, j = state
             direction = DIRECTIONS[self.layers[k]]
             steps = []
-            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                ni, nj = i + di, j + dj
-                if 0 <= ni < self.nx and 0 <= nj < self.ny and free[k][ni, nj]:
-                    along = (di != 0) == (direction == "x")
-                    steps.append(((k, ni, nj), 1 if along else 1 + TURN_COST))
+            for step_i, step_j in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                next_i, next_j = i + step_i, j + step_j
+                if 0 <= next_i < self.nx and 0 <= next_j < self.ny and free[k][next_i, next_j]:
+                    along = (step_i != 0) == (direction == "x")
+                    steps.append(((k, next_i, next_j), 1 if along else 1 + TURN_COST))
             if k + 1 < len(self.layers) and vias[k][i, j]:
                 steps.append(((k + 1, i, j), VIA_COST))
             if k > 0 and vias[k - 1][i, j]:
@@ -516,26 +517,26 @@ class Router:
             if i + span > self.nx or j + span > self.ny or not free[k][i, j]:
                 raise RouteError(f"net {net}: the node ({self.x(i):g}, {self.y(j):g}) on {self.layers[k]} "
                                  "is not free")
-        for a, b in zip(states, states[1:]):
-            if a[0] != b[0] and not vias[min(a[0], b[0])][a[1], a[2]]:
-                raise RouteError(f"net {net}: no via fits at ({self.x(a[1]):g}, {self.y(a[2]):g})")
+        for start, end in zip(states, states[1:]):
+            if start[0] != end[0] and not vias[min(start[0], end[0])][start[1], start[2]]:
+                raise RouteError(f"net {net}: no via fits at ({self.x(start[1]):g}, {self.y(start[2]):g})")
         drawn = self._draw(net, states, span)
         self.paths.setdefault(net, []).append(drawn)
         return drawn
 
     def _between(self, net, start, end):
-        k0, i0, j0 = start
-        k1, i1, j1 = end
-        if k0 != k1:
-            if (i0, j0) != (i1, j1) or abs(k0 - k1) != 1:
+        start_layer, start_i, start_j = start
+        end_layer, end_i, end_j = end
+        if start_layer != end_layer:
+            if (start_i, start_j) != (end_i, end_j) or abs(start_layer - end_layer) != 1:
                 raise RouteError(f"net {net}: a change of layer must stay on one node and go one layer")
             return [end]
-        if i0 != i1 and j0 != j1:
-            raise RouteError(f"net {net}: the step from ({self.x(i0):g}, {self.y(j0):g}) to "
-                             f"({self.x(i1):g}, {self.y(j1):g}) is not Manhattan")
-        count = max(abs(i1 - i0), abs(j1 - j0))
-        di, dj = np.sign(i1 - i0), np.sign(j1 - j0)
-        return [(k0, int(i0 + n * di), int(j0 + n * dj)) for n in range(1, count + 1)]
+        if start_i != end_i and start_j != end_j:
+            raise RouteError(f"net {net}: the step from ({self.x(start_i):g}, {self.y(start_j):g}) to "
+                             f"({self.x(end_i):g}, {self.y(end_j):g}) is not Manhattan")
+        count = max(abs(end_i - start_i), abs(end_j - start_j))
+        step_i, step_j = np.sign(end_i - start_i), np.sign(end_j - start_j)
+        return [(start_layer, int(start_i + n * step_i), int(start_j + n * step_j)) for n in range(1, count + 1)]
 
     def stitch(self, net, lower, area, span=1):
         """Vias from lower to the layer above at every free node inside area."""
@@ -583,27 +584,27 @@ class Router:
                     corners.append(state)
             if len(run) > 1:
                 corners.append(run[-1])
-            for a, b in zip(corners, corners[1:] or corners):
-                left = self.x0 + min(a[1], b[1]) * self.pitch - half
-                bottom = self.y0 + min(a[2], b[2]) * self.pitch - half
-                right = self.x0 + max(a[1], b[1]) * self.pitch + far + self.widths[layer] - half
-                top = self.y0 + max(a[2], b[2]) * self.pitch + far + self.widths[layer] - half
+            for start, end in zip(corners, corners[1:] or corners):
+                left = self.x0 + min(start[1], end[1]) * self.pitch - half
+                bottom = self.y0 + min(start[2], end[2]) * self.pitch - half
+                right = self.x0 + max(start[1], end[1]) * self.pitch + far + self.widths[layer] - half
+                top = self.y0 + max(start[2], end[2]) * self.pitch + far + self.widths[layer] - half
                 self.wire(net, layer, box(um(left), um(bottom), um(right), um(top)))
 
-        for a, b in zip(states, states[1:]):
-            if a[0] == b[0]:
+        for start, end in zip(states, states[1:]):
+            if start[0] == end[0]:
                 continue
-            k = min(a[0], b[0])
+            k = min(start[0], end[0])
             via, below, above = VIAS[STACK.index(self.layers[k])]
             for layer, enclosure in ((self.layers[k], below), (self.layers[k + 1], above)):
                 pad = nm(CUTS[via][0] + 2 * enclosure)
                 if pad > self.widths[layer]:
-                    self.wire(net, layer, self._block(layer, a[1], a[2], span, pad))
+                    self.wire(net, layer, self._block(layer, start[1], start[2], span, pad))
             size = nm(CUTS[via][0])
             for di in range(span):
                 for dj in range(span):
-                    x = self.x0 + (a[1] + di) * self.pitch
-                    y = self.y0 + (a[2] + dj) * self.pitch
+                    x = self.x0 + (start[1] + di) * self.pitch
+                    y = self.y0 + (start[2] + dj) * self.pitch
                     self._cut(net, via, (x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size))
         return Path(net, states, self)
 
@@ -623,19 +624,19 @@ class Router:
             nodes += [(layer, shape) for shape, owner in self.shapes[layer] if owner == net]
         parent = list(range(len(nodes)))
 
-        def find(a):
-            while parent[a] != a:
-                parent[a] = parent[parent[a]]
-                a = parent[a]
-            return a
+        def find(node):
+            while parent[node] != node:
+                parent[node] = parent[parent[node]]
+                node = parent[node]
+            return node
 
-        def join(a, b):
-            parent[find(a)] = find(b)
+        def join(first, second):
+            parent[find(first)] = find(second)
 
-        for a in range(len(nodes)):
-            for b in range(a + 1, len(nodes)):
-                if nodes[a][0] == nodes[b][0] and overlaps(nodes[a][1], nodes[b][1]):
-                    join(a, b)
+        for first in range(len(nodes)):
+            for second in range(first + 1, len(nodes)):
+                if nodes[first][0] == nodes[second][0] and overlaps(nodes[first][1], nodes[second][1]):
+                    join(first, second)
         for k, (via, _, _) in enumerate(VIAS):
             lower, upper = STACK[k], STACK[k + 1]
             for cut, owner in self.cuts_of[via]:
