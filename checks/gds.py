@@ -88,7 +88,7 @@ class Cell:
             drawn = ", ".join(f"{layer} ({LAYERS[layer][0]}/{LAYERS[layer][1]})" for layer in missing)
             raise CheckError(f"{self.path}: cell {self.name} draws nothing on {drawn}")
 
-    def um(self, value):
+    def from_dbu(self, value):
         return round(value * self.dbu, 4)
 
     def to_dbu(self, value):
@@ -96,7 +96,7 @@ class Cell:
 
     def box_um(self, item):
         box = item.bbox()
-        return [self.um(box.left), self.um(box.bottom), self.um(box.right), self.um(box.top)]
+        return [self.from_dbu(box.left), self.from_dbu(box.bottom), self.from_dbu(box.right), self.from_dbu(box.top)]
 
     def point_um(self, x, y):
         return [round(x * self.dbu, 4), round(y * self.dbu, 4)]

@@ -88,13 +88,13 @@ def latchup(cell):
             high = middle
         else:
             low = middle
-    record["largest_um"] = cell.um(high)
+    record["largest_um"] = cell.from_dbu(high)
 
-    line = f"LU.b: N+ lies at most {cell.um(high):.3f} um from a substrate tie, limit {LU_B:g} um"
+    line = f"LU.b: N+ lies at most {cell.from_dbu(high):.3f} um from a substrate tie, limit {LU_B:g} um"
     if beyond.is_empty():
         return [line], [], record
     return [line], [f"LU.b: N+ at {where(cell, beyond)} lies over {LU_B:g} um from every substrate tie "
-                    f"({cell.um(high):.3f} um)"], record
+                    f"({cell.from_dbu(high):.3f} um)"], record
 
 
 # ------------------------------------------------------------------------------
@@ -143,16 +143,16 @@ def spacing(cell):
             found = wide_space(cell, metal, width, run, space)
             least = found[0][0] if found else None
             record = {"layer": layer, "drawn": True, "width_um": width, "run_um": run, "limit_um": space,
-                      "least_um": None if least is None else cell.um(least)}
+                      "least_um": None if least is None else cell.from_dbu(least)}
             records.append(record)
             rule = f"{layer} beside a line wider than {width:g} um over a run above {run:g} um"
             if least is None:
                 lines.append(f"{rule}: no space under {space + SEARCH:g} um")
                 continue
-            lines.append(f"{rule}: least space {cell.um(least):.3f} um, limit {space:g} um")
+            lines.append(f"{rule}: least space {cell.from_dbu(least):.3f} um, limit {space:g} um")
             under = db.Region([box for distance, box in found if distance < cell.to_dbu(space)])
             if not under.is_empty():
-                problems.append(f"{rule}: space {cell.um(least):.3f} um, limit {space:g} um, "
+                problems.append(f"{rule}: space {cell.from_dbu(least):.3f} um, limit {space:g} um, "
                                 f"at {where(cell, under, 8)}")
     return lines, problems, records
 

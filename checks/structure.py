@@ -205,7 +205,7 @@ def check_rings(cell, found, guarded_kinds):
                                                                    else ""))
 
             gap = contact_gap(contacts & frame, guarded, limit)
-            record["largest_contact_gap_um"] = None if gap is None else cell.um(gap)
+            record["largest_contact_gap_um"] = None if gap is None else cell.from_dbu(gap)
             if gap is None:
                 reach = (limit + 1) // 2
                 sized = (contacts & frame).sized(reach)
@@ -215,7 +215,7 @@ def check_rings(cell, found, guarded_kinds):
 
             guards = ", ".join(f"{count} {kind}" for kind, count in counts.items() if count)
             closed = "closed" if record["metal1_closed"] and gap is not None else "open"
-            contact = "none" if gap is None else f"{cell.um(gap):.3f} um"
+            contact = "none" if gap is None else f"{cell.from_dbu(gap):.3f} um"
             lines.append(f"{label} {closed}, guards {guards}, largest contact gap {contact}")
             rings.append(record)
     return lines, problems, rings
@@ -225,8 +225,9 @@ def _open_ring(cell, tap, loose, ring_kind, bridge):
     """Names the fingers that no closed ring holds, and the gaps of a ring that would hold them if closed."""
     kinds = sorted({finger.kind for finger in loose})
     spread = db.Region([finger.polygon for finger in loose]).bbox()
-    text = (f"{len(loose)} {'/'.join(kinds)} finger(s) in ({cell.um(spread.left):.3f}, {cell.um(spread.bottom):.3f})-"
-            f"({cell.um(spread.right):.3f}, {cell.um(spread.top):.3f}) lie in no closed {ring_kind} ring")
+    left, bottom, right, top = (cell.from_dbu(edge) for edge in (spread.left, spread.bottom, spread.right, spread.top))
+    text = (f"{len(loose)} {'/'.join(kinds)} finger(s) in ({left:.3f}, {bottom:.3f})-"
+            f"({right:.3f}, {top:.3f}) lie in no closed {ring_kind} ring")
     closed = closing(tap, bridge)
     gaps = db.Region()
     for polygon in polygons(closed):
@@ -272,7 +273,7 @@ def check_array(cell, found, kind):
         away = offset(middle, centre)
         point = f"({middle[0] * cell.dbu:.4f}, {middle[1] * cell.dbu:.4f})"
         records.append({"device": name, "fingers": len(group), "centroid_um": cell.point_um(*middle),
-                        "offset_um": cell.um(away)})
+                        "offset_um": cell.from_dbu(away)})
         lines.append(f"{name}: {len(group)} finger(s), centroid {point}, {away * cell.dbu:.4f} um from the array centre")
         if away >= grid:
             problems.append(f"{name}: centroid {point} lies {away * cell.dbu:.4f} um off the centre of its array "
@@ -286,7 +287,7 @@ def check_array(cell, found, kind):
         problems.append(f"{worst[0]} and {worst[1]}: centroids {apart * cell.dbu:.4f} um apart, limit under {GRID} um")
 
     record = {"kind": kind, "centre_um": cell.point_um(*centre), "devices": records,
-              "largest_pair_distance_um": cell.um(apart), "largest_pair": list(worst)}
+              "largest_pair_distance_um": cell.from_dbu(apart), "largest_pair": list(worst)}
     return lines, problems, record
 
 
