@@ -13,7 +13,7 @@ from alymixsizer.files import write_atomic
 
 GRID = 0.005
 
-# Drawing layers of the kit (sg13g2.lyp), kept apart from layout/draw.py so
+# Drawing layers of the kit (sg13g2.lyp), kept apart from layout/kit.py so
 # that a wrong number in the generator is not shared by its check
 LAYERS = {
     "Activ":     (1, 0),
