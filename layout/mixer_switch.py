@@ -6,6 +6,8 @@ import math
 
 from .draw import Canvas, LayoutError, box
 from .guard import PSD_OVERHANG, RING_WIDTH, register, substrate_ring
+from .kit import (BAR_CONT, BAR_END, BAR_METAL, BAR_POLY, BAR_REACH, CONT_HALF, GRID, METALS, STRIP_HALF, STRIP_INSET,
+                  VIA1_SIDE, VIA_ENDCAP)
 from .pcells import Mos, boxes
 from .placement import Template, place
 from .router import Router
@@ -33,18 +35,13 @@ GATE_NODE       = 0.40     # gate access node beyond the Activ edge
 RING_CLEARANCE  = 0.60
 PORT_REACH      = 1.00     # ports beyond the ring's outer edge
 EDGE            = 0.50     # routing area beyond everything drawn
-STRAP_SPACE     = 0.24
+STRAP_SPACE     = METALS["Metal2"].wide_space
 STRAP_MARGIN    = 0.03
-
-# Gate bar beyond the Activ edge
-BAR_POLY        = (0.13, 0.43)
-BAR_CONT        = (0.20, 0.36)
-BAR_METAL       = (0.20, 0.48)
 
 
 def _straps(finger):
     """Source strap on the inner half and drain strap on the outer half, from the inner edge."""
-    height = math.floor(((finger - STRAP_MARGIN - STRAP_SPACE) / 2) / 0.005 + 1e-6) * 0.005
+    height = math.floor(((finger - STRAP_MARGIN - STRAP_SPACE) / 2) / GRID + 1e-6) * GRID
     if height < 0.62:
         raise LayoutError(f"fingers of {finger:g} um leave no room for a source and a drain strap")
     return (0.0, round(height, 3)), (round(finger - STRAP_MARGIN - height, 3), round(finger - STRAP_MARGIN, 3))
@@ -53,39 +50,39 @@ def _straps(finger):
 class Plan:
     """Node rows and columns of the quad for a given first column and axis row."""
 
-    def __init__(self, router, unit, finger, slots, i0, jm):
-        self.r = router
-        self.i0, self.jm = i0, jm
+    def __init__(self, router, unit, finger, slots, first_column, axis_row):
+        self.router = router
+        self.first_column, self.axis_row = first_column, axis_row
         self.tracks = max(SLOT_TRACKS, math.ceil((unit.width + SLOT_GAP) / router.pitch_um))
         self.slot = round(self.tracks * router.pitch_um, 4)
         self.slots = slots
 
         # src_p above the axis and src_n below, two rows each
-        self.src = {"src_p": jm, "src_n": jm - 2}
-        self.axis = round(router.y(jm) - router.pitch_um / 2, 4)
+        self.src = {"src_p": axis_row, "src_n": axis_row - 2}
+        self.axis = round(router.y(axis_row) - router.pitch_um / 2, 4)
 
         # upper row: its Activ clear of the src_p trunk, gate node GATE_NODE above it
-        j = jm + 2
-        while router.y(j) - GATE_NODE - finger < router.y(jm + 1) + router.pitch_um / 2 - 1e-9:
+        j = axis_row + 2
+        while router.y(j) - GATE_NODE - finger < router.y(axis_row + 1) + router.pitch_um / 2 - 1e-9:
             j += 1
-        self.gate_row = {1: j, 0: 2 * jm - 1 - j}
+        self.gate_row = {1: j, 0: 2 * axis_row - 1 - j}
         self.bottom = {1: round(router.y(j) - GATE_NODE - finger, 4)}
         self.bottom[0] = round(2 * self.axis - self.bottom[1] - finger, 4)
 
         # gate trunks beyond each gate node, then the IF trunk of two rows
         self.gate_trunk = {(1, "gate_p"): j + 1, (1, "gate_n"): j + 2,
-                           (0, "gate_p"): 2 * jm - 2 - j, (0, "gate_n"): 2 * jm - 3 - j}
-        self.if_trunk = {"if_p": j + 3, "if_n": 2 * jm - 5 - j}
+                           (0, "gate_p"): 2 * axis_row - 2 - j, (0, "gate_n"): 2 * axis_row - 3 - j}
+        self.if_trunk = {"if_p": j + 3, "if_n": 2 * axis_row - 5 - j}
 
     def column(self, slot, track):
-        return self.i0 + slot * self.tracks + track
+        return self.first_column + slot * self.tracks + track
 
     def slot_left(self, slot):
-        return round(self.r.x(self.column(slot, 0)) - self.r.pitch_um / 2, 4)
+        return round(self.router.x(self.column(slot, 0)) - self.router.pitch_um / 2, 4)
 
     def content(self):
-        top = self.r.y(self.if_trunk["if_p"] + 1) + self.r.half("Metal4")
-        bottom = self.r.y(self.if_trunk["if_n"]) - self.r.half("Metal4")
+        top = self.router.y(self.if_trunk["if_p"] + 1) + self.router.half("Metal4")
+        bottom = self.router.y(self.if_trunk["if_n"]) - self.router.half("Metal4")
         return box(self.slot_left(0), bottom, self.slot_left(self.slots), top)
 
 
@@ -116,12 +113,12 @@ def mixer_switch(layout, design):
     trial = Plan(probe, unit, finger, slots, 0, 0)
     reach = RING_CLEARANCE + RING_WIDTH + PSD_OVERHANG + PORT_REACH + EDGE + 1.0
     content = trial.content()
-    i0 = math.ceil((reach - content.left) / probe.pitch_um)
-    jm = math.ceil((reach - content.bottom) / probe.pitch_um)
+    first_column = math.ceil((reach - content.left) / probe.pitch_um)
+    axis_row = math.ceil((reach - content.bottom) / probe.pitch_um)
     width = content.width() + 2 * reach
     height = content.height() + 2 * reach
     router = Router(canvas, box(0, 0, width, height))
-    plan = Plan(router, unit, finger, slots, i0, jm)
+    plan = Plan(router, unit, finger, slots, first_column, axis_row)
 
     placement = place(ORDER, _template(unit), _template(dummy), plan.slot, round(plan.bottom[1] - plan.bottom[0], 4),
                       origin=(plan.slot_left(0), plan.bottom[0]), flipped=(0,))
@@ -158,7 +155,7 @@ def _strips(router, placed, device, nets):
     for k, (strip, shape) in enumerate(zip(device.strips, boxes(device.cell, "Metal1"))):
         net = nets[k % 2]
         router.shape(net, "Metal1", box(x + shape.left, y, x + shape.right, top))
-        router.wire(net, "Metal1", box(x + strip - 0.105, y, x + strip + 0.105, top))
+        router.wire(net, "Metal1", box(x + strip - STRIP_HALF, y, x + strip + STRIP_HALF, top))
 
 
 def _bar(router, canvas, placed, device, net):
@@ -175,14 +172,14 @@ def gate_bar(router, device, x, outer, sense, net):
 
     canvas = router.canvas
     centres = device.gate_centres
-    reach = max(0.15, device.length / 2)
+    reach = max(BAR_REACH, device.length / 2)
     low, high = span(BAR_POLY)
     canvas.rect("GatPoly", x + centres[0] - reach, low, x + centres[-1] + reach, high)
     low, high = span(BAR_CONT)
     for centre in centres:
-        canvas.rect("Cont", x + centre - 0.08, low, x + centre + 0.08, high)
+        canvas.rect("Cont", x + centre - CONT_HALF, low, x + centre + CONT_HALF, high)
     low, high = span(BAR_METAL)
-    return router.wire(net, "Metal1", box(x + centres[0] - 0.13, low, x + centres[-1] + 0.13, high))
+    return router.wire(net, "Metal1", box(x + centres[0] - BAR_END, low, x + centres[-1] + BAR_END, high))
 
 
 def _unit(router, plan, placed, device, straps):
@@ -199,7 +196,8 @@ def _unit(router, plan, placed, device, straps):
             low, high = device.finger_width - high, device.finger_width - low
         bottom, top = y + low, y + high
         for strip in strips:
-            router.cuts(net, "Via1", box(x + strip - 0.105, bottom, x + strip + 0.105, top), 0.01, 0.05)
+            column = box(x + strip - STRIP_HALF, bottom, x + strip + STRIP_HALF, top)
+            router.cuts(net, "Via1", column, VIA1_SIDE, VIA_ENDCAP)
         placed.straps[net] = router.wire(net, "Metal2", box(left, bottom, right, top))
 
     _bar(router, router.canvas, placed, device, gate)
@@ -208,7 +206,7 @@ def _unit(router, plan, placed, device, straps):
 def _dummy(router, placed, device, ring):
     _strips(router, placed, device, ("vss", "vss"))
     bar = _bar(router, router.canvas, placed, device, "vss")
-    plate = box(placed.x + 0.045, min(bar.bottom, placed.y), placed.x + device.width - 0.045,
+    plate = box(placed.x + STRIP_INSET, min(bar.bottom, placed.y), placed.x + device.width - STRIP_INSET,
                 max(bar.top, placed.y + device.finger_width))
     router.wire("vss", "Metal1", plate)
     middle = placed.y + device.finger_width / 2
@@ -225,8 +223,8 @@ def _dummy(router, placed, device, ring):
 def _trunks(router, plan, ring):
     """Source trunks leave on the left and IF trunks on the right, two tracks wide."""
     pitch = router.pitch_um
-    left = router.x(math.floor((ring.edge.left - PORT_REACH - router.x0 / 1000) / pitch))
-    right = router.x(math.ceil((ring.edge.right + PORT_REACH - router.x0 / 1000) / pitch))
+    left = router.x(math.floor(router.column_of(ring.edge.left - PORT_REACH)))
+    right = router.x(math.ceil(router.column_of(ring.edge.right + PORT_REACH)))
     first = router.x(plan.column(1, DRAIN_TRACK))
     last = router.x(plan.column(plan.slots - 2, STUB_TRACK[1]))
     ports = {}
@@ -245,7 +243,7 @@ def _trunks(router, plan, ring):
 
 def _rows_inside(router, low, high):
     half = router.half("Metal2")
-    rows = [j for j in range(router.ny) if low + half <= router.y(j) <= high - half]
+    rows = router.rows_within(low + half, high - half)
     if not rows:
         raise LayoutError(f"a strap from {low:g} to {high:g} um holds no grid row")
     return rows
@@ -258,7 +256,7 @@ def _stubs(router, plan, placement, straps, ports):
 
     # drain lines, one a slot, from the far unit's strap to the IF trunk
     for column in range(1, plan.slots - 1):
-        units = sorted((u for u in placement.units.values() if u.column == column), key=lambda u: u.row)
+        units = sorted((unit for unit in placement.units.values() if unit.column == column), key=lambda unit: unit.row)
         net = NETS[units[0].symbol][0]
         x = router.x(plan.column(column, DRAIN_TRACK))
         upward = net == "if_p"
@@ -276,7 +274,7 @@ def _stubs(router, plan, placement, straps, ports):
                 round(abs(router.y(junction) - centre) + abs(ports[net] - (x + pitch / 2)), 4), path.layers)
 
     # source stubs, each from its unit's strap to its trunk
-    for placed in sorted(placement.units.values(), key=lambda u: u.name):
+    for placed in sorted(placement.units.values(), key=lambda unit: unit.name):
         if not placed.symbol:
             continue
         net = NETS[placed.symbol][2]
@@ -305,10 +303,10 @@ def _check_pairs(lengths):
             total, sequences = totals.get(symbol, (0.0, set()))
             totals[symbol] = (round(total + length, 4), sequences | {tuple(layers)})
         for first, second in PAIRS:
-            (a, la), (b, lb) = totals[first], totals[second]
-            if abs(a - b) > 0.001 or la != lb or len(la) != 1:
-                raise LayoutError(f"the {kind} wires of switch {first} ({a:g} um on {sorted(la)}) and switch "
-                                  f"{second} ({b:g} um on {sorted(lb)}) differ")
+            (first_length, first_layers), (second_length, second_layers) = totals[first], totals[second]
+            if abs(first_length - second_length) > 0.001 or first_layers != second_layers or len(first_layers) != 1:
+                raise LayoutError(f"the {kind} wires of switch {first} ({first_length:g} um on {sorted(first_layers)}) "
+                                  f"and switch {second} ({second_length:g} um on {sorted(second_layers)}) differ")
 
 
 # ------------------------------------------------------------------------------
@@ -317,7 +315,6 @@ def _check_pairs(lengths):
 
 def _gates(router, plan, placement, ring):
     """Metal1 from each gate bar to its row's trunk, then the trunks joined to the ports."""
-    pitch = router.pitch_um
     first = router.x(plan.column(0, 0))
     last = router.x(plan.column(plan.slots - 1, plan.tracks - 1))
 
@@ -326,7 +323,7 @@ def _gates(router, plan, placement, ring):
         router.path(net, [("Metal2", first, y), ("Metal2", last, y)])
         router.pin(net, "Metal2", router.extent("Metal2", first, y) + router.extent("Metal2", last, y))
 
-    for placed in sorted(placement.units.values(), key=lambda u: u.name):
+    for placed in sorted(placement.units.values(), key=lambda unit: unit.name):
         if not placed.symbol:
             continue
         net = NETS[placed.symbol][1]
@@ -334,7 +331,7 @@ def _gates(router, plan, placement, ring):
         start, end = router.y(plan.gate_row[placed.row]), router.y(plan.gate_trunk[(placed.row, net)])
         router.path(net, [("Metal1", x, start), ("Metal1", x, end), ("Metal2", x, end)])
 
-    top = math.ceil((ring.edge.top + PORT_REACH - router.y0 / 1000) / pitch)
+    top = math.ceil(router.row_of(ring.edge.top + PORT_REACH))
     for track, net in ((1, "gate_p"), (3, "gate_n")):
         x = router.x(plan.column(0, track))
         area = router.extent("Metal3", x, router.y(top))
