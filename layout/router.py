@@ -170,13 +170,6 @@ class Router:
             raise RouteError(f"({x:g}, {y:g}) lies outside the routing area")
         return i, j
 
-    def track_x(self, x):
-        """The x of the nearest node column at or right of x."""
-        return self.x(max(0, -(-(nm(x) - self.x0) // self.pitch)))
-
-    def track_y(self, y):
-        return self.y(max(0, -(-(nm(y) - self.y0) // self.pitch)))
-
     def column_of(self, x):
         """Where x lies in pitches from the first column, not rounded."""
         return (x - self.x0 / 1000) / self.pitch_um
@@ -187,9 +180,6 @@ class Router:
     def rows_within(self, low, high):
         """The rows whose y lies from low to high."""
         return [j for j in range(self.ny) if low <= self.y(j) <= high]
-
-    def span_width(self, layer, span):
-        return um(self.widths[layer] + (span - 1) * self.pitch)
 
     def half(self, layer):
         """Half the track width of layer, in um."""
@@ -683,10 +673,11 @@ def head_pin(router, head, net, outward):
         return rows[0]
     below = router.y(math.floor(router.row_of(head.bottom)))
     above = router.y(math.ceil(router.row_of(head.top)))
+    reach = router.half("Metal1")
     if outward < 0:
-        tab = box(head.left, below - 0.15, head.right, head.top)
+        tab = box(head.left, below - reach, head.right, head.top)
     else:
-        tab = box(head.left, head.bottom, head.right, above + 0.15)
+        tab = box(head.left, head.bottom, head.right, above + reach)
     router.wire(net, "Metal1", tab)
     router.pin(net, "Metal1", tab)
     return round(router.row_of(below if outward < 0 else above))
