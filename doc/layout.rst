@@ -11,6 +11,12 @@ switch quad mixer_switch and the load pair mixer_load that are drawn with
 them, and the top cell mixer that places and wires all of them. Each cell
 has a module of its own (layout/mixer_gm.py, layout/mixer_switch.py,
 layout/mixer_load.py and layout/mixer.py), and layout/cells.py lists them.
+The kit's layers, grid, widths, spaces, cut sizes and enclosures that the
+generator uses are given once in layout/kit.py, which the drawing
+primitives, the router and the cell modules read, and a cell module holds
+only its own design spaces. The own layout checks of section 7 keep a layer
+table of their own, so that a wrong layer number in the generator is not
+shared by its check.
 
 
 1 Placement
