@@ -185,9 +185,10 @@ serious first, and R10 to R22 follow them in the order of their reading.
        runtime on the extracted netlist), five to eight times the cost
        that the plan expected, so the bench counts of the full mixer must
        be set from the measured figure. The P1dB bench runs the reference
-       at prf_ss_dbm and six levels 1.5 dB apart, 3.75 dB at most from the
-       predicted -14.5 dBm of design note Sizing of the mixer, section 7,
-       each for 25 ns of settling and one IF period. It interpolates the
+       at prf_ss_dbm and six levels 1.5 dB apart, 3.75 dB at most from
+       its centre_dbm of -14.5 dBm, the P1dB predicted by hand in design
+       note Sizing of the mixer, section 7, each for 25 ns of settling and
+       one IF period. It interpolates the
        1 dB crossing on a straight line in dB, rounds it down to 0.25 dB
        and fails when the curve never reaches 1 dB on the grid or has
        already passed it at the lowest level; tests/test_measure.py holds

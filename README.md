@@ -74,13 +74,13 @@ The Python packages come from PyPI as named in pyproject.toml (numpy, scipy, opt
 
 | Path | Contents |
 |---|---|
-| alymixsizer/ | the Python tool |
-| layout/ | the layout generator, run by klayout -zz, with its placement and router |
+| alymixsizer/ | the Python tool, the sizer split into modules along its stages (note Sizer of the mixer) |
+| layout/ | the layout generator, run by klayout -zz, with its placement, its router and the kit rules it draws to (layout/kit.py) |
 | checks/ | the own layout checks, run on the GDS |
 | spec/ | the default spec file of the sizer |
 | design/ | the sizing file, its report and its search record, written by the sizer, the note of the earlier hand sizing, and the generated table, record and plot of the RF study |
 | cells/ | cell netlists, generated from the sizing file |
-| benches/ | ngspice decks for signoff; their post script is alymixsizer/measure.py |
+| benches/ | ngspice decks for signoff, with the drive and IF load that the gain and P1dB decks include (benches/drive.inc); their post script is alymixsizer/measure.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, device tables, sizer, layout, run-time, schematic-result, and RF study and prediction notes |
 | tests/ | tests, their inputs in tests/cases/, and the deliberate test bugs of the faults in tests/faults/ |

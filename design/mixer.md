@@ -132,7 +132,7 @@ Architecture section 4.2 holds the DC current of each switch pair at no less tha
 
 The rule holds at every point, worst at ss and 1.32 V with a ratio of 1.20, 10% inside the bound. A first choice of RB with l = 10 um (2.6 kohm) gave ratios of 1.46 to 1.59, and l = 7 um still gave 1.43 at ss and 1.32 V, so RB was shortened to 5 um. A shorter RB raises the pair current and lowers the share that arrives, and both lower the ratio. The end that binds is ss at 1.32 V rather than ff at 1.32 V, because the replica current, and with it the pair current, spreads less over process than gm does.
 
-With the LO on, commutation rectifies part of the LO at the common sources, and the mean pair current rises. The gain bench at tt and 1.2 V (`signoff sim signoff/mixer.toml gain --schematic --corner tt`) gives a mean of 0.353 V at src_p over the last IF period, which is 261 uA through RB, against 188 uA with the LO off. A pair loses 1 dB of fundamental when the arriving peak reaches about 1.5 times its current, so by hand the P1dB at tt and 1.2 V lies at -20 dBm + 20 log10(1.5 x 261 uA / 210 uA) = -14.6 dBm. benches/p1db.sp takes -14.5 dBm as its predicted P1dB and sets its six levels at -3.75 dB, -2.25 dB, -0.75 dB, +0.75 dB, +2.25 dB and +3.75 dB from it. The bench reads -14.5 dBm at that point (section 8), and the prediction with the LO-off current (-17.4 dBm) would have been 3 dB low.
+With the LO on, commutation rectifies part of the LO at the common sources, and the mean pair current rises. The gain bench at tt and 1.2 V (`signoff sim signoff/mixer.toml gain --schematic --corner tt`) gives a mean of 0.353 V at src_p over the last IF period, which is 261 uA through RB, against 188 uA with the LO off. A pair loses 1 dB of fundamental when the arriving peak reaches about 1.5 times its current, so by hand the P1dB at tt and 1.2 V lies at -20 dBm + 20 log10(1.5 x 261 uA / 210 uA) = -14.6 dBm. benches/p1db.sp centres its grid on this prediction, rounded to -14.5 dBm (centre_dbm), and sets its six levels at -3.75 dB, -2.25 dB, -0.75 dB, +0.75 dB, +2.25 dB and +3.75 dB from it. The bench reads -14.5 dBm at that point (section 8), and the prediction with the LO-off current (-17.4 dBm) would have been 3 dB low.
 
 The quad draws 0.59 mA at ff and 1.2 V with the LO on (293 uA in each pair from the gain bench), against the 0.4 mA of the budget of architecture section 4.1. The transconductor (2.07 mA) and the replica (0.07 mA) stay inside their budgets, and the sum with the LO on is 2.73 mA, 9% inside the 3 mA row. The margin line of the budget (0.3 mA) therefore holds the excess of the quad.
 
