@@ -193,14 +193,19 @@ The wall times of each run are listed in the following table, in seconds:
 the whole .ci/run, ``make test``, the tests alone (pytest),
 ``make check-size``, the sign-off run, and the spec check and the faults
 check inside it. The 2-core run of 819ae3a (776 tests) took 33 min 28 s,
-56% of the 60 min, and the 6-core run 17 min 23 s. Both ended with
-SIGNOFF PASS and all five faults caught.
+56% of the 60 min, and the 6-core run 17 min 23 s. The 2-core run of
+c349299 (799 tests) took 24 min 38 s, 41% of the 60 min, and its 6-core
+run 12 min 3 s, on two fresh clones on cores 0 and 1 and on cores 2 to 7,
+the 2-core run started about 4 min after the 6-core run. Every run ended
+with SIGNOFF PASS and all five faults caught.
 
 =======  =====  ======  =========  =========  ==========  ========  ====  ======
 Commit   Cores  CI      make test  pytest     check-size  Sign-off  Spec  Faults
 =======  =====  ======  =========  =========  ==========  ========  ====  ======
 819ae3a  2      2008.1  405        321.2      152         1433      1356  75
 819ae3a  6      1043    382        not taken  not taken   515       484   30
+c349299  2      1478.4  270        215.9      117         1079      1025  53
+c349299  6      722.8   251        208.0      101         359       330   28
 =======  =====  ======  =========  =========  ==========  ========  ====  ======
 
 The extracted transients make up most of the 2-core time. The 1356 s of

@@ -19,7 +19,7 @@ make
 make test
 ```
 
-On a fresh clone of commit 819ae3a with an empty HOME on an 8-core machine, the whole CI (.ci/run, which runs `make test`, the replay of the sizing, the prediction check, `make check-layout` and the sign-off run) took 17 min 23 s held to 6 cores and 33 min 28 s held to 2 cores, both ending with SIGNOFF PASS (note Run time of the benches, section 3). The sign-off run took 515 s and 1433 s of those, and `make test` 382 s and 405 s. On commit bb2689b, before the top cell was laid out, `make` took 4 min 7 s with all 8 cores and 9 min 14 s held to 2 cores.
+On a fresh clone of commit c349299 with an empty HOME on an 8-core machine, the whole CI (.ci/run, which runs `make test`, the replay of the sizing, the prediction check, `make check-layout` and the sign-off run) took 12 min 3 s held to 6 cores and 24 min 38 s held to 2 cores, both ending with SIGNOFF PASS (note Run time of the benches, section 3). The sign-off run took 359 s and 1079 s of those, and `make test` 251 s and 270 s. On commit bb2689b, before the top cell was laid out, `make` took 4 min 7 s with all 8 cores and 9 min 14 s held to 2 cores.
 
 Where the re-sizing check fails, `make` stops there with the trial and the figure that differ, or with the diff of the two files, and neither the netlists nor the sign-off run. design/ is left as it was. `make size` then searches afresh from the spec and overwrites design/mixer.json, design/sizing.md and design/sizing_trials.csv, which are committed together with the netlists that `make netlist` writes from them.
 
