@@ -423,9 +423,9 @@ every other judgement on the schematic, with the supply current at
 Rdd feed (trial 546 of the committed record, fT unmet at 1.94 GHz against
 4.88 GHz) is the first of the specification's three recorded attempts to
 close the supply current and noise rows together with fT of at least
-twice f_rf at ss (design review R2). The verified figures of trial 546 at the worst corner
-point of each judgement are listed in the following table
-(design/sizing.md section 3).
+twice f_rf at ss (design review R2). The verified figures of trial 546
+at the worst corner point of each judgement are listed in the following
+table (design/sizing.md section 3).
 
 .. list-table::
    :header-rows: 1
