@@ -8,7 +8,7 @@ import pya
 
 from .draw import Canvas, LayoutError, box, snap
 from .guard import RING_WIDTH, register, substrate_ring
-from .kit import GATE_ENDCAP, LABEL_PURPOSE, LAYERS, METAL5_PAD, METALS, STACK, VIAS
+from .kit import GATE_ENDCAP, LABEL_PURPOSE, LAYERS, METAL5_PAD, METALS, STACK, TOPVIA1_ABOVE, TOPVIA1_BELOW, VIAS
 from .mixer_gm import mixer_gm
 from .mixer_load import mixer_load
 from .mixer_switch import gate_bar, mixer_switch
@@ -43,6 +43,7 @@ RING_CLEARANCE = 0.60
 PORT_ROWS      = 2         # grid rows beyond the last drawn shape for the ports
 SPAN           = 2         # IF and source wires carry DC current
 SUPPLY_SPAN    = 3         # the transconductor draws most of the supply current
+RF_SPAN        = 3         # via blocks on the RF current path, one cut a via costs 9 ohm
 HEAD_LIFT      = 0.20      # a resistor head this far above a grid row takes a tab down to it
 RB_OFFSET      = 2.50      # source resistor column from the MIM edge of its coupling plate
 REPLICA_LIFT   = 2.00      # replica NMOS above the LO capacitors, beyond the head of its resistor
@@ -273,11 +274,12 @@ def mixer(layout, design):
     gm_plate = gm_cell.dbbox_per_layer(layout.layer(*LAYERS["TopMetal1"]))
     metal5 = METAL5_PAD / 2
     stack_row = grid.row(max(gm_top + metal5 + SPACE5, gm_y + gm_plate.top + SPACE_TOP + WIDTH_TOP / 2))
+    stack_top = grid.y(stack_row + RF_SPAN - 1) + metal5
 
     # coupling plates: bottom edge clear of the stack pads, top edge just above a grid row
     below = coupling.bottom_plate.bottom
     above = coupling.bottom_plate.top
-    plate_row = grid.row(grid.y(stack_row) + metal5 + SPACE5 + (above - below) - TOUCH)
+    plate_row = grid.row(stack_top + SPACE5 + (above - below) - TOUCH)
     cc_y = grid.y(plate_row) + TOUCH - above
     cc_width = sizes["cc"]["w_um"]
     cc_left = -CC_AXIS - cc_width
@@ -361,11 +363,10 @@ def mixer(layout, design):
     out_column = grid.column(out_line.left + router.half("Metal3"))
     out_x = grid.x(out_column)
     inside = math.floor((out_line.top - router.half("Metal3")) / pitch)
-    out_path = [("Metal3", out_x, grid.y(inside)), ("Metal3", out_x, grid.y(stack_row)),
-                ("Metal4", out_x, grid.y(stack_row)), ("Metal5", out_x, grid.y(stack_row)),
-                ("TopMetal1", out_x, grid.y(stack_row))]
+    out_path = [("Metal3", out_x, grid.y(inside)), ("Metal3", out_x, grid.y(stack_row))]
+    stack_path = [("Metal3", out_x, grid.y(stack_row)), ("Metal4", out_x, grid.y(stack_row)),
+                  ("Metal5", out_x, grid.y(stack_row))]
     reach = router.half("TopMetal1")
-    out_tab = box(out_x - reach, grid.y(stack_row) - reach, out_x + reach, plates["n"][0].bottom + 1.0)
 
     # source plate up to the quad
     _, source_pin = quad.label("src_n")
@@ -398,14 +399,20 @@ def mixer(layout, design):
         gm.pin(router, rf)
 
         gm_net, source_net = "gm_" + half, "src_" + half
-        router.wire(gm_net, "TopMetal1", _mirror_box(out_tab) if mirror else out_tab)
-        router.path(gm_net, drawn(out_path))
+        router.path(gm_net, drawn(out_path, RF_SPAN), span=RF_SPAN)
+        router.path(gm_net, drawn(stack_path, RF_SPAN), span=RF_SPAN)
+        _, stack_x, stack_y = drawn(stack_path, RF_SPAN)[-1]
+        pad = router.extent("Metal5", stack_x, stack_y, RF_SPAN)
+        router.cuts(gm_net, "TopVia1", pad, TOPVIA1_BELOW)
+        lift = TOPVIA1_ABOVE - TOPVIA1_BELOW
+        router.wire(gm_net, "TopMetal1", box(pad.left - lift, pad.bottom - lift, pad.right + lift,
+                                             plates[half][0].bottom + 1.0))
         gm.pin(router, gm_net)
         router.pin(gm_net, "TopMetal1", plates[half][0])
 
         router.path(source_net, drawn(source_path, SPAN), span=SPAN)
         router.path(source_net, drawn(rb_path))
-        for net, (layer, x, y) in ((gm_net, drawn(out_path)[2]), (source_net, drawn(rb_path)[3])):
+        for net, (layer, x, y) in ((gm_net, drawn(stack_path, RF_SPAN)[1]), (source_net, drawn(rb_path)[3])):
             canvas.label(layer, net, x, y)
         router.path("vss", drawn(ground_path))
         quad.pin(router, source_net)

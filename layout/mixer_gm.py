@@ -110,8 +110,12 @@ def _row(canvas, group, row, lines):
     canvas.rect("GatPoly", x + centres[0] - reach, row.top + BAR_POLY[0], x + centres[-1] + reach, row.top + BAR_POLY[1])
     for centre in centres:
         canvas.rect("Cont", x + centre - CONT_HALF, row.top + BAR_CONT[0], x + centre + CONT_HALF, row.top + BAR_CONT[1])
-    bar = canvas.rect("Metal1", x + centres[0] - BAR_END, row.top + BAR_METAL[0], x + centres[-1] + BAR_END,
-                      row.top + BAR_METAL[1])
+    # the bar reaches across every gate line over the row, so a line at the end of a short row gets a whole tap
+    left, right = x + centres[0] - BAR_END, x + centres[-1] + BAR_END
+    for line in lines:
+        if line.kind == "gate" and line.right > x and line.left < x + device.width:
+            left, right = min(left, line.left), max(right, line.right)
+    bar = canvas.rect("Metal1", left, row.top + BAR_METAL[0], right, row.top + BAR_METAL[1])
 
     # taps onto the lines
     taps = {"gate": 0, "drain": 0}
