@@ -24,6 +24,7 @@ RESISTOR_SPACE  = 0.60
 LINE_WIDTH      = 1.20
 LINE_PAIR_WIDTH = 5.50     # row width per pair of gate and drain lines
 STRAP_SPACE     = METALS["Metal2"].wide_space    # beside a strap wider than 0.39 um
+STRAP_HEIGHT    = 2.00     # short straps overlap little of the other net's strips
 STACK_HALF      = 0.40
 PLATE_SPACE     = 1.50     # well ring to the capacitor plate, room for the tab
 TAB_HALF        = 1.10
@@ -42,7 +43,7 @@ def _split(fingers):
 def _straps(finger):
     """Source strap low and drain strap high over each row, both Metal2."""
     top = snap(finger - 0.03)
-    height = snap_down((top - STRAP_SPACE) / 2)
+    height = min(STRAP_HEIGHT, snap_down((top - STRAP_SPACE) / 2))
     if height < VIA_PAD:
         raise LayoutError(f"fingers of {finger:g} um leave no room for separate source and drain straps")
     return (0.0, height), (snap(top - height), top)
@@ -94,12 +95,10 @@ def _row(canvas, group, row, lines):
     device, x, y, finger = row.device, row.x, row.y, group.finger
     canvas.place(device.cell, x, y)
 
-    # sources and drains
-    for strip in device.strips:
-        canvas.rect("Metal1", x + strip - STRIP_HALF, y, x + strip + STRIP_HALF, y + finger)
+    # sources and drains, the PCell strips widened only where they hold Via1
     for strips, (low, high) in ((device.sources, group.sources), (device.drains, group.drains)):
         for strip in strips:
-            column = box(x + strip - STRIP_HALF, y + low, x + strip + STRIP_HALF, y + high)
+            column = canvas.rect("Metal1", x + strip - STRIP_HALF, y + low, x + strip + STRIP_HALF, y + high)
             canvas.cuts("Via1", column, VIA1_SIDE, VIA_ENDCAP)
     low, high = group.drains
     strap = canvas.rect("Metal2", x + device.drains[0] - 0.16, y + low, x + device.drains[-1] + 0.16, y + high)

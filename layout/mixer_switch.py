@@ -37,11 +37,12 @@ PORT_REACH      = 1.00     # ports beyond the ring's outer edge
 EDGE            = 0.50     # routing area beyond everything drawn
 STRAP_SPACE     = METALS["Metal2"].wide_space
 STRAP_MARGIN    = 0.03
+STRAP_HEIGHT    = 2.00     # short straps overlap little of the other net's strips
 
 
 def _straps(finger):
     """Source strap on the inner half and drain strap on the outer half, from the inner edge."""
-    height = math.floor(((finger - STRAP_MARGIN - STRAP_SPACE) / 2) / GRID + 1e-6) * GRID
+    height = min(STRAP_HEIGHT, math.floor(((finger - STRAP_MARGIN - STRAP_SPACE) / 2) / GRID + 1e-6) * GRID)
     if height < 0.62:
         raise LayoutError(f"fingers of {finger:g} um leave no room for a source and a drain strap")
     return (0.0, round(height, 3)), (round(finger - STRAP_MARGIN - height, 3), round(finger - STRAP_MARGIN, 3))
@@ -148,14 +149,15 @@ def mixer_switch(layout, design):
 # Units and dummies
 # ------------------------------------------------------------------------------
 
-def _strips(router, placed, device, nets):
-    """Registers the PCell strips and draws them wider to hold Via1."""
+def _strips(router, placed, device, nets, spans=None):
+    """Registers the PCell strips and draws them wider to hold Via1, over the span of each net where given."""
     x, y = placed.x, placed.y
     top = y + device.finger_width
     for k, (strip, shape) in enumerate(zip(device.strips, boxes(device.cell, "Metal1"))):
         net = nets[k % 2]
         router.shape(net, "Metal1", box(x + shape.left, y, x + shape.right, top))
-        router.wire(net, "Metal1", box(x + strip - STRIP_HALF, y, x + strip + STRIP_HALF, top))
+        low, high = spans[net] if spans else (y, top)
+        router.wire(net, "Metal1", box(x + strip - STRIP_HALF, low, x + strip + STRIP_HALF, high))
 
 
 def _bar(router, canvas, placed, device, net):
@@ -185,16 +187,19 @@ def gate_bar(router, device, x, outer, sense, net):
 def _unit(router, plan, placed, device, straps):
     drain, gate, source = NETS[placed.symbol]
     x, y = placed.x, placed.y
-    _strips(router, placed, device, (source, drain))
+    spans = {}
+    for net, (low, high) in ((source, straps[0]), (drain, straps[1])):
+        if placed.flipped:
+            low, high = device.finger_width - high, device.finger_width - low
+        spans[net] = (y + low, y + high)
+    _strips(router, placed, device, (source, drain), spans)
 
     # Via1 on each strip under its strap, straps across the slot
     left = router.x(plan.column(placed.column, 0)) - router.half("Metal2")
     right = router.x(plan.column(placed.column, plan.tracks - 1)) + router.half("Metal2")
     placed.straps = {}
-    for net, strips, (low, high) in ((source, device.sources, straps[0]), (drain, device.drains, straps[1])):
-        if placed.flipped:
-            low, high = device.finger_width - high, device.finger_width - low
-        bottom, top = y + low, y + high
+    for net, strips in ((source, device.sources), (drain, device.drains)):
+        bottom, top = spans[net]
         for strip in strips:
             column = box(x + strip - STRIP_HALF, bottom, x + strip + STRIP_HALF, top)
             router.cuts(net, "Via1", column, VIA1_SIDE, VIA_ENDCAP)
