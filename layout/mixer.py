@@ -411,6 +411,11 @@ def mixer(layout, design):
         router.pin(gm_net, "TopMetal1", plates[half][0])
 
         router.path(source_net, drawn(source_path, SPAN), span=SPAN)
+        # Metal5 over the whole source line, stitched down, for more Via4 than one block holds
+        lower, upper = drawn(source_path, SPAN)[1], drawn(source_path, SPAN)[0]
+        router.path(source_net, [("Metal5",) + lower[1:], ("Metal5",) + upper[1:]], span=SPAN)
+        line = router.extent("Metal4", *lower[1:], SPAN) + router.extent("Metal4", *upper[1:], SPAN)
+        router.stitch(source_net, "Metal4", line)
         router.path(source_net, drawn(rb_path))
         for net, (layer, x, y) in ((gm_net, drawn(stack_path, RF_SPAN)[1]), (source_net, drawn(rb_path)[3])):
             canvas.label(layer, net, x, y)

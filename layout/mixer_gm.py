@@ -6,7 +6,7 @@ import math
 
 from .draw import Canvas, LayoutError, box, overlap, snap, snap_down
 from .guard import PSD_OVERHANG, RING_WIDTH, WELL_OVERHANG, substrate_ring, well_ring
-from .kit import (BAR_CONT, BAR_END, BAR_METAL, BAR_POLY, BAR_REACH, CONT_HALF, GATE_ENDCAP, GRID, METALS,
+from .kit import (BAR_CONT, BAR_END, BAR_POLY, BAR_REACH, CONT_HALF, GATE_ENDCAP, GRID, METALS,
                   PSD_ACTIV, PSD_GATE, STRIP_HALF, TOPVIA1_BELOW, VIA1_SIDE, VIA_ENDCAP, VIA_PAD, VIA_SIDE)
 from .pcells import Capacitor, Mos, Resistor
 
@@ -15,7 +15,7 @@ from .pcells import Capacitor, Mos, Resistor
 # ------------------------------------------------------------------------------
 
 FINGERS_PER_ROW = 20
-ROW_GAP         = 0.85     # Activ to Activ of stacked rows, room for a gate bar
+ROW_GAP         = 1.15     # Activ to Activ of stacked rows, room for a gate bar
 AXIS_GAP        = 0.60     # Activ to Activ across the symmetry axis
 RING_CLEARANCE  = 0.60
 WELL_SPACE      = 0.30     # substrate ring to the NWell edge
@@ -29,8 +29,10 @@ STACK_HALF      = 0.40
 PLATE_SPACE     = 1.50     # well ring to the capacitor plate, room for the tab
 TAB_HALF        = 1.10
 
-# Metal2 pad of a gate line on the bar above every row, from the top of its Activ
-BAR_PAD         = (0.24, 0.44)
+# Metal1 gate bar above every row and the Metal2 pad of a gate line on it, from the
+# top of the Activ, tall enough for two rows of Via1 and Via2
+BAR_METAL       = (0.20, 0.86)
+BAR_PAD         = (0.24, 0.86)
 PAD_AREA        = METALS["Metal2"].area
 
 

@@ -23,12 +23,16 @@ NETS = {
 }
 PAIRS = (("1", "2"), ("3", "4"))
 
-# Tracks of a slot: the drain line on the first two, then the source stub of
-# the lower row and that of the upper row
+# Tracks of a slot: the drain line on the first two, the gate line over the unit,
+# then the two-track source stubs of the lower row and of the upper row
 DRAIN_TRACK = 0
-STUB_TRACK  = {0: 2, 1: 3}
-GATE_TRACK  = 1
-SLOT_TRACKS = 4
+STUB_TRACK  = {0: 2, 1: 4}
+GATE_TRACK  = 2
+SLOT_TRACKS = 6
+STUB_SPAN   = 2
+
+# Free rows between the source trunks, which run side by side across the quad
+TRUNK_GAP   = 2
 
 SLOT_GAP        = 0.60     # Activ to Activ of neighbouring slots, at least
 GATE_NODE       = 0.40     # gate access node beyond the Activ edge
@@ -58,13 +62,14 @@ class Plan:
         self.slot = round(self.tracks * router.pitch_um, 4)
         self.slots = slots
 
-        # src_p above the axis and src_n below, two rows each
-        self.src = {"src_p": axis_row, "src_n": axis_row - 2}
+        # src_p above the axis and src_n below, two rows each, with TRUNK_GAP free rows between them
+        above = TRUNK_GAP // 2
+        self.src = {"src_p": axis_row + above, "src_n": axis_row - 2 - above}
         self.axis = round(router.y(axis_row) - router.pitch_um / 2, 4)
 
         # upper row: its Activ clear of the src_p trunk, gate node GATE_NODE above it
-        j = axis_row + 2
-        while router.y(j) - GATE_NODE - finger < router.y(axis_row + 1) + router.pitch_um / 2 - 1e-9:
+        j = axis_row + above + 2
+        while router.y(j) - GATE_NODE - finger < router.y(axis_row + above + 1) + router.pitch_um / 2 - 1e-9:
             j += 1
         self.gate_row = {1: j, 0: 2 * axis_row - 1 - j}
         self.bottom = {1: round(router.y(j) - GATE_NODE - finger, 4)}
@@ -231,7 +236,7 @@ def _trunks(router, plan, ring):
     left = router.x(math.floor(router.column_of(ring.edge.left - PORT_REACH)))
     right = router.x(math.ceil(router.column_of(ring.edge.right + PORT_REACH)))
     first = router.x(plan.column(1, DRAIN_TRACK))
-    last = router.x(plan.column(plan.slots - 2, STUB_TRACK[1]))
+    last = router.x(plan.column(plan.slots - 2, STUB_TRACK[1] + STUB_SPAN - 1))
     ports = {}
     for net, row in plan.src.items():
         y = router.y(row)
@@ -286,12 +291,15 @@ def _stubs(router, plan, placement, straps, ports):
         x = router.x(plan.column(placed.column, STUB_TRACK[placed.row]))
         strap = placed.straps[net]
         rows = _rows_inside(router, strap.bottom, strap.top)
+        if len(rows) < STUB_SPAN:
+            raise LayoutError(f"the source strap of unit {placed.name} holds fewer grid rows than its stub is wide")
         upward = placed.row == 0
-        start = rows[0] if upward else rows[-1]
-        junction = plan.src[net] if upward else plan.src[net] + 1
+        start = rows[0] if upward else rows[-STUB_SPAN]
+        junction = plan.src[net]
         path = router.path(net, [("Metal2", x, router.y(start)), ("Metal3", x, router.y(start)),
-                                 ("Metal3", x, router.y(junction)), ("Metal4", x, router.y(junction))])
-        router.stitch(net, "Metal2", box(x - 0.01, strap.bottom, x + 0.01, strap.top))
+                                 ("Metal3", x, router.y(junction)), ("Metal4", x, router.y(junction))], span=STUB_SPAN)
+        if len(rows) > STUB_SPAN:
+            router.stitch(net, "Metal2", box(x - 0.01, strap.bottom, x + pitch + 0.01, strap.top))
         centre = (strap.bottom + strap.top) / 2
         lengths[(placed.symbol, placed.name, "source")] = (
             round(abs(router.y(junction) - centre) + abs(x - ports[net]), 4), path.layers)
