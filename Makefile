@@ -17,7 +17,7 @@ SCALE   ?= 1e-7
 PRINTED ?= 1e-5
 TT      := build/tables/sg13_lv_nmos_tt_27C.npz build/tables/sg13_lv_pmos_tt_27C.npz
 
-.PHONY: all venv tables bench-tables size check-size tolerance samplers netlist layout check-layout study check-prediction signoff-setup signoff test clean
+.PHONY: all venv tables bench-tables size check-size tolerance samplers netlist layout check-layout study check-prediction loss signoff-setup signoff test clean
 
 all: check-size signoff
 
@@ -103,6 +103,13 @@ study: venv
 check-prediction: venv netlist $(TT)
 	$(PY) -m alymixsizer predict --design $(DESIGN) --cells cells --out build/check/prediction.json
 	$(PY) -m alymixsizer check-prediction --record build/check/prediction.json
+
+# ------------------------------------------------------------------------------
+# Gain lost to the extracted layout
+# ------------------------------------------------------------------------------
+
+loss: venv netlist layout
+	$(PY) -m alymixsizer loss --out design/extraction_loss.md
 
 # ------------------------------------------------------------------------------
 # Sign-off

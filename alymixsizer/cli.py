@@ -8,8 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import design, equations, judgement, netlist, ngspice, passives, predict, record, runtime, schematic, sizing
-from . import spec, study, tables, tolerance
+from . import design, equations, judgement, loss, netlist, ngspice, passives, predict, record, runtime, schematic
+from . import sizing, spec, study, tables, tolerance
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -119,6 +119,28 @@ def _study(args):
     return 0
 
 
+def _loss(args):
+    folder = Path(args.folder)
+    command = loss.COMMAND
+    if args.extracted is None:
+        extracted = folder / "extracted"
+        loss.extract(extracted)
+    else:
+        extracted = Path(args.extracted)
+        command += f" --extracted {args.extracted}"
+    capacitances = [loss.capacitance(path, cell) for cell, path in loss.netlists(extracted).items()]
+    commit = loss.revision()
+
+    results = loss.gains(extracted=extracted, folder=folder / "runs", jobs=args.jobs)
+    print(loss.gain_table(results), end="")
+    print(f"wrote {loss.write(loss.report(results, capacitances, commit, command), args.out)}")
+    failed = loss.failures(results)
+    if failed:
+        print(f"alymixsizer: {len(failed)} of {len(results)} gain runs failed", file=sys.stderr)
+        return 1
+    return 0
+
+
 def _progress(line):
     print(f"alymixsizer: {line}", file=sys.stderr, flush=True)
 
@@ -216,6 +238,14 @@ def main(argv=None):
     cmd.add_argument("--jobs", type=positive_int, default=None, help="parallel ngspice runs, at most the core count")
     cmd.set_defaults(run=_study)
 
+    cmd = commands.add_parser("loss", help="conversion gain lost to the extracted layout, cell by cell")
+    cmd.add_argument("--extracted", default=None, metavar="DIR",
+                     help="netlists extracted before, DIR/CELL.spice, instead of extracting the layout")
+    cmd.add_argument("--folder", default=str(loss.FOLDER), help="extracted netlists and run folders")
+    cmd.add_argument("--out", default=str(loss.OUTPUT))
+    cmd.add_argument("--jobs", type=positive_int, default=None, help="parallel ngspice runs, at most the core count")
+    cmd.set_defaults(run=_loss)
+
     cmd = commands.add_parser("size", help="size the mixer from a spec file and verify it in ngspice")
     cmd.add_argument("spec", help="spec file, such as spec/mixer.toml")
     cmd.add_argument("--out", default=str(sizing.OUTPUT),
@@ -267,7 +297,7 @@ def main(argv=None):
         return args.run(args)
     except (design.DesignError, ngspice.SimulationError, tables.TableError, equations.EquationError,
             passives.PassiveError, predict.PredictionError, schematic.SchematicError, study.StudyError,
-            judgement.SizingError, spec.SpecError, record.RecordError) as error:
+            judgement.SizingError, spec.SpecError, record.RecordError, loss.LossError) as error:
         print(f"alymixsizer: {error}", file=sys.stderr)
         return 2
 

@@ -55,6 +55,7 @@ The stages below each write their output under build/, except the committed netl
 | `make check-layout` | build/check/structure.json and build/check/rules.json, from the GDS of every cell: guard rings, common centroid, LU.b and the space beside wide metal; CI runs it |
 | `alymixsizer runtime CELL ...` | build/runtime/, and prints the transient cost per simulated ns (Run time of the benches, section 1.3) |
 | `make study` (`alymixsizer study`) | build/study/, and design/rf_study.md, rf_study.json and rf_study.png, the RF trade study; about 7 min on 8 cores, not run by CI |
+| `make loss` (`alymixsizer loss`) | build/loss/, and design/extraction_loss.md, the conversion gain lost when each cell and then the whole top cell is simulated extracted, at ss 1.08 V and tt 1.0 V, with the extracted capacitance by net pair; about 20 s on 8 cores, not run by CI |
 | `make check-prediction` | build/check/prediction.json (`alymixsizer predict`), then judges it (`alymixsizer check-prediction`): predicted against simulated gain within 1.5 dB |
 | `make signoff` | build/signoff/mixer/report.json and build/signoff/mixer/spec/table.md |
 | `make test` | builds the tables, netlists and layouts and runs the tests in tests/ |
