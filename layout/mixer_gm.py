@@ -6,7 +6,7 @@ import math
 
 from .draw import Canvas, LayoutError, box, overlap, snap, snap_down
 from .guard import PSD_OVERHANG, RING_WIDTH, WELL_OVERHANG, substrate_ring, well_ring
-from .kit import (BAR_CONT, BAR_END, BAR_POLY, BAR_REACH, CONT_HALF, GATE_ENDCAP, GRID, METALS,
+from .kit import (BAR_END, BAR_REACH, CONT_HALF, GATE_ENDCAP, GRID, METALS,
                   PSD_ACTIV, PSD_GATE, STRIP_HALF, TOPVIA1_BELOW, VIA1_SIDE, VIA_ENDCAP, VIA_PAD, VIA_SIDE)
 from .pcells import Capacitor, Mos, Resistor
 
@@ -21,7 +21,7 @@ RING_CLEARANCE  = 0.60
 WELL_SPACE      = 0.30     # substrate ring to the NWell edge
 BAND_SPACE      = 0.60     # NWell edge to the resistors
 RESISTOR_SPACE  = 0.60
-LINE_WIDTH      = 1.20
+LINE_WIDTH      = 1.80
 LINE_PAIR_WIDTH = 5.50     # row width per pair of gate and drain lines
 STRAP_SPACE     = METALS["Metal2"].wide_space    # beside a strap wider than 0.39 um
 STRAP_HEIGHT    = 2.00     # short straps overlap little of the other net's strips
@@ -31,6 +31,8 @@ TAB_HALF        = 1.10
 
 # Metal1 gate bar above every row and the Metal2 pad of a gate line on it, from the
 # top of the Activ, tall enough for two rows of Via1 and Via2
+BAR_POLY        = (0.13, 0.77)
+BAR_CONTS       = ((0.20, 0.36), (0.54, 0.70))
 BAR_METAL       = (0.20, 0.86)
 BAR_PAD         = (0.24, 0.86)
 PAD_AREA        = METALS["Metal2"].area
@@ -110,7 +112,8 @@ def _row(canvas, group, row, lines):
     reach = max(BAR_REACH, device.length / 2)
     canvas.rect("GatPoly", x + centres[0] - reach, row.top + BAR_POLY[0], x + centres[-1] + reach, row.top + BAR_POLY[1])
     for centre in centres:
-        canvas.rect("Cont", x + centre - CONT_HALF, row.top + BAR_CONT[0], x + centre + CONT_HALF, row.top + BAR_CONT[1])
+        for bottom, top in BAR_CONTS:
+            canvas.rect("Cont", x + centre - CONT_HALF, row.top + bottom, x + centre + CONT_HALF, row.top + top)
     # the bar reaches across every gate line over the row, so a line at the end of a short row gets a whole tap
     left, right = x + centres[0] - BAR_END, x + centres[-1] + BAR_END
     for line in lines:

@@ -75,10 +75,10 @@ class Plan:
         self.bottom = {1: round(router.y(j) - GATE_NODE - finger, 4)}
         self.bottom[0] = round(2 * self.axis - self.bottom[1] - finger, 4)
 
-        # gate trunks beyond each gate node, then the IF trunk of two rows
-        self.gate_trunk = {(1, "gate_p"): j + 1, (1, "gate_n"): j + 2,
-                           (0, "gate_p"): 2 * axis_row - 2 - j, (0, "gate_n"): 2 * axis_row - 3 - j}
-        self.if_trunk = {"if_p": j + 3, "if_n": 2 * axis_row - 5 - j}
+        # gate trunks beyond each gate node a free row apart, then the IF trunk of two rows
+        self.gate_trunk = {(1, "gate_p"): j + 1, (1, "gate_n"): j + 3,
+                           (0, "gate_p"): 2 * axis_row - 2 - j, (0, "gate_n"): 2 * axis_row - 4 - j}
+        self.if_trunk = {"if_p": j + 4, "if_n": 2 * axis_row - 6 - j}
 
     def column(self, slot, track):
         return self.first_column + slot * self.tracks + track
