@@ -31,9 +31,10 @@ LOAD_NETS   = {name: name for name in ("vdd", "vss", "if_p", "if_n")}
 EDGE           = 1.50      # routing area beyond everything drawn
 PAD_ROWS       = 2         # grid rows under the transconductor for the RF pads
 HEAD_OFFSET    = 0.35      # a grid row crosses the supply head, none lies a notch from the RF lines
-CC_AXIS        = 1.00      # MIM edge of each coupling capacitor from the axis
+CC_AXIS        = 3.00      # MIM edge of each coupling capacitor from the axis
 PLATE_KEEP     = 1.50      # lower metals kept this far inside the capacitor plates
 PLATE_SPACE    = 1.50      # between the plates of neighbouring capacitors
+PLATE_REACH    = 1.00      # a source line runs this far over the edge of its Cc bottom plate
 TOUCH          = 0.09      # a grid row this far inside a plate edge reaches the plate
 QUAD_SPACE     = 0.30      # resistor tab to the bottom of the switch quad
 LOAD_ROWS      = 5         # grid rows between the quad and the load pair, for the IF wiring
@@ -372,8 +373,9 @@ def mixer(layout, design):
     _, source_pin = quad.label("src_n")
     source_x = grid.x(grid.column(source_pin.left + router.half("Metal4")))
     source_row = grid.row(source_pin.bottom + router.half("Metal4"))
+    plate_x = grid.x(grid.column(plates["n"][1].right - PLATE_REACH))
     source_path = [("Metal4", source_x, grid.y(source_row)), ("Metal4", source_x, grid.y(plate_row)),
-                   ("Metal5", source_x, grid.y(plate_row))]
+                   ("Metal5", source_x, grid.y(plate_row)), ("Metal5", min(source_x, plate_x), grid.y(plate_row))]
 
     # source resistor: plate below, quad ring above
     rb_rows = {}
@@ -433,7 +435,7 @@ def mixer(layout, design):
     head_column = grid.column(head.center().x - router.half("Metal2"))
     escape_row = grid.row(gm_top + KEEP_REACH)
     router.path("vdd", [("Metal2", grid.x(head_column), grid.y(grid.row(head.bottom))),
-                        ("Metal2", grid.x(head_column), grid.y(escape_row))])
+                        ("Metal2", grid.x(head_column), grid.y(escape_row))], span=SUPPLY_SPAN)
     trunks = {"vdd": (escape_row, head_column)}
 
     # ground trunk from the port to the left side of the substrate ring
