@@ -8,7 +8,8 @@ in build/gds/). The transconductor mixer_gm is drawn with its guard rings
 without the router, and the extraction of the top cell that holds it is
 given in the note Run time of the benches, section 1.2. This note covers the placement and the router, the
 switch quad mixer_switch and the load pair mixer_load that are drawn with
-them, and the top cell mixer that places and wires all of them. Each cell
+them, the top cell mixer that places and wires all of them, and the gain
+that the extracted layout loses against the schematic. Each cell
 has a module of its own (layout/mixer_gm.py, layout/mixer_switch.py,
 layout/mixer_load.py and layout/mixer.py), and layout/cells.py lists them.
 The kit's layers, grid, widths, spaces, cut sizes and enclosures that the
@@ -127,16 +128,20 @@ mixer_switch holds the eight units and four dummies of
 cells/mixer_switch.spice, each switch of 60 um in 6 fingers of 10 um at
 L 0.13 um being two units of 3 fingers. The lower row holds switches 1, 2,
 3 and 4 and the upper row 4, 3, 2 and 1, between dummies of one finger, in
-slots of 4 tracks (2.48 um). The gate bars face outward, so the lower row
+slots of 6 tracks (3.72 um). The gate bars face outward, so the lower row
 is flipped. A closed P+ substrate ring, 0.8 um wide with Metal1 and Metal2
 over it, surrounds the quad at 0.6 um and carries vss. Each dummy has its
 strips, its gate bar and the Metal1 between them joined in one plate, tied
 to the ring side beside it.
 
-In each unit, every source and drain strip is widened to 0.21 um on Metal1
-and joined by Via1 to a Metal2 strap across the slot, the source strap on
-the half of the row that faces the other row and the drain strap on the
-outer half. The wiring of the nets is listed in the following table.
+In each unit, every source and drain strip is joined by Via1 to a Metal2
+strap 2 um tall across the slot, the source strap at the end of the
+fingers that faces the other row and the drain strap at the outer end. A
+strip is widened from the PCell's 0.16 um to 0.21 um on Metal1 only under
+its own strap, where it holds the Via1 cuts. The short straps and strips
+keep the source and IF metal of a unit from overlapping and facing each
+other along the whole finger (section 8). The wiring of the nets is listed
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -147,27 +152,30 @@ outer half. The wiring of the nets is listed in the following table.
      - Unit to trunk
    * - src_p, src_n
      - Metal4, two tracks, between the rows (src_p on the upper pair of
-       grid rows, src_n on the lower pair), out to the left edge
-     - Metal3 stub of one track from the source strap, stitched to the
-       strap by a Via2 at every grid row over it, Via3 at the trunk
+       grid rows, src_n on the lower pair, two free rows between them),
+       out to the left edge
+     - Metal3 stub of two tracks from the source strap, with a block of
+       two by two Via2 on the strap and of two by two Via3 at the trunk
    * - if_p, if_n
      - Metal4, two tracks, if_p beyond the upper gate trunks and if_n
        beyond the lower ones, out to the right edge
      - Metal3 line of two tracks a column, through both units of the
        column, whose drains share a net, stitched to both drain straps
    * - gate_p, gate_n
-     - Metal2, one track a net beyond each row's gate bars, joined by the
-       search to each other and to the ports over the left dummy slot
-     - Metal1 from the gate bar to the trunk, Via1 at the trunk
+     - Metal2, one track a net beyond each row's gate bars, a free row
+       between gate_p and gate_n, joined by the search to each other and to
+       the ports over the left dummy slot
+     - Metal1 on the third track of the slot, over the unit, from the gate
+       bar to the trunk, Via1 at the trunk
 
 Each switch's two units sit in mirrored columns of the two rows, so the
 sum over both units of the wire from the strap centre to the port is the
 same for every switch, and the generator checks it for each pair. It stops
 with an error when the two switches of a pair differ by more than 1 nm or
 reach their port over another layer sequence. For design/mixer.json the
-generator finds a drain sum of 50.84 um and a source sum of 29.325 um for
+generator finds a drain sum of 62.0 um and a source sum of 35.14 um for
 all four switches, each over Metal2, Metal3 and Metal4. The two units of a
-switch differ (12.47 um and 38.37 um on the drains of switch 1), because
+switch differ (47.86 um and 14.14 um on the drains of switch 1), because
 each port sits at one end of its trunk. The ports are listed in the following
 table, each labelled on its metal outside the ring.
 
@@ -191,8 +199,8 @@ table, each labelled on its metal outside the ring.
      - Metal2
      - bottom side of the substrate ring
 
-The cell is 21.46 um by 34.12 um, and the whole sign-off run of project
-commit 899c52d, which sized the mixer to trial 546, reports 732.22 um2.
+The cell is 28.9 um by 36.6 um, and the whole sign-off run of attempt 5
+of section 8 (project commit db1aaba) reports 1057.7 um2.
 
 
 4 Load pair
@@ -240,12 +248,19 @@ the load with segments of 4.27 um, 6.625 um, 7.185 um, 8 um and 12.35 um,
 and those layouts are checked only by the router's own rules, not by the
 kit's DRC.
 
-The PMOS of mixer_gm has 6 fingers, and its gate bar is short enough that
-a gate line crosses its end over 0.54 um only. The Metal2 pad under such a
-crossing grows along the bar to the least area of 0.144 um2 (M2.d), with
+The rows of mixer_gm are stacked 1.15 um apart, Activ to Activ, with a
+gate bar above each row. The bar holds two rows of contacts on each finger
+and is tall enough for two rows of Via1 and Via2 under each gate line, and
+its Metal1 reaches across every gate line over the row. The PMOS row has 6
+fingers, so a gate line crosses the end of its row, and the bar is drawn
+out to the far edge of that line. A Metal2 pad whose crossing is shorter
+than the least area of 0.144 um2 (M2.d) needs grows along the bar, with
 its Via1 and Via2 cuts kept where the line and the bar meet.
 tests/test_layout.py checks the least Metal2 area of mixer_gm with PMOS
-rows of 6, 7 and 20 fingers by its own measurement on the GDS.
+rows of 6, 7 and 20 fingers by its own measurement on the GDS. The source
+and drain straps of each row are 2 um tall, the source strap at the lower
+end of the fingers and the drain strap at the upper end, and the drain and
+gate lines over the rows are 1.8 um wide.
 
 The design file reader (alymixsizer/design.py) refuses a MOS length and an
 rppd length off the 5 nm grid, so that such a length stops the build before
@@ -277,7 +292,7 @@ table from the bottom of the cell to the top.
    * - mixer_gm
      - centred on the axis, its outputs at its upper edge
    * - Cc
-     - two cap_cmim of 35.45 um square side by side, their MIM edges 1 um
+     - two cap_cmim of 35.45 um square side by side, their MIM edges 3 um
        from the axis, the top plate on gm_n or gm_p and the bottom plate on
        src_n or src_p
    * - RB
@@ -303,8 +318,9 @@ table from the bottom of the cell to the top.
 
 The RF enters at the bottom, the LO from the right and the IF leaves at the
 top. The dimensions in this section are those of the GDS that ``make layout``
-draws from design/mixer.json at project commit 1b9ebb3, whose whole sign-off
-run reports 15473 um2. The cell measures 84.71 um by 182.66 um. The two halves of the RF path
+draws from design/mixer.json at project commit db1aaba (attempt 5 of
+section 8), whose whole sign-off run reports 16482 um2. The cell measures
+88.43 um by 186.38 um. The two halves of the RF path
 are mirror images of each other at the axis. The router of the top cell
 has its columns at odd multiples of half the pitch, so that the axis lies
 between two columns and every node of one half has a node in the other.
@@ -314,14 +330,16 @@ wires of RB are drawn as paths on the left half and mirrored.
 tests/test_layout.py compares the shapes of the top cell on Metal3,
 Metal4, Metal5 and TopMetal1 below the quad with their mirror image.
 
-Each output of mixer_gm is taken from the top end of its Metal3 line to a
-via stack 1.73 um above the cell, and from there by a TopMetal1 tab of one
-track into the Cc top plate, 3.1 um from the end of the line in all. The
-outputs therefore reach Cc away from the RF lines at the lower edge of
+Each output of mixer_gm is taken from the top end of its Metal3 line by a
+Metal3 wire of three tracks to a via block just above the cell, three by
+three tracks (1.62 um square) with nine Via3, nine Via4 and four TopVia1
+cuts, and from there by a TopMetal1 tab 2.26 um wide into the Cc top plate.
+The outputs therefore reach Cc away from the RF lines at the lower edge of
 mixer_gm and from vloc, whose decoupling capacitor lies under the
 transconductor's upper edge. Each Cc bottom plate reaches its quad source
-port by a Metal4 wire of two tracks, 6.8 um long, with Via4 cuts on the
-plate's upper edge.
+port by a Metal4 wire of two tracks, doubled on Metal5 and stitched by a
+Via4 at every grid node along it, which jogs on Metal5 1 um over the inner
+edge of the plate.
 
 The top cell registers the metal of each child with its router. The child's
 labels name its ports, and every shape that touches a labelled shape on
@@ -334,9 +352,9 @@ The searched wires are kept out of mixer_gm, out of both Cc and the gap
 between them (1.5 um inside the plate edges), out of the Clo plates, and
 0.45 um inside the inner edge of the rings of the quad and the load, and
 Metal1 is kept off every resistor body. The supply trunks are drawn first.
-vdd runs three tracks wide (1.62 um) from its port at the left edge to a
-Metal2 escape over the Rdd head of mixer_gm, in the 2.4 um between the
-transconductor and Cc. vss runs three tracks wide from its port to the left
+vdd runs four tracks wide (2.24 um) from its port at the left edge to a
+Metal2 escape of the same width over the Rdd head of mixer_gm, between the
+transconductor and Cc. vss runs four tracks wide from its port to the left
 side of the NMOS ring of mixer_gm. The search then joins the load pair, the
 replica branch and the rings of the quad, the load and the replica to those
 ports, the IF nets from the quad to the load and the IF ports, the gate nets
@@ -437,8 +455,9 @@ is not wide. The parallel run is the length of the wide part's edge that
 the other edge faces, and the space is that of the facing edges, within
 one polygon as well as between two.
 
-``make check-layout`` in the fresh-clone CI of project commit 819ae3a gave
-the figures in the following table. Every ring is closed and every
+The own checks (``python -m checks.structure`` and ``python -m
+checks.rules``, as ``make check-layout`` runs them) on the GDS of project
+commit db1aaba gave the figures in the following table. Every ring is closed and every
 centroid lies at the centre of its array with no offset.
 
 .. list-table::
@@ -451,14 +470,14 @@ centroid lies at the centre of its array with no offset.
      - Least wide space
    * - mixer_gm
      - substrate ring with 46 NMOS fingers (0.516 um), well ring with 12
-       PMOS fingers (0.520 um)
+       PMOS fingers (0.540 um)
      - 8.820 um
-     - 0.240 um on Metal2
+     - 0.270 um on Metal2
    * - mixer_switch
-     - substrate ring with 28 NMOS fingers (0.470 um), devices of 6
+     - substrate ring with 28 NMOS fingers (0.520 um), devices of 6
        fingers each
-     - 7.715 um
-     - 0.240 um on Metal2 to Metal4
+     - 10.815 um
+     - 0.240 um on Metal2 and Metal3
    * - mixer_load
      - substrate ring with 6 rppd segments (0.446 um), devices of 2
        segments each
@@ -467,16 +486,17 @@ centroid lies at the centre of its array with no offset.
    * - mixer
      - the rings of its three children and the replica's substrate ring
        with 1 NMOS finger (0.480 um)
-     - 8.820 um
+     - 10.815 um
      - 0.240 um on Metal2 to Metal4
 
 The LU.b figure of mixer_gm agrees with a hand calculation from the
 floorplan: the N+ nearest the axis lies 0.30 um from it, and the inner edge
 of the substrate ring lies 9.12 um from the axis, which leaves 8.82 um.
 
-The Metal2 source and drain straps of a row of mixer_gm are both wider
-than 0.39 um and face each other over more than 1 um, so they are drawn
-0.24 um apart (Mn.e). The kit's DRC deck as the sign-off runs it does not
+In mixer_gm the Metal2 pad of a gate line lies 0.27 um above the drain
+strap of its row and 0.29 um below the source strap of the row above, all
+of them wider than 0.39 um over more than 1 um, so each pair keeps the
+0.24 um of Mn.e. The kit's DRC deck as the sign-off runs it does not
 report a narrower space between two such lines, and the rules script
 measures it. The deck's Mn.e rule, run alone with no_feol on two small
 layouts, reports 0.21 um between a 2 um line and a 0.2 um line, but
@@ -484,7 +504,8 @@ nothing between two 2 um lines. The whole sign-off run in the fresh-clone
 CI of 819ae3a met every binding row and gave a worst gain of 9.047
 dB at ss and 1.08 V and a worst isolation under mismatch of 62.303 dB. The
 other worst figures equal those of the note First schematic results of the
-mixer, section 5, to the digits given there.
+mixer, section 5, to the digits given there. Section 8 gives the figures of the
+layouts drawn since.
 
 The faults guard_ring_removed and centroid_broken are run by the sign-off
 with the command ``make check-layout``, and that CI caught both, with the
@@ -519,12 +540,299 @@ unconnected pieces with one label count as one net. LU.b counts a tie only
 when it holds a contact and takes only Manhattan ties.
 
 
-8 Known misses
+8 Gain lost to extraction
+=========================
+
+The gain bench reads less on the extracted top cell than on the schematic,
+because the wiring adds capacitance to the RF nodes and resistance in
+series with them. ``make loss`` (``alymixsizer loss``, outside CI) extracts
+the four cells with ``signoff extract`` and runs the gain bench at ss and
+1.08 V and at tt and 1.0 V with each cell extracted in turn under the
+schematic top cell, with the three cells together and with the whole top
+cell. It gives the gain at the pins, the gain from the source EMF and the
+supply current of each run, sums the extracted capacitance of each cell by
+net pair, and writes design/extraction_loss.md with the commit that it was
+made at. The gains of this section were made by that command on the
+extraction of each commit named, with ``--extracted`` on the netlists that
+``signoff extract`` wrote for that commit's GDS.
+
+8.1 Where the gain goes
+-----------------------
+
+The loss at the pins at ss and 1.08 V before the attempts of section 8.2
+(project commit d6f3249, whose GDS equals that of the whole sign-off run of
+00e56ad) and after attempt 5 (db1aaba) is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Extracted
+     - d6f3249
+     - db1aaba
+   * - mixer_gm
+     - 1.447 dB
+     - 1.117 dB
+   * - mixer_switch
+     - 0.565 dB
+     - 0.390 dB
+   * - mixer_load
+     - -0.024 dB
+     - -0.024 dB
+   * - the three cells
+     - 1.999 dB
+     - 1.491 dB
+   * - the whole top cell
+     - 2.835 dB
+     - 1.880 dB
+
+A probe outside the project split the loss of the whole top cell further at
+ss and 1.08 V. On the flat extraction it set the wire resistors of chosen
+nets to 1 mohm and left out the capacitors of chosen nets. With every wire
+resistor at 1 mohm and every capacitor left out, the extracted devices
+alone give 11.695 dB, 0.19 dB below the schematic, at both commits. The
+loss of each kind of parasitic against the devices alone is listed in the
+following table, with only that kind kept on the nets named. A capacitor
+between two groups counts in both, so the rows do not add up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Nets
+     - C, d6f3249
+     - C, db1aaba
+     - R, d6f3249
+     - R, db1aaba
+   * - gm_p, gm_n
+     - 0.927 dB
+     - 0.731 dB
+     - 0.470 dB
+     - 0.101 dB
+   * - src_p, src_n
+     - 0.575 dB
+     - 0.424 dB
+     - 0.267 dB
+     - 0.149 dB
+   * - rf_p, rf_n
+     - 0.098 dB
+     - 0.093 dB
+     - 0.343 dB
+     - 0.170 dB
+   * - vss
+     - 0.713 dB
+     - 0.612 dB
+     - 0.041 dB
+     - 0.043 dB
+   * - vdd
+     - 0.012 dB
+     - 0.017 dB
+     - 0.052 dB
+     - 0.036 dB
+   * - vloc of mixer_gm
+     - 0.166 dB
+     - 0.128 dB
+     - 0.019 dB
+     - 0.037 dB
+   * - if_p, if_n
+     - 0.223 dB
+     - 0.165 dB
+     - -0.060 dB
+     - -0.057 dB
+   * - gate_p, gate_n
+     - 0.070 dB
+     - 0.062 dB
+     - 0.000 dB
+     - 0.000 dB
+   * - every net
+     - 1.547 dB
+     - 1.203 dB
+     - 1.150 dB
+     - 0.483 dB
+
+The same probe measured the resistance of the wire resistors between
+terminals. From the drains of each inverter to its Cc it was 24.1 ohm at
+d6f3249, 22 ohm of it in the one Via3, one Via4 and one TopVia1 cut of the
+output stack (9, 9 and 2.2 ohm a cut in the extraction), and 5.4 ohm at
+db1aaba. From each Cc bottom plate to the switch sources it was 6.6 ohm
+and 3.2 ohm, and from the RF pin to the gates of the two NMOS rows and the
+PMOS row 9.7, 11.3 and 26.3 ohm against 4.6, 5.7 and 7.6 ohm.
+
+8.2 Attempts
+------------
+
+Each attempt is listed in the following table with what was changed and
+why, the gain of the whole top cell from ``make loss`` at ss and 1.08 V
+and at tt and 1.0 V with its loss, and the worst gain (at ss and 1.08 V in
+each run) and the area of the top cell in the whole sign-off run
+(``signoff run signoff/mixer.toml``) of the same commit. Every binding row
+was met in each of these runs, and DRC, LVS, PEX and the five faults
+passed. The sizing, the limits and the extraction allowance are unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 24 24
+
+   * - Attempt
+     - Change and reason
+     - make loss, ss 1.08 V and tt 1.0 V
+     - Sign-off run
+   * - before (d6f3249)
+     - none
+     - 9.047 dB and 8.580 dB (2.835 dB and 2.848 dB lost)
+     - 9.047 dB, 15473 um2 (run of 00e56ad)
+   * - 1 (cdcf704)
+     - The output stack of each inverter became a block of three by three
+       tracks with nine Via3, nine Via4 and four TopVia1 cuts, because its
+       single cuts held 22 ohm of the 24.1 ohm between the drains and Cc.
+       The gate bar of each mixer_gm row reaches across the whole gate
+       line, because the PMOS row met its line over 0.54 um with one cut of
+       each via, 26.3 ohm from the pin.
+     - 9.366 dB and 8.906 dB (2.516 dB and 2.522 dB)
+     - 9.367 dB, 15578 um2
+   * - 2 (1353ee4)
+     - The source and drain straps became 2 um tall, from 9.85 um in
+       mixer_gm and 4.85 um in the quad, and the strips are widened to
+       0.21 um only under their own strap. Each strap had lain over the
+       other net's strips along half the fingers. In mixer_gm out_p to vss
+       fell from 58.6 fF to 43.6 fF and out_p to rf_n from 17.8 fF to
+       14.3 fF, and in the quad the four source to IF pairs from 55.4 fF to
+       40.3 fF.
+     - 9.601 dB and 9.134 dB (2.282 dB and 2.293 dB)
+     - 9.601 dB, 15578 um2
+   * - 3 (4303478)
+     - Source stubs of the quad two tracks wide in slots of 6 tracks, with
+       two by two Via2 and Via3 where one Via3 a unit had cost about 24 ohm,
+       and the two source trunks two rows apart, where they had coupled
+       11.3 fF side by side. Rows of mixer_gm 1.15 um apart for gate bars
+       with two rows of Via1 and Via2 under each gate line. Metal5 over
+       each top-cell source line, stitched down by Via4 along it.
+     - 9.843 dB and 9.376 dB (2.040 dB and 2.051 dB)
+     - 9.843 dB, 15904 um2
+   * - 4 (f293d44)
+     - Drain and gate lines of mixer_gm 1.8 um wide instead of 1.2 um, two
+       rows of contacts (15 ohm each in the extraction) on every gate bar,
+       the LO gate trunks of the quad a row apart (gate_p to gate_n 15.6 fF
+       before), and supply trunks four tracks wide, because their IR drop
+       adds to Rdd.
+     - 9.939 dB and 9.483 dB (1.944 dB and 1.945 dB)
+     - 9.939 dB, 16135 um2
+   * - 5 (db1aaba)
+     - The MIM edges of the two Cc 3 um from the axis instead of 1 um, with
+       the source lines jogged on Metal5 onto their plates, and the supply
+       escape over Rdd as wide as its trunk. The bottom plates had faced
+       each other 0.8 um apart along 36.65 um. A differential coupling
+       costs most, src_p to src_n 19 mdB a fF against 9 mdB a fF from gm to
+       vss in the probe, and src_p to src_n fell from 6.8 fF to 4.9 fF and
+       gm_p to gm_n from 4.7 fF to 3.3 fF.
+     - 10.003 dB and 9.547 dB (1.880 dB and 1.881 dB)
+     - 10.003 dB, 16482 um2
+
+After attempt 5 the worst P1dB of the sign-off run is -14.5 dBm at ss and
+1.2 V, against -13.75 dBm before, because more RF current now reaches the
+switch pairs. The row asks for at least -20 dBm. The worst isolation under
+mismatch is 60.4 dB against 62.3 dB before, for a limit of 40 dB.
+
+8.3 Why 1.5 dB is not reached
+-----------------------------
+
+The target was a loss of at most 1.5 dB at both points, and the best
+layout, attempt 5, loses 1.880 dB and 1.881 dB. The five attempts gained
+0.32, 0.23, 0.24, 0.10 and 0.06 dB at ss and 1.08 V, each after the larger
+contributors that the probe of section 8.1 named had been taken.
+
+About 0.75 dB is set by the devices and capacitors themselves, which this
+layout work does not change. The extracted devices alone lose 0.19 dB. The
+drain and source strips of a finger are 0.16 um of Metal1 0.50 um apart
+along 20 um, and the kit's sidewall capacitance of 28.735 aF/um over
+(s - 0.057 um) gives 64.9 aF/um, so the 23 gaps of each inverter's NMOS
+hold 30 fF from its output to vss and the 6 gaps of its PMOS (0.525 um
+apart) 7.4 fF to vloc. In the quad, 0.35 um gaps along 10 um, six a switch,
+hold 5.9 fF from each source net to each IF net. The Metal5 bottom plate
+of each Cc, 36.65 um square, holds 9.6 fF of area (7.136 aF/um2) and
+4.0 fF of fringe (27.527 aF/um) to the substrate on its source net. The
+schematic with only these capacitors added (a probe outside the project)
+gave 11.320 dB at ss and 1.08 V and 10.871 dB at tt and 1.0 V, 0.56 dB
+below the schematic at both points.
+
+With every wire resistor of the attempt 5 extraction at 1 mohm, the whole
+top cell still loses 1.39 dB at ss and 1.08 V (section 8.1). The target
+therefore leaves 0.11 dB for the resistance of the whole cell, which costs
+0.48 dB now. It is spread over the RF input (0.17 dB, 4.6 ohm to 7.6 ohm
+to the gates of a row, through taps whose Via1, Via2 and contact cuts
+count 9, 9 and 15 ohm each in the extraction), the sources (0.15 dB,
+3.2 ohm), the outputs (0.10 dB, 5.4 ohm, 2.7 ohm of it from the drains to
+the top of the drain line inside mixer_gm) and the three supply nets
+(about 0.04 dB each, taken one at a time). The supply wiring lies in
+series with Rdd and lowers the local supply, and the whole top cell draws
+1.336 mA at ss and 1.08 V against 1.382 mA on the schematic. Attempts 1 to
+5 took the loss to resistance from 1.150 dB to 0.483 dB, and the last two
+of them gained 0.16 dB together. The loss plus 0.5 dB, 2.38 dB, lies below
+the extraction allowance of 3 dB, which does not fall (architecture
+section 4.3).
+
+8.4 Hand checks
+---------------
+
+The summed capacitance of the top cell's net vbias was held against its
+drawn metal at project commit db1aaba. The extraction sums 4.208 fF for
+vbias, 4.060 fF of it to vss. The metal of vbias, found by klayout.db from
+the GDS of build/gds/mixer.gds by the net of its label with the kit's
+connectivity (poly outside Activ and the resistor bodies, Metal1 over
+neither poly nor diffusion of its own net), and the kit's capacitance per
+area and per length of edge to the substrate give the figures in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 18 30 20
+
+   * - Layer
+     - Area
+     - Perimeter
+     - Per area and per length
+     - Capacitance
+   * - poly
+     - 0.752 um2
+     - 7.040 um
+     - 87.433 aF/um2, 44.537 aF/um
+     - 0.379 fF
+   * - Metal1
+     - 5.390 um2
+     - 42.110 um
+     - 35.015 aF/um2, 39.585 aF/um
+     - 1.856 fF
+   * - Metal2
+     - 1.702 um2
+     - 10.480 um
+     - 18.180 aF/um2, 34.798 aF/um
+     - 0.396 fF
+   * - Metal3
+     - 1.087 um2
+     - 6.480 um
+     - 11.994 aF/um2, 31.352 aF/um
+     - 0.216 fF
+
+Area and perimeter give 2.847 fF, 32% below the extraction, which misses
+the 20% that the check allows. A third of the net lies beside other metal.
+With the kit's sidewall capacitance on each edge of vbias that faces
+other metal within 2 um, at its spacing (Metal1 0.248 fF, Metal2 0.389 fF,
+Metal3 0.626 fF, poly 0.002 fF, the Metal3 term from 2.86 um beside a line
+0.24 um away), the hand figure is 4.112 fF, 2.3% below the extraction.
+
+The losses of the three cells extracted one at a time add up to 1.483 dB
+at ss and 1.08 V and 1.478 dB at tt and 1.0 V at db1aaba, against 1.491 dB
+and 1.486 dB with the three together (design/extraction_loss.md, section
+2), within 0.3 dB. At d6f3249 the sums were 1.987 dB and 1.989 dB against
+1.999 dB at both points.
+
+
+9 Known misses
 ==============
 
-A random draw of design mutations at review left two survivors, each a
-change of the design that moved no judged figure. They are listed in the
-following table with what would catch them.
+Random draws of design and layout mutations at review left four survivors,
+each a change that moved no judged figure past its limit. They are listed
+in the following table with what would catch them.
 
 .. list-table::
    :header-rows: 1
@@ -547,3 +855,16 @@ following table with what would catch them.
      - A count of the stitch vias per drain column in the own structure
        check, which is not built, or a current-density and electromigration
        check, which is not in the flow
+   * - The LO gate-bias resistors RG (mixer.rg of design/mixer.json) four
+       times as wide, a quarter of their resistance
+     - The extracted gain at ss and 1.08 V moved by -0.015 dB and the area
+       of the top cell rose from 15473 um2 to 15926 um2. No row broke.
+     - A bound on RG against the gate capacitance that it loads the LO
+       with, or a figure of the LO swing at the switch gates, neither of
+       which is built
+   * - One Metal2 jog of the gate line in the mirrored half of mixer_gm
+       moved up by one 5 nm grid step
+     - No figure changed, because nothing compares the two halves of the
+       RF path in mixer_gm.
+     - A comparison of the two halves of mixer_gm with their mirror image,
+       as tests/test_layout.py makes for the top cell below the quad
