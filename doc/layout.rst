@@ -820,11 +820,13 @@ other metal within 2 um, at its spacing (Metal1 0.248 fF, Metal2 0.389 fF,
 Metal3 0.626 fF, poly 0.002 fF, the Metal3 term from 2.86 um beside a line
 0.24 um away), the hand figure is 4.112 fF, 2.3% below the extraction.
 
-The losses of the three cells extracted one at a time add up to 1.483 dB
-at ss and 1.08 V and 1.478 dB at tt and 1.0 V at db1aaba, against 1.491 dB
-and 1.486 dB with the three together (design/extraction_loss.md, section
-2), within 0.3 dB. At d6f3249 the sums were 1.987 dB and 1.989 dB against
-1.999 dB at both points.
+In design/extraction_loss.md, made at f86fff9 on the layout of db1aaba,
+the losses of the three cells extracted one at a time add up to 1.483 dB
+at ss and 1.08 V and 1.479 dB at tt and 1.0 V, against 1.492 dB and
+1.486 dB with the three together (its section 2), within 0.3 dB. At
+d6f3249 the sums were 1.987 dB and 1.989 dB against 1.999 dB at both
+points. Magic numbers the nets anew in each extraction, and two
+extractions of the same GDS moved these gains by up to 0.001 dB.
 
 
 9 Known misses
