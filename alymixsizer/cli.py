@@ -11,11 +11,6 @@ from pathlib import Path
 from . import design, equations, judgement, loss, netlist, ngspice, passives, predict, record, runtime, schematic
 from . import sizing, spec, study, tables, tolerance
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
-
-
 class Parser(argparse.ArgumentParser):
     """Reports a bad argument on one line and exits with 2."""
 
@@ -24,19 +19,18 @@ class Parser(argparse.ArgumentParser):
 
         # The private negative-number matcher is widened to comma lists of SPICE numbers, because argparse
         # takes only plain numbers such as -48.31 as values and reads -48.31m or -25,100 as an unknown option.
-        value = NUMBER.pattern.removeprefix("^").removesuffix("$")
-        self._negative_number_matcher = re.compile(rf"^(?=-)(?:{value})(?:,(?:{value}))*$", NUMBER.flags)
+        value = ngspice.NUMBER.pattern.removeprefix("^").removesuffix("$")
+        self._negative_number_matcher = re.compile(rf"^(?=-)(?:{value})(?:,(?:{value}))*$", ngspice.NUMBER.flags)
 
     def error(self, message):
         self.exit(2, f"{self.prog}: {message}\n")
 
 
 def spice_number(text):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number with an optional SPICE suffix")
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    try:
+        return ngspice.number(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def positive_int(text):

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import measure, ngspice, tables
 from .files import write_atomic
+from .schematic import measured
 
 CELLS     = ("mixer_gm", "mixer_switch", "mixer_load")
 TOP       = "mixer"
@@ -33,10 +34,6 @@ FOLDER     = Path("build/loss")
 EXTRACTED  = FOLDER / "extracted"
 OUTPUT     = Path("design/extraction_loss.md")
 COMMAND    = "alymixsizer loss"
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-VALUE    = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
 
 
 class LossError(RuntimeError):
@@ -106,14 +103,6 @@ def kind(nets):
     return "net to net"
 
 
-def farads(text):
-    match = VALUE.match(text)
-    if not match:
-        raise ValueError(text)
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
-
-
 def cards(path):
     """(line number, text) of each card of a netlist, continuation lines joined, comments left out."""
     path = Path(path)
@@ -177,7 +166,7 @@ def capacitance(path, cell=None):
             raise LossError(f"{path}: line {number}: a capacitor has {len(fields)} fields, expected name, "
                             f"two nodes and a value")
         try:
-            value = farads(fields[3])
+            value = ngspice.number(fields[3])
         except ValueError:
             raise LossError(f"{path}: line {number}: capacitor value {fields[3]!r} is not a number") from None
         if not math.isfinite(value) or value < 0:
@@ -260,15 +249,7 @@ def run_name(variant, corner, vdd):
 
 
 def conversion(text, folder, corner, vdd):
-    """Runs one gain deck and measures it as the bench's post script does."""
-    path = Path(folder) / "tran.txt"
-
-    # ngspice can end cleanly with no waveform written, and a record of an earlier run must not stand in
-    path.unlink(missing_ok=True)
-
-    ngspice.run(text, folder)
-    params = ngspice.conditions(corner)
-    return measure.conversion(measure.read_waves(path), params["f_rf"], params["f_lo"], path)
+    return measured(text, folder, corner)
 
 
 def attempt(run, text, folder, corner, vdd):

@@ -26,6 +26,9 @@ CORNERS = {
 ROOT   = Path(__file__).resolve().parents[1]
 LIMITS = limits_file.LIMITS
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER   = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ONE_THREAD = re.compile(r"^\.control\s*$(?:\n\*.*$)*\nset\s+num_threads\s*=\s*1\s*$", re.MULTILINE | re.IGNORECASE)
 INCLUDE = re.compile(r"^(\.include\s+)(['\"]?)([^'\"\s]+)\2[ \t]*$", re.MULTILINE | re.IGNORECASE)
@@ -50,6 +53,15 @@ def conditions(corner, limits=LIMITS):
         return limits_file.conditions(corner, limits)
     except limits_file.LimitsError as error:
         raise SimulationError(str(error)) from None
+
+
+def number(text):
+    """A number with an optional SPICE suffix, such as 2.5f or 10meg; raises ValueError on anything else."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a number with an optional SPICE suffix")
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
 
 
 # ------------------------------------------------------------------------------

@@ -49,14 +49,22 @@ def operating_point(cells, folder, corner=CORNER, vdd=VDD):
     return ngspice.run(deck, Path(folder) / "op", expect=list(NODES) + ["idd"])
 
 
-def conversion_run(cells, run, corner=CORNER, vdd=VDD):
-    """The gain bench in the run folder, measured as its post script does."""
-    deck = ngspice.compose(BENCH, cells, corner, vdd)
+def measured(deck, run, corner):
+    """Runs a gain deck in the run folder and measures it as the bench's post script does."""
+    path = Path(run) / "tran.txt"
+
+    # ngspice can end cleanly with no waveform written, and a record of an earlier run must not stand in
+    path.unlink(missing_ok=True)
+
     ngspice.run(deck, run)
     params = ngspice.conditions(corner)
-    path = Path(run) / "tran.txt"
+    return measure.conversion(measure.read_waves(path), params["f_rf"], params["f_lo"], path)
+
+
+def conversion_run(cells, run, corner=CORNER, vdd=VDD):
+    """The gain bench on the given cells in the run folder."""
     try:
-        return measure.conversion(measure.read_waves(path), params["f_rf"], params["f_lo"], path)
+        return measured(ngspice.compose(BENCH, cells, corner, vdd), run, corner)
     except measure.MeasureError as error:
         raise SchematicError(str(error)) from None
 

@@ -173,7 +173,7 @@ sum over both units of the wire from the strap centre to the port is the
 same for every switch, and the generator checks it for each pair. It stops
 with an error when the two switches of a pair differ by more than 1 nm or
 reach their port over another layer sequence. For design/mixer.json the
-generator finds a drain sum of 62.0 um and a source sum of 35.14 um for
+generator of project commit db1aaba finds a drain sum of 62.0 um and a source sum of 35.14 um for
 all four switches, each over Metal2, Metal3 and Metal4. The two units of a
 switch differ (47.86 um and 14.14 um on the drains of switch 1), because
 each port sits at one end of its trunk. The ports are listed in the following
@@ -728,10 +728,11 @@ passed. The sizing, the limits and the extraction allowance are unchanged.
      - 10.003 dB and 9.547 dB (1.880 dB and 1.881 dB)
      - 10.003 dB, 16482 um2
 
-After attempt 5 the worst P1dB of the sign-off run is -14.5 dBm at ss and
-1.2 V, against -13.75 dBm before, because more RF current now reaches the
-switch pairs. The row asks for at least -20 dBm. The worst isolation under
-mismatch is 60.4 dB against 62.3 dB before, for a limit of 40 dB.
+In the whole sign-off run of db1aaba the worst P1dB is -14.5 dBm at ss and
+1.2 V, against -13.75 dBm in that of 00e56ad, because more RF current now
+reaches the switch pairs. The row asks for at least -20 dBm. The worst
+isolation under mismatch is 60.4 dB in the run of db1aaba against 62.3 dB
+in that of 00e56ad, for a limit of 40 dB.
 
 8.3 Why 1.5 dB is not reached
 -----------------------------
@@ -751,7 +752,8 @@ apart) 7.4 fF to vloc. In the quad, 0.35 um gaps along 10 um, six a switch,
 hold 5.9 fF from each source net to each IF net. The Metal5 bottom plate
 of each Cc, 36.65 um square, holds 9.6 fF of area (7.136 aF/um2) and
 4.0 fF of fringe (27.527 aF/um) to the substrate on its source net. The
-schematic with only these capacitors added (a probe outside the project)
+schematic netlists of cells/ (unchanged since d6f3249) with only these
+capacitors added, run by a probe outside the project on the gain bench,
 gave 11.320 dB at ss and 1.08 V and 10.871 dB at tt and 1.0 V, 0.56 dB
 below the schematic at both points.
 

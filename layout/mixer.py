@@ -414,7 +414,7 @@ def mixer(layout, design):
 
         router.path(source_net, drawn(source_path, SPAN), span=SPAN)
         # Metal5 over the whole source line, stitched down, for more Via4 than one block holds
-        lower, upper = drawn(source_path, SPAN)[1], drawn(source_path, SPAN)[0]
+        upper, lower = drawn(source_path, SPAN)[:2]
         router.path(source_net, [("Metal5",) + lower[1:], ("Metal5",) + upper[1:]], span=SPAN)
         line = router.extent("Metal4", *lower[1:], SPAN) + router.extent("Metal4", *upper[1:], SPAN)
         router.stitch(source_net, "Metal4", line)
@@ -525,10 +525,6 @@ def mixer(layout, design):
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-def _mirror_box(area):
-    return box(-area.right, area.bottom, -area.left, area.top)
-
 
 def _child_labels(cell):
     layout = cell.layout()

@@ -251,11 +251,12 @@ def _trunks(router, plan, ring):
     return ports
 
 
-def _rows_inside(router, low, high):
+def _rows_inside(router, low, high, least=1):
     half = router.half("Metal2")
     rows = router.rows_within(low + half, high - half)
-    if not rows:
-        raise LayoutError(f"a strap from {low:g} to {high:g} um holds no grid row")
+    if len(rows) < least:
+        raise LayoutError(f"a strap from {low:g} to {high:g} um holds {len(rows)} grid rows, "
+                          f"fewer than the {least} that its wire needs")
     return rows
 
 
@@ -290,9 +291,7 @@ def _stubs(router, plan, placement, straps, ports):
         net = NETS[placed.symbol][2]
         x = router.x(plan.column(placed.column, STUB_TRACK[placed.row]))
         strap = placed.straps[net]
-        rows = _rows_inside(router, strap.bottom, strap.top)
-        if len(rows) < STUB_SPAN:
-            raise LayoutError(f"the source strap of unit {placed.name} holds fewer grid rows than its stub is wide")
+        rows = _rows_inside(router, strap.bottom, strap.top, STUB_SPAN)
         upward = placed.row == 0
         start = rows[0] if upward else rows[-STUB_SPAN]
         junction = plan.src[net]

@@ -13,9 +13,9 @@ import klayout.db as db
 import pytest
 
 from design_cases import BAD_DESIGNS
-from layout.draw import Canvas, LayoutError
+from layout.draw import Canvas, LayoutError, box
 from layout.mixer import Child
-from layout.mixer_switch import _check_pairs
+from layout.mixer_switch import _check_pairs, _rows_inside
 from layout.router import Router
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -411,6 +411,28 @@ def test_pair_wires_two_nm_apart_fail_in_either_order(drain_1, drain_2):
 def test_pair_wires_on_other_layers_fail():
     with pytest.raises(LayoutError, match="drain wires of switch 1"):
         _check_pairs(wires(layers_2=["Metal2", "Metal3", "Metal4", "Metal5"]))
+
+
+# Rows lie every 0.62 um from 0 and a Metal2 track is 0.38 um wide, so a strap from
+# 0.43 um to 1.43 um holds the rows at 0.62 um and 1.24 um, and one 5 nm lower holds one
+def quad_router():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return Router(Canvas(layout.create_cell("quad")), box(0, 0, 10, 10))
+
+
+def test_strap_of_two_rows_holds_a_two_track_stub():
+    assert _rows_inside(quad_router(), 0.43, 1.43, 2) == [1, 2]
+
+
+def test_strap_one_grid_step_short_of_two_rows_fails():
+    with pytest.raises(LayoutError, match="holds 1 grid rows, fewer than the 2"):
+        _rows_inside(quad_router(), 0.43, 1.425, 2)
+
+
+def test_strap_without_a_row_fails():
+    with pytest.raises(LayoutError, match="holds 0 grid rows, fewer than the 1"):
+        _rows_inside(quad_router(), 0.63, 1.00)
 
 
 # ------------------------------------------------------------------------------

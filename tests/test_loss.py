@@ -58,13 +58,6 @@ def test_pairs_are_classified():
     assert loss.kind(("out_p", "rf_n")) == "net to net"
 
 
-@pytest.mark.parametrize("text, expected", [
-    ("6.656e-17", 6.656e-17), ("1.2f", 1.2e-15), ("1.2F", 1.2e-15), ("3p", 3e-12), ("0", 0.0), (".5f", 0.5e-15),
-])
-def test_values_read_plain_and_with_a_suffix(text, expected):
-    assert loss.farads(text) == pytest.approx(expected, rel=1e-12)
-
-
 def test_sums_with_the_larger_pair_first():
     found = loss.capacitance(CASES / "pairs_larger_first.spice")
 

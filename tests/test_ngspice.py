@@ -122,3 +122,17 @@ def test_include_that_is_not_beside_the_bench_is_left_and_fails(tmp_path):
     deck = "* lost include\nv1 a 0 1\n.include absent.inc\n.control\nset num_threads=1\nop\n.endc\n.end\n"
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(deck, tmp_path / "lost")
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("6.656e-17", 6.656e-17), ("1.2f", 1.2e-15), ("1.2F", 1.2e-15), ("3p", 3e-12), ("0", 0.0), (".5f", 0.5e-15),
+    ("-48.31m", -48.31e-3), ("10meg", 1e7),
+])
+def test_numbers_read_plain_and_with_a_suffix(text, expected):
+    assert ngspice.number(text) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["one", "1.2fF", "1..2", "", "f"])
+def test_garbled_numbers_fail(text):
+    with pytest.raises(ValueError, match="not a number with an optional SPICE suffix"):
+        ngspice.number(text)
