@@ -17,9 +17,9 @@ SCALE   ?= 1e-7
 PRINTED ?= 1e-5
 TT      := build/tables/sg13_lv_nmos_tt_27C.npz build/tables/sg13_lv_pmos_tt_27C.npz
 
-.PHONY: all venv tables bench-tables size check-size tolerance samplers netlist layout check-layout study check-prediction loss signoff-setup signoff test clean
+.PHONY: all venv tables bench-tables size check-size tolerance samplers netlist layout check-layout study check-prediction loss signoff-setup signoff check-allowance test clean
 
-all: check-size signoff
+all: check-size signoff check-allowance
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -120,6 +120,10 @@ signoff-setup:
 
 signoff: netlist layout signoff-setup
 	signoff run signoff/mixer.toml
+
+# Extracted gain of the last sign-off run against the committed schematic gain, within the allowance less 0.5 dB
+check-allowance: venv
+	$(PY) -m alymixsizer check-allowance --report build/signoff/mixer --spec $(SPEC) --record design/sizing_trials.csv
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -8,8 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import design, equations, judgement, loss, netlist, ngspice, passives, predict, record, runtime, schematic
-from . import sizing, spec, study, tables, tolerance
+from . import allowance, design, equations, judgement, loss, netlist, ngspice, passives, predict, record, runtime
+from . import schematic, search, sizing, spec, study, tables, tolerance
 
 class Parser(argparse.ArgumentParser):
     """Reports a bad argument on one line and exits with 2."""
@@ -187,6 +187,20 @@ def _check_prediction(args):
     return 0
 
 
+def _check_allowance(args):
+    settings = sizing.read_spec(args.spec)
+    schematic_gains = allowance.schematic_gains(args.record, search.record_layout(settings))
+    extracted = allowance.extracted_gains(args.report, args.limits)
+    try:
+        points = allowance.judge(schematic_gains, extracted, allowance.allowances(settings["targets"]))
+        lines = allowance.check(points)
+    except allowance.AllowanceError as error:
+        print(f"alymixsizer: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv=None):
     parser = Parser(prog="alymixsizer")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -286,12 +300,21 @@ def main(argv=None):
     cmd.add_argument("--record", default=str(predict.RECORD))
     cmd.set_defaults(run=_check_prediction)
 
+    cmd = commands.add_parser("check-allowance",
+                              help="extracted gain of the last sign-off run against the schematic, within the allowance")
+    cmd.add_argument("--report", default=str(allowance.REPORT), help="sign-off output folder that holds report.json")
+    cmd.add_argument("--spec", default="spec/mixer.toml")
+    cmd.add_argument("--record", default=str(allowance.RECORD), help="search record of the committed sizing")
+    cmd.add_argument("--limits", default=str(ngspice.LIMITS))
+    cmd.set_defaults(run=_check_allowance)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (design.DesignError, ngspice.SimulationError, tables.TableError, equations.EquationError,
             passives.PassiveError, predict.PredictionError, schematic.SchematicError, study.StudyError,
-            judgement.SizingError, spec.SpecError, record.RecordError, loss.LossError) as error:
+            judgement.SizingError, spec.SpecError, record.RecordError, loss.LossError,
+            allowance.AllowanceError) as error:
         print(f"alymixsizer: {error}", file=sys.stderr)
         return 2
 
