@@ -17,7 +17,7 @@ SCALE   ?= 1e-7
 PRINTED ?= 1e-5
 TT      := build/tables/sg13_lv_nmos_tt_27C.npz build/tables/sg13_lv_pmos_tt_27C.npz
 
-.PHONY: all venv tables bench-tables size check-size tolerance samplers netlist layout check-layout study check-prediction loss signoff-setup signoff test clean
+.PHONY: all venv tables bench-tables size check-size tolerance samplers netlist layout check-layout study check-prediction loss yield signoff-setup signoff test clean
 
 all: check-size signoff
 
@@ -110,6 +110,14 @@ check-prediction: venv netlist $(TT)
 
 loss: venv netlist layout
 	$(PY) -m alymixsizer loss --out design/extraction_loss.md
+
+# ------------------------------------------------------------------------------
+# Yield under mismatch
+# ------------------------------------------------------------------------------
+
+# The shared samples are held against the last sign-off run, so make signoff must have run on the same layout
+yield: venv netlist layout
+	$(PY) -m alymixsizer yield --against build/signoff/mixer --out design
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -8,8 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import design, equations, judgement, loss, netlist, ngspice, passives, predict, record, runtime, schematic
-from . import sizing, spec, study, tables, tolerance
+from . import design, equations, judgement, loss, montecarlo, netlist, ngspice, passives, predict, record, runtime
+from . import schematic, sizing, spec, study, tables, tolerance
 
 class Parser(argparse.ArgumentParser):
     """Reports a bad argument on one line and exits with 2."""
@@ -135,6 +135,45 @@ def _loss(args):
     return 0
 
 
+def _yield(args):
+    folder = Path(args.folder)
+    command = montecarlo.COMMAND
+    if args.samples != montecarlo.SAMPLES:
+        command += f" --samples {args.samples}"
+    if args.extracted is None:
+        extracted = folder / "extracted"
+        loss.extract(extracted)
+    else:
+        extracted = Path(args.extracted)
+        command += f" --extracted {args.extracted}"
+    if args.against is not None:
+        command += f" --against {args.against}"
+    rule = montecarlo.rule()
+    commit = loss.revision()
+    jobs = tables.workers(args.jobs)
+
+    start = time.perf_counter()
+    found = montecarlo.samples(extracted, folder / "runs", args.samples, jobs)
+    wall = time.perf_counter() - start
+
+    agreement = None if args.against is None else montecarlo.compare(found, args.against)
+    print("\n".join(montecarlo.summary(found, agreement)))
+    print(f"wall time        {wall:.0f} s with {jobs} parallel runs")
+    for path in montecarlo.write(found, agreement, command, commit, wall, jobs, rule, args.out):
+        print(f"wrote {path}")
+
+    status = 0
+    unmeasured = [sample.seed for sample in found if not sample.measured]
+    if unmeasured:
+        print(f"alymixsizer: {len(unmeasured)} of {len(found)} samples gave no figures and count as failing "
+              f"(seeds {', '.join(map(str, unmeasured))})", file=sys.stderr)
+        status = 1
+    if agreement is not None and not agreement.agrees:
+        print(f"alymixsizer: the samples do not agree with signoff's in {args.against}", file=sys.stderr)
+        status = 1
+    return status
+
+
 def _progress(line):
     print(f"alymixsizer: {line}", file=sys.stderr, flush=True)
 
@@ -240,6 +279,17 @@ def main(argv=None):
     cmd.add_argument("--jobs", type=positive_int, default=None, help="parallel ngspice runs, at most the core count")
     cmd.set_defaults(run=_loss)
 
+    cmd = commands.add_parser("yield", help="yield of the extracted top cell over mismatch samples at tt and 1.0 V")
+    cmd.add_argument("--samples", type=positive_int, default=montecarlo.SAMPLES, help="seeds 1 to N")
+    cmd.add_argument("--extracted", default=None, metavar="DIR",
+                     help="netlists extracted before, DIR/mixer.spice, instead of extracting the layout")
+    cmd.add_argument("--against", default=None, metavar="DIR",
+                     help="a sign-off output folder, such as build/signoff/mixer, whose mc samples are compared")
+    cmd.add_argument("--folder", default=str(montecarlo.FOLDER), help="extracted netlists and run folders")
+    cmd.add_argument("--out", default=str(montecarlo.OUTPUT), help="folder of yield.csv, yield.md and yield.png")
+    cmd.add_argument("--jobs", type=positive_int, default=None, help="parallel ngspice runs, at most the core count")
+    cmd.set_defaults(run=_yield)
+
     cmd = commands.add_parser("size", help="size the mixer from a spec file and verify it in ngspice")
     cmd.add_argument("spec", help="spec file, such as spec/mixer.toml")
     cmd.add_argument("--out", default=str(sizing.OUTPUT),
@@ -291,7 +341,8 @@ def main(argv=None):
         return args.run(args)
     except (design.DesignError, ngspice.SimulationError, tables.TableError, equations.EquationError,
             passives.PassiveError, predict.PredictionError, schematic.SchematicError, study.StudyError,
-            judgement.SizingError, spec.SpecError, record.RecordError, loss.LossError) as error:
+            judgement.SizingError, spec.SpecError, record.RecordError, loss.LossError,
+            montecarlo.YieldError) as error:
         print(f"alymixsizer: {error}", file=sys.stderr)
         return 2
 

@@ -56,6 +56,7 @@ The stages below each write their output under build/, except the committed netl
 | `alymixsizer runtime CELL ...` | build/runtime/, and prints the transient cost per simulated ns (Run time of the benches, section 1.3) |
 | `make study` (`alymixsizer study`) | build/study/, and design/rf_study.md, rf_study.json and rf_study.png, the RF trade study; about 7 min on 8 cores, not run by CI |
 | `make loss` (`alymixsizer loss`) | build/loss/, and design/extraction_loss.md, the conversion gain lost when each cell and then the whole top cell is simulated extracted, at ss 1.08 V and tt 1.0 V, with the extracted capacitance by net pair; about 20 s on 8 cores, not run by CI |
+| `make yield` (`alymixsizer yield --against build/signoff/mixer`) | build/yield/, and design/yield.csv, yield.md and yield.png, the gain and offset of the extracted top cell at tt and 1.0 V for the mismatch seeds 1 to 500, whose first 40 are the samples of the mc_yield_1v0 row, with the count that passes, the yield and its 95% one-sided Clopper-Pearson lower bound, and the samples shared with the last sign-off run held against it within 0.05 dB and 0.1 mV; needs `make signoff` first, not run by CI |
 | `make check-prediction` | build/check/prediction.json (`alymixsizer predict`), then judges it (`alymixsizer check-prediction`): predicted against simulated gain within 1.5 dB |
 | `make signoff` | build/signoff/mixer/report.json and build/signoff/mixer/spec/table.md |
 | `make test` | builds the tables, netlists and layouts and runs the tests in tests/ |
