@@ -17,7 +17,7 @@ JUDGED = (
     ("noise_v",      "noise",    "max", lambda t: t["noise_max_v"]),
     ("gate_noise_v", "noise",    "max", lambda t: t["gate_noise_max_v"]),
     ("gain_db",      "gain",     "min", lambda t: t["gain_min_db"] + t["allowance_db"]),
-    ("gain_db",      "headroom", "min", lambda t: t["gain_1v0_min_db"] + t["allowance_db"]),
+    ("gain_db",      "headroom", "min", lambda t: t["gain_1v0_min_db"] + t["allowance_1v0_db"]),
     ("ft_hz",        "ft",       "min", None),
     ("switch_ratio", "switch",   "min", lambda t: t["switch_ratio_min"]),
     ("swing_ratio",  "swing",    "min", lambda t: t["swing_ratio_min"]),

@@ -339,11 +339,14 @@ def figures(devices, data, corner, vdd, vbias, spec, op=None):
     if modelled:
         steering = lo_factor(gain, pair, conditions["f_rf_hz"])
 
-    # RF current arriving at a pair at the lowest P1dB the spec allows
+    # Input of each pin at f_rf
     inverter = {name: lower[name] + upper[name] for name in lower}
     admittance = equations.input_admittance(conditions["f_rf_hz"], inverter["gm"], inverter["gds"],
                                             inverter["cgg"], inverter["cgd"], inverter["cdg"], inverter["cdb"],
                                             rf, gain["load_s"])
+    impedance = 1 / admittance
+
+    # RF current arriving at a pair at the lowest P1dB the spec allows
     source = conditions["source_ohm"]
     pin = emf_peak(targets["p1db_min_dbm"], source) / abs(1 + source * admittance)
     arriving = gain["switch_ratio"] * inverter["gm"] * pin
@@ -369,6 +372,8 @@ def figures(devices, data, corner, vdd, vbias, spec, op=None):
         "headroom_v":   headroom,
         "pin_v":        pin,
         "swing_ratio":  swing_ratio(headroom, gain_db, pin),
+        "zin_re_ohm":   impedance.real,
+        "zin_im_ohm":   impedance.imag,
         "gm_fingers":   2 * (gm_cell["nmos"]["ng"] + gm_cell["pmos"]["ng"]),
         "v_loc":        op["v_loc"],
         "v_in":         op["v_in"],

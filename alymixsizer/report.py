@@ -5,7 +5,7 @@
 import math
 
 from . import passives
-from .judgement import GUIDES
+from .judgement import GUIDES, point_name
 from .operating import BOLTZMANN, KELVIN, finger
 from .search import best, first_feasible, holds
 
@@ -93,14 +93,53 @@ def _gate_rows(data, spec, results):
 
 
 def _corner_rows(results):
-    lines = ["| Corner point | Gain | Supply current | Noise | Pair DC current | Arriving RF peak "
-             "| Pair ratio | Drain room | Swing ratio | fT |", "|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Corner point | Gain at the pins | Gain from the EMF | Supply current | Noise | Pair DC current "
+             "| Arriving RF peak | Pair ratio | Drain room | Swing ratio | fT |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, here in results.items():
-        lines.append(f"| {name} | {here['gain_db']:.2f} dB | {here['idd_a'] * 1e3:.3f} mA "
+        lines.append(f"| {name} | {here['gain_db']:.2f} dB | {here['emf_gain_db']:.2f} dB "
+                     f"| {here['idd_a'] * 1e3:.3f} mA "
                      f"| {here['noise_v'] * 1e9:.3f} nV/rtHz | {here['pair_a'] * 1e6:.1f} uA "
                      f"| {here['arriving_a'] * 1e6:.1f} uA | {here['switch_ratio']:.3f} "
                      f"| {here['headroom_v'] * 1e3:.0f} mV | {here['swing_ratio']:.3f} "
                      f"| {here['ft_hz'] * 1e-9:.2f} GHz |")
+    return lines
+
+
+def _allowances(spec):
+    targets = spec["targets"]
+    return (f"The gain limits hold the extraction allowances, {targets['allowance_db']:g} dB in the conversion "
+            f"gain and {targets['allowance_1v0_db']:g} dB in the median gain at 1.0 V.")
+
+
+def _source_rows(verdicts, results):
+    lines = ["| Figure | Corner point | At the pins | From the EMF | Division |", "|---|---|---|---|---|"]
+    for verdict in verdicts:
+        if verdict["figure"] != "gain_db":
+            continue
+        here = results[verdict["corner"]]
+        lines.append(f"| {verdict['name']} | {verdict['corner']} | {here['gain_db']:.2f} dB "
+                     f"| {here['emf_gain_db']:.2f} dB | {here['emf_gain_db'] - here['gain_db']:+.2f} dB |")
+    return lines
+
+
+def _complex(value):
+    sign = "+" if value.imag >= 0 else "-"
+    return f"{value.real:.1f} {sign} j{abs(value.imag):.1f} ohm"
+
+
+def _input_rows(spec, results):
+    """Input impedance of each pin and across both pins, with the capacitance that the admittance gives."""
+    omega = 2 * math.pi * spec["conditions"]["f_rf_hz"]
+    lines = ["| Corner point | Port | Zin, R + jX | Magnitude | Input capacitance | fT |", "|---|---|---|---|---|---|"]
+    for point in spec["corners"]["gain"]:
+        name = point_name(*point)
+        here = results[name]
+        pin = complex(here["zin_re_ohm"], here["zin_im_ohm"])
+        for port, impedance in (("each pin", pin), ("differential", 2 * pin)):
+            capacitance = (1 / impedance).imag / omega
+            lines.append(f"| {name} | {port} | {_complex(impedance)} | {abs(impedance):.1f} ohm "
+                         f"| {capacitance * 1e12:.3f} pF | {here['ft_hz'] * 1e-9:.2f} GHz |")
     return lines
 
 
@@ -202,18 +241,31 @@ def report(outcome, command):
         "",
         f"Each figure below is the worst over the {len(spec['corners']['verify'])} corner points of the "
         "schematic verification, the current over the supply of its row and the 1.0 V guard at its own point. "
-        "The gain is the gain bench's transient, the current its mean supply current, the noise the noise "
-        "bench, and the switch pair current the DC current in RB at the ngspice operating point. The arriving "
-        "RF current, the fT and the gate-resistance noise come from the tables at that operating point. The "
-        f"gain limits hold the extraction allowance of {spec['targets']['allowance_db']:g} dB.",
+        "The gain is the gain bench's transient at the RF pins, the current its mean supply current, the noise "
+        "the noise bench, and the switch pair current the DC current in RB at the ngspice operating point. The "
+        "arriving RF current, the fT and the gate-resistance noise come from the tables at that operating "
+        "point. " + _allowances(spec),
         "",
     ] + _verdict_rows(verdicts) + [
+        "",
+        "The same transient gives the gain from the source EMF, which is lower than the gain at the pins by the "
+        f"division of the EMF between the {spec['conditions']['source_ohm']:g} ohm source of each pin and the "
+        "input. Both are listed at the worst corner point of each gain judgement in the following table.",
+        "",
+    ] + _source_rows(verdicts, results) + [
         "",
         "## 4 Figures at each corner point",
         "",
         "The simulated figures at every corner point are listed in the following table.",
         "",
     ] + _corner_rows(results) + [
+        "",
+        "The input impedance at f_rf comes from the tables at the ngspice operating point with the LO static, "
+        "with the switch branch as the load of each inverter. The input capacitance is the imaginary part of the "
+        "input admittance over 2 pi f_rf, so it includes the Miller part. Both are listed with the fT of the "
+        "transconductor in the following table.",
+        "",
+    ] + _input_rows(spec, results) + [
         "",
         "## 5 Tables against simulation",
         "",

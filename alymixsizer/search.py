@@ -21,9 +21,10 @@ PROGRESS_EVERY = 50        # trials between progress lines
 
 REPLICA_VALUES = ("v_bias", "i_replica")
 
-# Figures of the schematic verification that the record keeps, every key of operating.figures()
-SIMULATED = ("gain_db", "idd_a", "noise_v", "gate_noise_v", "ft_hz", "pair_a", "arriving_a", "switch_ratio",
-             "headroom_v", "pin_v", "swing_ratio", "gm_fingers", "v_loc", "v_in", "v_src")
+# Figures of the verification that the record keeps, every key of operating.figures() and the gain from the EMF
+SIMULATED = ("gain_db", "emf_gain_db", "idd_a", "noise_v", "gate_noise_v", "ft_hz", "pair_a", "arriving_a",
+             "switch_ratio", "headroom_v", "pin_v", "swing_ratio", "zin_re_ohm", "zin_im_ohm", "gm_fingers",
+             "v_loc", "v_in", "v_src")
 
 
 @dataclass

@@ -66,6 +66,7 @@ def settings(loaded):
             "ft_ratio_min":     targets["ft_ratio_min"],
             "gate_noise_max_v": targets["gate_noise_max"],
             "allowance_db":     targets["allowance"],
+            "allowance_1v0_db": targets["allowance_1v0"],
         },
         "conditions": {
             "f_rf_hz":       conditions["f_rf"],

@@ -214,6 +214,7 @@ SCHEMA = {
         "ft_ratio_min":     ratio,
         "gate_noise_max":   quantity("noise density", positive),
         "allowance":        quantity("gain", not_negative),
+        "allowance_1v0":    quantity("gain", not_negative),
     },
     "conditions": {
         "f_rf":        quantity("frequency"),

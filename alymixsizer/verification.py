@@ -66,7 +66,7 @@ def write_candidate(data, folder):
 
 def _gain_run(cells, folder, corner, vdd):
     result = schematic.conversion_run(cells, folder, corner, vdd)
-    return {"gain_db": result["vcg_db"], "idd_a": result["idd_ma"] * 1e-3}
+    return {"gain_db": result["vcg_db"], "emf_gain_db": result["source_db"], "idd_a": result["idd_ma"] * 1e-3}
 
 
 def _noise_run(folder, run, corner, vdd):

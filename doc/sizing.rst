@@ -147,8 +147,11 @@ The figures follow from that point.
   phase and is steered by (gm1 - gm2)/(gm1 + gm2). The factor is the
   fundamental of the product against that of a square wave at the static
   division.
-- Arriving RF current: the inverter's input admittance at f_rf with its
-  load, the 50 ohm source at the P1dB level of the spec, and the division.
+- Input impedance of each pin: the inverse of the inverter's input
+  admittance at f_rf, with the switch branch as its load and the Miller
+  part of Cgd taken from the inverter's voltage gain.
+- Arriving RF current: that input admittance, the 50 ohm source at the
+  P1dB level of the spec, and the division.
 - fT of the transconductor: (gmn + gmp) / (2 pi (Cggn + Cggp)).
 - Drain room: the drain-to-source voltage of the on switch at the LO peak,
   less its saturation voltage from the tables, over the IF peak on each
@@ -177,10 +180,11 @@ points are those of spec/mixer.toml.
      - at most 0.5 nV/rtHz, a quarter of the noise row
    * - Conversion gain
      - ss, 1.08 V
-     - at least 8 dB plus the extraction allowance of 3 dB
+     - at least 8 dB plus the extraction allowance (key allowance), 3 dB
    * - Gain at 1.0 V
      - tt, 1.0 V
-     - at least 7 dB plus the allowance (design review R19)
+     - at least 7 dB plus the extraction allowance of the guard (key
+       allowance_1v0), 3 dB (design review R19)
    * - fT
      - ss, 1.08 V
      - at least twice f_rf
@@ -193,6 +197,11 @@ points are those of spec/mixer.toml.
    * - Fingers of mixer_gm
      - the drawn cell
      - at most 120 (design review R18)
+
+Each of the two gain judgements has its own extraction allowance in
+spec/mixer.toml, because the loss to the extracted layout is measured at
+each of the two corner points and each allowance follows the loss at its
+own point (architecture section 4.3).
 
 The margin of a judgement is relative to its limit, and a gain margin is
 taken as a voltage ratio. A trial scores the least margin of all its
@@ -208,11 +217,14 @@ candidates must close every judgement but fT in the verification, and the
 report states the unmet fT.
 
 The verification judges every figure at the nine corner points, the
-current at 1.2 V only and the 1.0 V guard at its own point. The gain and
-the current come from the gain bench, the noise from the noise bench and
-the pair current from the operating point, and the arriving current, fT,
-drain room and gate-resistance noise come from the tables at that
-operating point.
+current at 1.2 V only and the 1.0 V guard at its own point. The gain at
+the RF pins and the current come from the gain bench, the noise from the
+noise bench and the pair current from the operating point, and the
+arriving current, fT, drain room and gate-resistance noise come from the
+tables at that operating point. Two more figures are kept for the report
+and the record but judged by no row: the gain from the source EMF, from
+the same transient as the gain at the pins, and the input impedance of
+each pin, from the tables at the operating point with the LO static.
 
 
 3 Checks of the model
@@ -235,6 +247,12 @@ following table.
      - an AC analysis of the mixer with a probe between the common sources
        and the switches of one pair, at tt and 1.2 V
        (tests/test_sizing.py), within 15%
+   * - Input impedance
+     - an AC analysis of the committed top cell at ss and 1.08 V with the
+       LO sources at their DC level and a differential source of 50 ohm
+       on each pin (tests/test_zin.py, deck tests/cases/zin.sp), within
+       10% as the magnitude of the complex difference over that of the
+       AC value
    * - LO factor
      - a square-wave steering at a constant conductance gives 1 within 0.2%
    * - Gate resistance, EMF, drain room
@@ -244,10 +262,15 @@ following table.
        mixer equations, section 5)
 
 In the present sizing the tables and the schematic agree within 0.2% for
-the current and the noise. The modelled gain lies 0.98 dB above the
-simulated gain at ss and 1.08 V and 1.11 dB above it at tt and 1.0 V
+the current and the noise. The modelled gain lies 1.00 dB above the
+simulated gain at ss and 1.08 V and 1.14 dB above it at tt and 1.0 V
 (design/sizing.md section 5), which the gain limits absorb because the
 verification judges the simulated gain.
+
+The input impedance of each pin at ss and 1.08 V is 18.1 - j54.2 ohm from
+the tables, against 19.9 - j58.7 ohm from the AC analysis, so the two lie
+7.8% apart. The tables give 1.082 pF of input capacitance against
+0.996 pF from the AC analysis, and 7% more conductance.
 
 The prediction check (note RF study and the gain prediction, section 3)
 uses the same gain model. With the whole sign-off run of project commit
@@ -405,6 +428,15 @@ the verified supply current, which is the gain run's own value, deviates
 by exactly the print scale, and the gain by its value in dB times the
 scale.
 
+The gain from the EMF and the input impedance joined the verification
+rows of the record later (section 5). The same measurement with seeds 1
+to 4, run on the rewritten record on the host of section 5, moved the
+gain from the EMF by at most 1.35e-5 and the real and imaginary parts of
+the input impedance by at most 5.21e-5 and 2.92e-5, inside the tolerance
+of the verification. Its largest deviations over all figures were
+5.47e-6 in the search and 1.08e-4 in the verification, the values of the
+table above.
+
 
 5 Present result
 ================
@@ -461,6 +493,42 @@ table (design/sizing.md section 3).
    * - Fingers of mixer_gm
      - 58
      - +51.7%
+
+At ss and 1.08 V the gain from the source EMF is 8.23 dB, 3.65 dB below
+the 11.88 dB at the pins, and at tt and 1.0 V it is 7.55 dB, 3.87 dB below
+the 11.43 dB there (design/sizing.md section 3). The EMF-to-pin division
+at ss and 1.08 V was 3.8 dB on the design of project commit 262e96e
+(architecture section 4.1). The input impedance at f_rf at ss and 1.08 V
+is given in the following table (design/sizing.md section 4), with the
+input capacitance, which includes the Miller part of Cgd, and the fT of
+the transconductor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 16 18 16
+
+   * - Port
+     - Zin
+     - Magnitude
+     - Input capacitance
+     - fT
+   * - Each pin
+     - 18.1 - j54.2 ohm
+     - 57.2 ohm
+     - 1.082 pF
+     - 1.94 GHz
+   * - Differential
+     - 36.2 - j108.5 ohm
+     - 114.4 ohm
+     - 0.541 pF
+     - 1.94 GHz
+
+The search record was written again on an AMD EPYC of family 23 model 49
+without AVX-512, when the verification gained the gain from the EMF and
+the input impedance. Every suggestion, every rejection and the choice
+stayed the same, design/mixer.json is unchanged, and the figures of the
+search moved by at most 3.2e-14 against the record of the machine of
+section 4.
 
 The simulated figures (the gains and the drain room) are those of the
 search record made with the benches at a 20 ps step with KLU and the

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from alymixsizer import candidate, cli, design, equations, judgement, ngspice, operating, passives, schematic, search
-from alymixsizer import sizing, verification
+from alymixsizer import report, sizing, verification
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "mixer.toml"
@@ -107,6 +107,36 @@ def test_finger_budget_just_inside_and_just_past(spec, count, closes):
 def test_headroom_guard_holds_the_allowance(spec):
     found = verdict(judgement.judge(passing(spec), spec), "gain_db", "headroom")
     assert found["limit"] == pytest.approx(7.0 + 3.0)
+
+
+@pytest.mark.parametrize("gain_allowance, guard_allowance", [(3.0, 4.5), (4.5, 3.0)])
+def test_each_gain_judgement_takes_its_own_allowance(spec, gain_allowance, guard_allowance):
+    own = copy.deepcopy(spec)
+    own["targets"]["allowance_db"], own["targets"]["allowance_1v0_db"] = gain_allowance, guard_allowance
+    results = passing(own)
+
+    # Just inside both limits, then just past both
+    for gain_db, guard_db, closes in ((8.001 + gain_allowance, 7.001 + guard_allowance, True),
+                                      (7.999 + gain_allowance, 6.999 + guard_allowance, False)):
+        results["ss 1.08 V"]["gain_db"], results["tt 1 V"]["gain_db"] = gain_db, guard_db
+        verdicts = judgement.judge(results, own)
+        gain, guard = verdict(verdicts, "gain_db", "gain"), verdict(verdicts, "gain_db", "headroom")
+        assert gain["limit"] == pytest.approx(8.0 + gain_allowance)
+        assert guard["limit"] == pytest.approx(7.0 + guard_allowance)
+        assert (gain["margin"] >= 0, guard["margin"] >= 0) == (closes, closes)
+
+
+def test_settings_carry_both_allowances(spec):
+    assert (spec["targets"]["allowance_db"], spec["targets"]["allowance_1v0_db"]) == (3.0, 3.0)
+
+
+@pytest.mark.parametrize("gain_allowance, guard_allowance", [(3.0, 4.5), (4.5, 3.0)])
+def test_report_names_both_allowances(spec, gain_allowance, guard_allowance):
+    own = copy.deepcopy(spec)
+    own["targets"]["allowance_db"], own["targets"]["allowance_1v0_db"] = gain_allowance, guard_allowance
+    assert report._allowances(own) == (f"The gain limits hold the extraction allowances, {gain_allowance:g} dB in "
+                                       f"the conversion gain and {guard_allowance:g} dB in the median gain at "
+                                       "1.0 V.")
 
 
 def test_gain_margin_is_a_voltage_ratio():
@@ -272,6 +302,45 @@ def test_lo_factor_of_a_square_wave_is_one():
                                                   gain["cdg_f"], gain["cdb_f"], gain["rf_ohm"], gain["cc_f"],
                                                   gain["rb_ohm"], gain["cp_f"], 5e-3))
     assert operating.lo_factor(gain, pair, 2.44e9) == pytest.approx(1.0, abs=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Gain from the EMF and the input in the report
+# ------------------------------------------------------------------------------
+
+def test_gain_run_keeps_the_gain_at_the_pins_and_from_the_emf(monkeypatch, tmp_path):
+    monkeypatch.setattr(schematic, "conversion_run",
+                        lambda cells, run, corner, vdd: {"vcg_db": 11.9, "source_db": 8.2, "idd_ma": 1.4})
+    assert verification._gain_run([], tmp_path, "ss", 1.08) == {"gain_db": 11.9, "emf_gain_db": 8.2,
+                                                                "idd_a": pytest.approx(1.4e-3)}
+
+
+@pytest.mark.parametrize("pins, emf", [(11.9, 8.2), (8.2, 11.9)])
+def test_division_is_the_emf_gain_less_the_gain_at_the_pins(spec, pins, emf):
+    results = passing(spec)
+    for here in results.values():
+        here["gain_db"], here["emf_gain_db"] = pins, emf
+    rows = report._source_rows(judgement.judge(results, spec), results)
+    assert rows[2:] == [f"| conversion gain | ss 1.08 V | {pins:.2f} dB | {emf:.2f} dB | {emf - pins:+.2f} dB |",
+                        f"| median gain at 1.0 V | tt 1 V | {pins:.2f} dB | {emf:.2f} dB | {emf - pins:+.2f} dB |"]
+
+
+@pytest.mark.parametrize("reactance, shown", [(-60.0, "20.0 - j60.0 ohm"), (60.0, "20.0 + j60.0 ohm")])
+def test_input_rows_give_each_pin_and_the_differential(spec, reactance, shown):
+    results = passing(spec)
+    results["ss 1.08 V"].update(zin_re_ohm=20.0, zin_im_ohm=reactance)
+    rows = report._input_rows(spec, results)
+    omega = 2 * math.pi * 2.44e9
+    capacitance = (1 / complex(20.0, reactance)).imag / omega
+    assert rows[2] == (f"| ss 1.08 V | each pin | {shown} | 63.2 ohm | {capacitance * 1e12:.3f} pF "
+                       "| 20.00 GHz |")
+    assert rows[3].startswith(f"| ss 1.08 V | differential | {report._complex(complex(40.0, 2 * reactance))} "
+                              f"| 126.5 ohm | {capacitance / 2 * 1e12:.3f} pF |")
+
+
+def test_input_rows_without_the_impedance_fail(spec):
+    with pytest.raises(KeyError):
+        report._input_rows(spec, passing(spec))
 
 
 # ------------------------------------------------------------------------------

@@ -80,7 +80,8 @@ def test_default_spec_gives_si_values(load):
     assert targets["current_max"] == 3e-3
     assert targets["noise_max"] == 2e-9
     assert targets["gate_noise_max"] == 0.5e-9
-    assert (targets["gain_min"], targets["gain_1v0_min"], targets["allowance"]) == (8.0, 7.0, 3.0)
+    assert (targets["gain_min"], targets["gain_1v0_min"]) == (8.0, 7.0)
+    assert (targets["allowance"], targets["allowance_1v0"]) == (3.0, 3.0)
     assert targets["p1db_min"] == -20.0
     assert (targets["switch_ratio_min"], targets["ft_ratio_min"]) == (0.75, 2.0)
 
@@ -145,6 +146,18 @@ BAD = [
      "key targets.p1db_min: expected a power in dBm, found '-20 dB'"),
     ("targets", "allowance", '"-0.5 dB"',
      "key targets.allowance: must not be negative, found '-0.5 dB'"),
+    ("targets", "allowance", None,
+     "key targets.allowance: missing"),
+    ("targets", "allowance_1v0", '"-0.5 dB"',
+     "key targets.allowance_1v0: must not be negative, found '-0.5 dB'"),
+    ("targets", "allowance_1v0", '"-0.001 dB"',
+     "key targets.allowance_1v0: must not be negative, found '-0.001 dB'"),
+    ("targets", "allowance_1v0", '"3 dBm"',
+     "key targets.allowance_1v0: expected a gain in dB, found '3 dBm'"),
+    ("targets", "allowance_1v0", '3',
+     "key targets.allowance_1v0: expected a gain in dB as a quoted string, found 3"),
+    ("targets", "allowance_1v0", None,
+     "key targets.allowance_1v0: missing"),
     ("targets", "switch_ratio_min", '"0.75"',
      "key targets.switch_ratio_min: expected a number, found '0.75'"),
     ("targets", "switch_ratio_min", 'true',
@@ -304,6 +317,8 @@ GOOD = [
     ("fixed",      "nrep",          '{ width = "0.9 um", length = "10 um", fingers = 3 }',
                                     {"width": 0.9e-6, "length": 10e-6, "fingers": 3}),
     ("targets",    "allowance",     '"0 dB"',                    0.0),
+    ("targets",    "allowance_1v0", '"0 dB"',                    0.0),
+    ("targets",    "allowance_1v0", '"4.5 dB"',                  4.5),
     ("targets",    "current_max",   '"3000 uA"',                 3e-3),
     ("targets",    "ft_ratio_min",  "2",                         2.0),
     ("conditions", "f_rf",          '"2440 MHz"',                2.44e9),

@@ -20,6 +20,7 @@ gm_fingers_max   = 120
 ft_ratio_min     = 0.2
 gate_noise_max   = "0.5 nV/rtHz"
 allowance        = "3 dB"
+allowance_1v0    = "3 dB"
 
 # ------------------------------------------------------------------------------
 # Conditions, equal to those of the locked limits file

@@ -42,7 +42,7 @@ The feed is rdd, and RF comes from the RF study. The parts are listed in the fol
 
 ## 3 Verified figures
 
-Each figure below is the worst over the 9 corner points of the schematic verification, the current over the supply of its row and the 1.0 V guard at its own point. The gain is the gain bench's transient, the current its mean supply current, the noise the noise bench, and the switch pair current the DC current in RB at the ngspice operating point. The arriving RF current, the fT and the gate-resistance noise come from the tables at that operating point. The gain limits hold the extraction allowance of 3 dB.
+Each figure below is the worst over the 9 corner points of the schematic verification, the current over the supply of its row and the 1.0 V guard at its own point. The gain is the gain bench's transient at the RF pins, the current its mean supply current, the noise the noise bench, and the switch pair current the DC current in RB at the ngspice operating point. The arriving RF current, the fT and the gate-resistance noise come from the tables at that operating point. The gain limits hold the extraction allowances, 3 dB in the conversion gain and 3 dB in the median gain at 1.0 V.
 
 | Figure | Limit | Worst | Corner point | Margin |
 |---|---|---|---|---|
@@ -56,22 +56,36 @@ Each figure below is the worst over the 9 corner points of the schematic verific
 | switch drain room over the IF peak | at least 1.000 | 1.357 | ff 1.08 V | +35.7% |
 | fingers of the transconductor | at most 120 | 58 | layout | +51.7% |
 
+The same transient gives the gain from the source EMF, which is lower than the gain at the pins by the division of the EMF between the 50 ohm source of each pin and the input. Both are listed at the worst corner point of each gain judgement in the following table.
+
+| Figure | Corner point | At the pins | From the EMF | Division |
+|---|---|---|---|---|
+| conversion gain | ss 1.08 V | 11.88 dB | 8.23 dB | -3.65 dB |
+| median gain at 1.0 V | tt 1 V | 11.43 dB | 7.55 dB | -3.87 dB |
+
 ## 4 Figures at each corner point
 
 The simulated figures at every corner point are listed in the following table.
 
-| Corner point | Gain | Supply current | Noise | Pair DC current | Arriving RF peak | Pair ratio | Drain room | Swing ratio | fT |
-|---|---|---|---|---|---|---|---|---|---|
-| tt 1.08 V | 13.08 dB | 1.783 mA | 1.588 nV/rtHz | 257.8 uA | 252.0 uA | 1.023 | 196 mV | 1.576 | 2.34 GHz |
-| tt 1.2 V | 15.11 dB | 2.230 mA | 1.441 nV/rtHz | 283.0 uA | 303.8 uA | 0.932 | 263 mV | 1.762 | 2.82 GHz |
-| tt 1.32 V | 16.73 dB | 2.701 mA | 1.343 nV/rtHz | 306.6 uA | 352.4 uA | 0.870 | 335 mV | 1.934 | 3.26 GHz |
-| ss 1.08 V | 11.88 dB | 1.382 mA | 1.788 nV/rtHz | 222.7 uA | 212.0 uA | 1.050 | 219 mV | 1.899 | 1.94 GHz |
-| ss 1.2 V | 14.31 dB | 1.773 mA | 1.573 nV/rtHz | 246.0 uA | 265.9 uA | 0.925 | 286 mV | 1.979 | 2.44 GHz |
-| ss 1.32 V | 16.21 dB | 2.191 mA | 1.441 nV/rtHz | 267.7 uA | 316.9 uA | 0.845 | 356 mV | 2.075 | 2.90 GHz |
-| ff 1.08 V | 14.23 dB | 2.271 mA | 1.430 nV/rtHz | 296.5 uA | 298.0 uA | 0.995 | 181 mV | 1.357 | 2.76 GHz |
-| ff 1.2 V | 15.96 dB | 2.781 mA | 1.325 nV/rtHz | 324.0 uA | 348.7 uA | 0.929 | 249 mV | 1.602 | 3.22 GHz |
-| ff 1.32 V | 17.36 dB | 3.313 mA | 1.252 nV/rtHz | 349.8 uA | 395.9 uA | 0.884 | 321 mV | 1.821 | 3.65 GHz |
-| tt 1 V | 11.43 dB | 1.503 mA | 1.736 nV/rtHz | 239.8 uA | 215.8 uA | 1.111 | 154 mV | 1.439 | 2.00 GHz |
+| Corner point | Gain at the pins | Gain from the EMF | Supply current | Noise | Pair DC current | Arriving RF peak | Pair ratio | Drain room | Swing ratio | fT |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.08 V | 13.08 dB | 8.85 dB | 1.783 mA | 1.588 nV/rtHz | 257.8 uA | 252.0 uA | 1.023 | 196 mV | 1.576 | 2.34 GHz |
+| tt 1.2 V | 15.11 dB | 10.39 dB | 2.230 mA | 1.441 nV/rtHz | 283.0 uA | 303.8 uA | 0.932 | 263 mV | 1.762 | 2.82 GHz |
+| tt 1.32 V | 16.73 dB | 11.60 dB | 2.701 mA | 1.343 nV/rtHz | 306.6 uA | 352.4 uA | 0.870 | 335 mV | 1.934 | 3.26 GHz |
+| ss 1.08 V | 11.88 dB | 8.23 dB | 1.382 mA | 1.788 nV/rtHz | 222.7 uA | 212.0 uA | 1.050 | 219 mV | 1.899 | 1.94 GHz |
+| ss 1.2 V | 14.31 dB | 10.13 dB | 1.773 mA | 1.573 nV/rtHz | 246.0 uA | 265.9 uA | 0.925 | 286 mV | 1.979 | 2.44 GHz |
+| ss 1.32 V | 16.21 dB | 11.58 dB | 2.191 mA | 1.441 nV/rtHz | 267.7 uA | 316.9 uA | 0.845 | 356 mV | 2.075 | 2.90 GHz |
+| ff 1.08 V | 14.23 dB | 9.40 dB | 2.271 mA | 1.430 nV/rtHz | 296.5 uA | 298.0 uA | 0.995 | 181 mV | 1.357 | 2.76 GHz |
+| ff 1.2 V | 15.96 dB | 10.69 dB | 2.781 mA | 1.325 nV/rtHz | 324.0 uA | 348.7 uA | 0.929 | 249 mV | 1.602 | 3.22 GHz |
+| ff 1.32 V | 17.36 dB | 11.72 dB | 3.313 mA | 1.252 nV/rtHz | 349.8 uA | 395.9 uA | 0.884 | 321 mV | 1.821 | 3.65 GHz |
+| tt 1 V | 11.43 dB | 7.55 dB | 1.503 mA | 1.736 nV/rtHz | 239.8 uA | 215.8 uA | 1.111 | 154 mV | 1.439 | 2.00 GHz |
+
+The input impedance at f_rf comes from the tables at the ngspice operating point with the LO static, with the switch branch as the load of each inverter. The input capacitance is the imaginary part of the input admittance over 2 pi f_rf, so it includes the Miller part. Both are listed with the fT of the transconductor in the following table.
+
+| Corner point | Port | Zin, R + jX | Magnitude | Input capacitance | fT |
+|---|---|---|---|---|---|
+| ss 1.08 V | each pin | 18.1 - j54.2 ohm | 57.2 ohm | 1.082 pF | 1.94 GHz |
+| ss 1.08 V | differential | 36.2 - j108.5 ohm | 114.4 ohm | 0.541 pF | 1.94 GHz |
 
 ## 5 Tables against simulation
 
