@@ -26,7 +26,8 @@ against the budgets, and R17 from the first schematic of the full mixer.
 R18 to R21 came from a reading of the changed sections 4.3, 4.5 and 5.2
 after the extracted transconductor was run with the LO on, and R22 from a
 reading of the change of section 5.3 that followed the re-sizing check
-failing on a second host. Each fix
+failing on a second host. R25 and R26 came from a reading of sections
+4.1 and 4.3 once the extracted top cell had been measured. Each fix
 tightens the plan or the specification, and no
 limit was eased. Section numbers refer to the architecture unless another document
 is named.
@@ -38,7 +39,9 @@ is named.
 The findings are listed in the table below with the failing case, its
 severity, the fix and the test or run that covers it, or the pending row of
 signoff/pending that holds it until its part is built. R1 to R9 stand most
-serious first, and R10 to R22 follow them in the order of their reading.
+serious first, and R10 to R26 follow them in the order of their reading.
+R23 and R24 belong to the noise-figure bench, which is not built yet, and
+are left out of the table until it is.
 
 .. list-table::
    :header-rows: 1
@@ -468,6 +471,43 @@ serious first, and R10 to R22 follow them in the order of their reading.
        and the second search and in the verification, each naming its
        trial, on a changed parameter, on an objective that its figures do
        not give, and on a missing or garbled record.
+   * - R25 The extraction allowance is measured on the design that it
+       replaces
+     - The loss L1 is measured on design D1, and the sizing with L1 plus
+       0.5 dB ends on design D2, whose other widths give another output
+       capacitance. Nothing bounds its loss L2 by L1 plus 0.5 dB, and a
+       row met on D1 can fail on D2.
+     - Medium
+     - Each of the two gain judgements has its own allowance in
+       spec/mixer.toml, the loss measured at its point plus 0.5 dB, and
+       neither falls below 3 dB. CI checks after every sign-off run that
+       the committed design's extracted gain lies within its allowance
+       less 0.5 dB of its schematic gain at ss and 1.08 V and at tt and
+       1.0 V (section 4.3).
+     - ``make check-allowance`` in CI. tests/test_allowance.py holds a
+       loss of 2.50 dB (passes) and 2.51 dB (fails) at each point, each
+       point against its own allowance in both orders, the floor of 3 dB
+       just past, and a sign-off output without report.json, with a
+       garbled one, without either gain, without a sample or with values
+       of another run, each of which fails. On the sign-off run of
+       be02e56 the losses are 1.880 dB and 1.868 dB against the bound of
+       2.5 dB (note Extracted results of the mixer, section 4).
+   * - R26 With fT as a guide only, the input at 2.44 GHz is judged by
+       nothing
+     - At an fT of 1.93 GHz the gate susceptance at 2.44 GHz is 1.26
+       times gm before the Miller capacitance, so the Zin of the
+       feedback-resistor equation is not what the driving stage sees, and
+       no binding row reads the input.
+     - Medium
+     - No bound is set, because the specification defines the gain at the
+       pins and holds no input match. The sizer reports the input
+       impedance at 2.44 GHz at ss and 1.08 V and the gain from the source
+       EMF beside the gain at the pins.
+     - tests/test_zin.py holds the sizer's impedance of each pin,
+       18.1 - j54.2 ohm, against an AC analysis of the committed top cell,
+       19.9 - j58.7 ohm, 7.8% apart against 10% (note Sizer of the mixer,
+       section 3). The EMF-to-pin division is 3.65 dB at ss and 1.08 V
+       (design/sizing.md section 3).
 
 
 3 Coming work
@@ -534,10 +574,17 @@ the pending rows that each item closes.
      - R1, R2, R6, R17, R18, R19, R20, R21, R22
      - todo:tool:sizer (closed); the current-source feed stays for the
        second attempt of R2
+   * - Closure after extraction
+     - The two extraction allowances with the check of the extracted loss
+       in CI, the input impedance and the gain from the EMF in the
+       sizer's report with the AC check, the results after extraction and
+       the 500-sample yield run.
+     - R25, R26
+     - todo:run:yield (closed)
    * - Noise-figure bench issue
      - The trrandom command bench, its comparison with the .noise hand
        estimate, and its cost per ns with the sources inserted.
-     - R8, R13
+     - R8, R13, R23, R24
      - todo:bench:dsb_nf
    * - Crossing study
      - The gain, supply current, P1dB and noise benches at each crossing,

@@ -384,3 +384,27 @@ A sizing pass that looks up a few hundred points spends about a second in
 gm/ID along the whole VGS axis before it solves. With the finger-width
 axis the 2-core CI of project commit 6780cf3 built the 18 tables with
 2 workers in 25.9 s.
+
+
+8 Yield run
+===========
+
+``make yield`` runs the gain deck at tt and 1.0 V on the flat RC
+extraction of the top cell for 500 mismatch seeds, each a 120 ns transient
+at a 20 ps step with KLU on one thread, eight at a time on an 8-core
+machine. It is not part of CI. The run of design/yield.md, made with
+nothing else running on the machine, gave the figures listed in the
+following table.
+
+=====================================  ===========
+Figure                                 Value
+=====================================  ===========
+Wall time of ``make yield``            696 s
+Wall time of the 500 runs              691 s
+Cost of one sample                     11.1 core-s
+Cost per simulated ns                  92 ms/ns
+=====================================  ===========
+
+The cost per ns is the 691 s times 8 cores over the 60000 ns simulated.
+It lies below the 131 ms/ns of section 1.2, which was measured at ss and
+1.08 V, one run at a time, on the top cell of project commit 6780cf3.

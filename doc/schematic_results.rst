@@ -12,9 +12,10 @@ with RF = 1.61 kohm, before the RF study chose 1.50 kohm. The note RF study
 and the gain prediction, section 4, lists the figures that moved with it.
 The sizer has since replaced the hand sizing, and design/sizing.md gives
 the schematic figures of the present design. Section 5 sets the figures of
-the present design on its schematic beside those of its RC-extracted top
-cell, which is now laid out, and sections 1 to 4 keep those of the hand
-sizing.
+the present design on its schematic beside those of the first layout of
+its RC-extracted top cell, and sections 1 to 4 keep those of the hand
+sizing. The note Extracted results of the mixer gives the figures of the
+present layout.
 
 
 1 Runs
@@ -222,11 +223,14 @@ signoff/mixer.toml`` the faults check caught it by spec:gm_noise on the
 extracted mixer_gm, at 2.36 nV/rtHz at ss and 1.08 V.
 
 
-5 Present design after extraction
-=================================
+5 Present design on its first layout
+====================================
 
 The present design (design/mixer.json, trial 546 of the sizer) is laid out
-in all four cells (note Layout of the mixer cells, section 6), so every
+in all four cells (note Layout of the mixer cells, section 6). This section
+holds the figures of the first layout of the top cell, before the layout
+attempts of that note, section 8, and the note Extracted results of the
+mixer holds those of the present layout. Every
 binding row is now judged on the RC-extracted top cell. The benches run at
 a 20 ps step with the KLU solver (note Run time of the benches, section
 4), and the noise bench loads the transconductor with the rest of the top

@@ -533,9 +533,10 @@ section 4.
 The simulated figures (the gains and the drain room) are those of the
 search record made with the benches at a 20 ps step with KLU and the
 trapezoid Fourier sum (note Run time of the benches, section 4). The
-figures of the design after extraction, from the whole sign-off run, and
-the fault nmos_w_quarter caught by row gm_noise are given in the note
-First schematic results of the mixer, section 5.
+figures of the design after extraction, from the whole sign-off run, are
+given in the note Extracted results of the mixer, and the fault
+nmos_w_quarter caught by row gm_noise in the note First schematic results
+of the mixer, section 5.
 
 The PMOS current-source feed of architecture section 4.1 is not built
 yet, so the spec's feed list holds rdd alone. It is the lever left for the

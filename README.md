@@ -4,11 +4,13 @@ alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4
 
 ## 1 Status
 
-The full mixer is built and laid out: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json, the report design/sizing.md and its search record design/sizing_trials.csv from spec/mixer.toml, with RF from the RF study. `make check-size` replays that record on the host, holds each recomputed figure within a measured tolerance of the committed one and requires the same design and report byte for byte (note Sizer of the mixer, section 4). No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 1.94 GHz. The netlists in cells/ are generated from the sizing file. mixer_gm is laid out at the sizer's 20 um fingers, the switch quad and the load pair are laid out in common centroid with their dummies, and the top cell places them with the capacitors, the resistors and the replica, every net wired by the project's own grid router, with the RF path drawn as two mirrored halves (note Layout of the mixer cells). All four cells pass DRC, LVS and PEX in `signoff run signoff/mixer.toml`, and every binding row is met on the RC-extracted top cell at all nine corner points and in its Monte Carlo samples (note First schematic results of the mixer, section 5). The benches run at a 20 ps step with the KLU solver, after both were measured against 10 ps and the default solver (note Run time of the benches, section 4). `make check-layout` checks from each GDS that every guard ring is closed around what it guards and that the switch quad and the load pair are in common centroid, and measures LU.b and the space beside wide metal (note Layout of the mixer cells, section 7). `make loss` measures the gain that each extracted cell and the whole extracted top cell lose against the schematic. Five recorded layout attempts took that loss at ss and 1.08 V from 2.835 dB to 1.880 dB (`make loss` on the layouts of d6f3249 and db1aaba) and the worst extracted gain from 9.047 dB to 10.003 dB (the whole sign-off runs of 00e56ad and db1aaba). The target of 1.5 dB at ss and 1.08 V and at tt and 1.0 V is not met, and the analysis of why stands in the note Layout of the mixer cells, section 8. The faults nmos_w_quarter, rf_short_layout, doubled_gm_prediction, guard_ring_removed and centroid_broken are listed and caught.
+The full mixer is built and laid out: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json, the report design/sizing.md and its search record design/sizing_trials.csv from spec/mixer.toml, with RF from the RF study. `make check-size` replays that record on the host, holds each recomputed figure within a measured tolerance of the committed one and requires the same design and report byte for byte (note Sizer of the mixer, section 4). No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 1.94 GHz. The netlists in cells/ are generated from the sizing file. mixer_gm is laid out at the sizer's 20 um fingers, the switch quad and the load pair are laid out in common centroid with their dummies, and the top cell places them with the capacitors, the resistors and the replica, every net wired by the project's own grid router, with the RF path drawn as two mirrored halves (note Layout of the mixer cells). All four cells pass DRC, LVS and PEX in `signoff run signoff/mixer.toml`, and every binding row is met on the RC-extracted top cell at all nine corner points and in its Monte Carlo samples, with the smallest margin, 2.00 dB, in the gain at ss and 1.08 V (note Extracted results of the mixer, from the whole sign-off run of be02e56). The benches run at a 20 ps step with the KLU solver, after both were measured against 10 ps and the default solver (note Run time of the benches, section 4). `make check-layout` checks from each GDS that every guard ring is closed around what it guards and that the switch quad and the load pair are in common centroid, and measures LU.b and the space beside wide metal (note Layout of the mixer cells, section 7). `make loss` measures the gain that each extracted cell and the whole extracted top cell lose against the schematic. Five recorded layout attempts took that loss at ss and 1.08 V from 2.835 dB to 1.880 dB (`make loss` on the layouts of d6f3249 and db1aaba) and the worst extracted gain from 9.047 dB to 10.003 dB (the whole sign-off runs of 00e56ad and db1aaba). The target of 1.5 dB at ss and 1.08 V and at tt and 1.0 V is not met, and the analysis of why stands in the note Layout of the mixer cells, section 8. The faults nmos_w_quarter, rf_short_layout, doubled_gm_prediction, guard_ring_removed and centroid_broken are listed and caught.
+
+The sizer holds the schematic gain at each of its two gain judgements above the limit plus an extraction allowance of its own (keys allowance and allowance_1v0 of spec/mixer.toml), which is the loss measured on the extracted top cell plus 0.5 dB and never falls below 3 dB. The measured losses are 1.880 dB at ss and 1.08 V and 1.868 dB at tt and 1.0 V, so both allowances stay at 3 dB. CI runs `make check-allowance` after the sign-off run, which fails when the extracted gain of the committed design lies further below its schematic gain than the allowance less 0.5 dB at either point. The sizer's report gives the gain from the source EMF beside the gain at the pins and the input impedance at 2.44 GHz at ss and 1.08 V, which tests/test_zin.py holds against an AC analysis within 10% (note Sizer of the mixer, section 3). `make yield` ran the mc bench on the extracted top cell at tt and 1.0 V for the seeds 1 to 500: 498 samples pass, a yield of 99.6% with a one-sided 95% Clopper-Pearson lower bound of 98.75%, and the two that fail miss the 15 mV offset limit (design/yield.md, 691 s on 8 cores).
 
 The RF study (`alymixsizer study`) chose RF = 1.50 kohm from a sweep of 100 ohm to 3 kohm, trading the isolation in the 40 mismatch samples of the isolation row against the noise at ss and 1.08 V. `make check-prediction` holds the gain predicted from the tables and the current division against the gain simulated on the schematic at tt and 1.2 V within 1.5 dB, and the doubled-gm fault is caught by it. Both are described in the note RF study and the gain prediction.
 
-The device tables of sg13_lv_nmos and sg13_lv_pmos, with a finger-width axis of 5, 10 and 20 um, and the mixer equations (input impedance, its inverse, the square-wave gain and the current division) are described in the note Device tables and mixer equations. Every open item (the own layout checks, the views, the model, the noise-figure bench, the 500-sample yield run and the crossing study) stands in signoff/pending, each with its reason.
+The device tables of sg13_lv_nmos and sg13_lv_pmos, with a finger-width axis of 5, 10 and 20 um, and the mixer equations (input impedance, its inverse, the square-wave gain and the current division) are described in the note Device tables and mixer equations. Every open item (the views, the model, the noise-figure bench and the crossing study) stands in signoff/pending, each with its reason.
 
 ## 2 Set-up and use
 
@@ -56,9 +58,10 @@ The stages below each write their output under build/, except the committed netl
 | `alymixsizer runtime CELL ...` | build/runtime/, and prints the transient cost per simulated ns (Run time of the benches, section 1.3) |
 | `make study` (`alymixsizer study`) | build/study/, and design/rf_study.md, rf_study.json and rf_study.png, the RF trade study; about 7 min on 8 cores, not run by CI |
 | `make loss` (`alymixsizer loss`) | build/loss/, and design/extraction_loss.md, the conversion gain lost when each cell and then the whole top cell is simulated extracted, at ss 1.08 V and tt 1.0 V, with the extracted capacitance by net pair; about 20 s on 8 cores, not run by CI |
-| `make yield` (`alymixsizer yield --against build/signoff/mixer`) | build/yield/, and design/yield.csv, yield.md and yield.png, the gain and offset of the extracted top cell at tt and 1.0 V for the mismatch seeds 1 to 500, whose first 40 are the samples of the mc_yield_1v0 row, with the count that passes, the yield and its 95% one-sided Clopper-Pearson lower bound, and the samples shared with the last sign-off run held against it within 0.05 dB and 0.1 mV; needs `make signoff` first, not run by CI |
+| `make yield` (`alymixsizer yield --against build/signoff/mixer`) | build/yield/, and design/yield.csv, yield.md and yield.png, the gain and offset of the extracted top cell at tt and 1.0 V for the mismatch seeds 1 to 500, whose first 40 are the samples of the mc_yield_1v0 row, with the count that passes, the yield and its 95% one-sided Clopper-Pearson lower bound, and the samples shared with the last sign-off run held against it within 0.05 dB and 0.1 mV; needs `make signoff` first, about 12 min on 8 cores, not run by CI |
 | `make check-prediction` | build/check/prediction.json (`alymixsizer predict`), then judges it (`alymixsizer check-prediction`): predicted against simulated gain within 1.5 dB |
 | `make signoff` | build/signoff/mixer/report.json and build/signoff/mixer/spec/table.md |
+| `make check-allowance` (`alymixsizer check-allowance`) | nothing; prints the schematic gain of the committed sizing, the extracted gain of the last sign-off run and the loss at ss 1.08 V and tt 1.0 V (the median of the mc samples there), and fails when a loss exceeds its allowance less 0.5 dB or an allowance lies below 3 dB; CI runs it after the sign-off run |
 | `make test` | builds the tables, netlists and layouts and runs the tests in tests/ |
 | `make bench-tables` | build/bench/, and prints the table build time and the lookup rate (Run time of the benches, section 7) |
 | `python3 -m alymixsizer.measure settle if FOLDER...` | nothing; prints the worst settling drift of the waveforms of a sign-off run for settling times of 10 ns to 25 ns, from records that run at least 25 ns plus their window (Run time of the benches, section 5) |
@@ -80,10 +83,10 @@ The Python packages come from PyPI as named in pyproject.toml (numpy, scipy, opt
 | layout/ | the layout generator, run by klayout -zz, with its placement, its router and the kit rules it draws to (layout/kit.py) |
 | checks/ | the own layout checks, run on the GDS |
 | spec/ | the default spec file of the sizer |
-| design/ | the sizing file, its report and its search record, written by the sizer, the note of the earlier hand sizing, the generated table, record and plot of the RF study, and the generated report of the gain lost to extraction (extraction_loss.md) |
+| design/ | the sizing file, its report and its search record, written by the sizer, the note of the earlier hand sizing, the generated table, record and plot of the RF study, the generated report of the gain lost to extraction (extraction_loss.md), and the generated record, report and histograms of the 500-sample yield run (yield.csv, yield.md and yield.png) |
 | cells/ | cell netlists, generated from the sizing file |
 | benches/ | ngspice decks for signoff, with the drive and IF load that the gain and P1dB decks include (benches/drive.inc); their post script is alymixsizer/measure.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, device tables, sizer, layout, run-time, schematic-result, and RF study and prediction notes |
+| doc/ | design review, device tables, sizer, layout, run-time, schematic-result, extracted-result, and RF study and prediction notes |
 | tests/ | tests, their inputs in tests/cases/, and the deliberate test bugs of the faults in tests/faults/ |
 | .ci/run | CI |
