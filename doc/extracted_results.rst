@@ -209,7 +209,10 @@ listed in the following table.
      - 2.5
 
 The measured losses plus 0.5 dB are 2.38 dB and 2.37 dB, below 3 dB, so
-both allowances stay at 3 dB. The sizing was run again from the spec with
+both allowances stay at 3 dB. ``make loss`` on the same layout
+(design/extraction_loss.md) simulates the extracted top cell without
+mismatch and gives 1.880 dB at ss and 1.08 V and 1.881 dB at tt and
+1.0 V, within 0.02 dB of the two losses above. The sizing was run again from the spec with
 the two keys, and the fresh search chose trial 546 again with a
 byte-identical design/mixer.json (note Sizer of the mixer, section 5).
 The losses of 2.84 dB and 2.86 dB measured on the first layout of the top

@@ -257,6 +257,11 @@ following table.
      - a square-wave steering at a constant conductance gives 1 within 0.2%
    * - Gate resistance, EMF, drain room
      - hand values in tests/test_sizing.py
+   * - Gain from the EMF
+     - the division of the EMF between the 50 ohm source, the 20 pF
+       coupling capacitor and the impedance of the AC analysis above,
+       against the gain from the EMF less the gain at the pins in the
+       record at ss and 1.08 V (tests/test_zin.py), within 0.3 dB
    * - Table lookups
      - direct operating points at 10 um fingers (note Device tables and
        mixer equations, section 5)
@@ -270,7 +275,10 @@ verification judges the simulated gain.
 The input impedance of each pin at ss and 1.08 V is 18.1 - j54.2 ohm from
 the tables, against 19.9 - j58.7 ohm from the AC analysis, so the two lie
 7.8% apart. The tables give 1.082 pF of input capacitance against
-0.996 pF from the AC analysis, and 7% more conductance.
+0.996 pF from the AC analysis, and 7% more conductance. At the impedance
+of the AC analysis the source and the coupling capacitor divide the EMF by
+3.56 dB, and the record gives 3.65 dB between the gain from the EMF and
+the gain at the pins, measured with the LO on.
 
 The prediction check (note RF study and the gain prediction, section 3)
 uses the same gain model. With the whole sign-off run of project commit
