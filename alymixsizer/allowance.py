@@ -10,9 +10,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import limits as limits_file
+from . import measure
 from . import record as trials_file
 from .judgement import point_name
-from .ngspice import FIGURE
 
 REPORT    = Path("build/signoff/mixer")
 RECORD    = Path("design/sizing_trials.csv")
@@ -132,18 +132,9 @@ def layout_gains(folder):
 
 def post_figures(path):
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise AllowanceError(f"{path}: cannot be read ({error.strerror})") from None
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        match = FIGURE.match(line)
-        if not match:
-            raise AllowanceError(f"{path}: line {number}: not a figure: {line.strip()!r}")
-        values[match.group(1)] = _figure(float(match.group(2)), f"{path}: line {number}")
-    return values
+        return measure.read_figures(path)
+    except measure.MeasureError as error:
+        raise AllowanceError(str(error)) from None
 
 
 def sample_folder(folder, corner, vdd, sample):

@@ -113,15 +113,18 @@ def _study(args):
     return 0
 
 
-def _loss(args):
-    folder = Path(args.folder)
-    command = loss.COMMAND
+def _extracted(args, folder, command):
+    """The folder of the extracted netlists, extracted now unless --extracted names one, and the command line."""
     if args.extracted is None:
         extracted = folder / "extracted"
         loss.extract(extracted)
-    else:
-        extracted = Path(args.extracted)
-        command += f" --extracted {args.extracted}"
+        return extracted, command
+    return Path(args.extracted), command + f" --extracted {args.extracted}"
+
+
+def _loss(args):
+    folder = Path(args.folder)
+    extracted, command = _extracted(args, folder, loss.COMMAND)
     capacitances = [loss.capacitance(path, cell) for cell, path in loss.netlists(extracted).items()]
     commit = loss.revision()
 
@@ -140,12 +143,7 @@ def _yield(args):
     command = montecarlo.COMMAND
     if args.samples != montecarlo.SAMPLES:
         command += f" --samples {args.samples}"
-    if args.extracted is None:
-        extracted = folder / "extracted"
-        loss.extract(extracted)
-    else:
-        extracted = Path(args.extracted)
-        command += f" --extracted {args.extracted}"
+    extracted, command = _extracted(args, folder, command)
     if args.against is not None:
         command += f" --against {args.against}"
     rule = montecarlo.rule()

@@ -17,6 +17,7 @@ ISOLATION_PERIODS = 97
 P1DB_STEP_DB      = 0.25
 COMPRESSION_DB    = 1.0
 LEVEL_FILE        = re.compile(r"level(0|[1-9]\d*)\.txt")
+POST_FIGURE       = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class MeasureError(RuntimeError):
@@ -62,6 +63,30 @@ def read_waves(path):
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time does not rise")
     return dict(zip(names, columns))
+
+
+def read_figures(path):
+    """The name = number lines that a post script printed; any other line fails."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        match = POST_FIGURE.match(line)
+        if not match:
+            raise MeasureError(f"{path}: line {number}: expected name = number, found {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}: line {number}: {match.group(2)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: line {number}: {match.group(1)} is not finite")
+        values[match.group(1)] = value
+    return values
 
 
 def column(waves, name, path="waveform"):

@@ -5,7 +5,6 @@
 import csv
 import io
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -38,7 +37,6 @@ GAIN_LIMIT   = "mc_gain_min_db"
 OFFSET_LIMIT = "mc_offset_max_mv"
 ROW          = "mc_yield_1v0"
 BINS         = 40
-FIGURE       = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class YieldError(RuntimeError):
@@ -260,25 +258,10 @@ class Agreement:
 
 def signoff_figures(path):
     """gain_db and offset_mv of one post.log of signoff's mc bench; every line must read name = number."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise YieldError(f"{path}: cannot be read ({error.strerror})") from None
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        match = FIGURE.match(line)
-        if not match:
-            raise YieldError(f"{path}: line {number}: expected name = number, found {line.strip()!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise YieldError(f"{path}: line {number}: {match.group(2)!r} is not a number") from None
-        if not math.isfinite(value):
-            raise YieldError(f"{path}: line {number}: {match.group(1)} is not finite")
-        values[match.group(1)] = value
+        values = measure.read_figures(path)
+    except measure.MeasureError as error:
+        raise YieldError(str(error)) from None
     missing = [name for name in ("gain_db", "offset_mv") if name not in values]
     if missing:
         raise YieldError(f"{path}: no {' and no '.join(missing)}")

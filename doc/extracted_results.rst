@@ -279,10 +279,10 @@ is the figure of the mc row that lies closest to its limit, and the
 at tt and 1.0 V for the mismatch seeds 1 to 500, one ngspice run a seed
 through the tool's pool, and judges each sample by the rule of the
 mc_yield_1v0 row: a gain of at least 6 dB and an offset of at most 15 mV.
-Seeds 1 to 40 are the samples of that row. The run was started on the
-tree of be02e56 and its files name ee5fa78, because the sizer's branch
-was merged while it ran. The two commits have the same cells/, layout/,
-benches/ and signoff/. Its result is listed in the following table
+Seeds 1 to 40 are the samples of that row. ``make yield`` was started at
+be02e56, and the sizer's branch was merged while the command started, so
+its files name ee5fa78. The two commits have the same cells/, layout/,
+benches/, signoff/ and yield command. Its result is listed in the following table
 (design/yield.md, with every seed in design/yield.csv and the histograms
 of gain and offset in design/yield.png).
 

@@ -160,7 +160,7 @@ def test_a_missing_sample_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("gain_db = 9.5\npass = 1\nNaN here\n", "line 3: not a figure"),
+    ("gain_db = 9.5\npass = 1\nNaN here\n", "line 3: expected name = number"),
     ("offset_mv = 1.5\npass = 1\n",         "prints no gain_db"),
     ("gain_db = 9.5\n",                     "prints no pass"),
 ])

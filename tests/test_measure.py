@@ -167,6 +167,29 @@ def test_a_missing_column_fails_naming_it():
         measure.difference({"time": [0.0, 1.0], "v(if_n)": [0.0, 0.0]}, "v(if_p)", "v(if_n)", "tran.txt")
 
 
+def test_read_figures_of_a_post_log(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("gain_db = 9.60506\n\noffset_mv = 0.445056\npass = 1\n")
+    assert measure.read_figures(path) == {"gain_db": 9.60506, "offset_mv": 0.445056, "pass": 1.0}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("gain_db = 9.6\nthe bias has not settled\n", "line 2: expected name = number"),
+    ("gain_db = many\n",                          "line 1: 'many' is not a number"),
+    ("gain_db = inf\n",                           "line 1: gain_db is not finite"),
+])
+def test_read_figures_of_a_garbled_post_log_fails(tmp_path, text, words):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=re.escape(words)):
+        measure.read_figures(path)
+
+
+def test_read_figures_of_a_missing_post_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="post.log: cannot be read"):
+        measure.read_figures(tmp_path / "post.log")
+
+
 # ------------------------------------------------------------------------------
 # Sums over a window
 # ------------------------------------------------------------------------------

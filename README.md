@@ -14,7 +14,7 @@ The device tables of sg13_lv_nmos and sg13_lv_pmos, with a finger-width axis of 
 
 ## 2 Set-up and use
 
-Two commands do all set-up on a fresh machine of this kind. The first installs the tool into a virtual environment, builds the device tables, replays the committed sizing from the default spec spec/mixer.toml into build/sizing/out/ and checks it against design/mixer.json and design/sizing.md, writes the netlists, draws the layouts and runs the sign-off. The second installs the same and runs the tests.
+Two commands do all set-up on a fresh machine of this kind. The first installs the tool into a virtual environment, builds the device tables, replays the committed sizing from the default spec spec/mixer.toml into build/sizing/out/ and checks it against design/mixer.json and design/sizing.md, writes the netlists, draws the layouts, runs the sign-off and holds its extracted gain within the extraction allowance (`make check-allowance`). The second installs the same and runs the tests.
 
 ```
 make
