@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import limits as limits_file
-from . import measure
+from . import measure, montecarlo
 from . import record as trials_file
 from .judgement import point_name
 
@@ -22,7 +22,6 @@ AGREEMENT = 1e-4
 
 GAIN_ROW = "conversion_gain"
 MC_ROW   = "mc_yield_1v0"
-MC_BENCH = "mc"
 
 # Corner, supply and the target of the spec that holds its allowance
 POINTS = (("ss", 1.08, "allowance"), ("tt", 1.0, "allowance_1v0"))
@@ -138,7 +137,7 @@ def post_figures(path):
 
 
 def sample_folder(folder, corner, vdd, sample):
-    return Path(folder) / "spec" / MC_BENCH / f"{corner}_vdd_{float(vdd)!r}_sample_{sample}"
+    return Path(folder) / montecarlo.MC / montecarlo.sample_name(sample, corner, vdd)
 
 
 def mc_gains(folder, corner, vdd, samples):

@@ -120,7 +120,8 @@ def plain(text, folder):
 
 
 def sample_name(seed, corner=CORNER, vdd=VDD):
-    return f"{corner}_vdd_{vdd}_sample_{seed}"
+    """The run folder that signoff gives a mismatch sample, such as tt_vdd_1.0_sample_7."""
+    return f"{corner}_vdd_{float(vdd)!r}_sample_{seed}"
 
 
 def deck(seed, extracted, bench=BENCH, corner=CORNER, vdd=VDD, limits=LIMITS):

@@ -278,7 +278,8 @@ the tables, against 19.9 - j58.7 ohm from the AC analysis, so the two lie
 0.996 pF from the AC analysis, and 7% more conductance. At the impedance
 of the AC analysis the source and the coupling capacitor divide the EMF by
 3.56 dB, and the record gives 3.65 dB between the gain from the EMF and
-the gain at the pins, measured with the LO on.
+the gain at the pins, measured with the LO on (tests/test_zin.py on the
+committed design of project commit d239033).
 
 The prediction check (note RF study and the gain prediction, section 3)
 uses the same gain model. With the whole sign-off run of project commit

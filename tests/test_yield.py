@@ -248,6 +248,8 @@ def test_deck_without_the_extracted_top_cell_fails(tmp_path, monkeypatch):
 def test_run_folders_are_named_as_signoff_names_its_samples():
     assert montecarlo.sample_name(1) == "tt_vdd_1.0_sample_1"
     assert montecarlo.sample_name(500) == "tt_vdd_1.0_sample_500"
+    assert montecarlo.sample_name(3, "tt", 1) == "tt_vdd_1.0_sample_3"
+    assert montecarlo.sample_name(24, "tt", 1.08) == "tt_vdd_1.08_sample_24"
 
 
 # ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ alymixsizer sizes, draws and signs off the folded down-conversion mixer of a 2.4
 
 The full mixer is built and laid out: the transconductor cell mixer_gm, the switch quad mixer_switch, the load pair mixer_load and the top cell mixer with the coupling, the LO bias and the replica. The sizer (`make size`, note Sizer of the mixer) writes its sizing in design/mixer.json, the report design/sizing.md and its search record design/sizing_trials.csv from spec/mixer.toml, with RF from the RF study. `make check-size` replays that record on the host, holds each recomputed figure within a measured tolerance of the committed one and requires the same design and report byte for byte (note Sizer of the mixer, section 4). No design with the Rdd feed closes the current and noise rows together with fT of at least twice f_rf at ss, which is the first of the specification's three recorded attempts. The design written closes every other judgement and leaves fT unmet at 1.94 GHz. The netlists in cells/ are generated from the sizing file. mixer_gm is laid out at the sizer's 20 um fingers, the switch quad and the load pair are laid out in common centroid with their dummies, and the top cell places them with the capacitors, the resistors and the replica, every net wired by the project's own grid router, with the RF path drawn as two mirrored halves (note Layout of the mixer cells). All four cells pass DRC, LVS and PEX in `signoff run signoff/mixer.toml`, and every binding row is met on the RC-extracted top cell at all nine corner points and in its Monte Carlo samples, with the smallest margin, 2.00 dB, in the gain at ss and 1.08 V (note Extracted results of the mixer, from the whole sign-off run of be02e56). The benches run at a 20 ps step with the KLU solver, after both were measured against 10 ps and the default solver (note Run time of the benches, section 4). `make check-layout` checks from each GDS that every guard ring is closed around what it guards and that the switch quad and the load pair are in common centroid, and measures LU.b and the space beside wide metal (note Layout of the mixer cells, section 7). `make loss` measures the gain that each extracted cell and the whole extracted top cell lose against the schematic. Five recorded layout attempts took that loss at ss and 1.08 V from 2.835 dB to 1.880 dB (`make loss` on the layouts of d6f3249 and db1aaba) and the worst extracted gain from 9.047 dB to 10.003 dB (the whole sign-off runs of 00e56ad and db1aaba). The target of 1.5 dB at ss and 1.08 V and at tt and 1.0 V is not met, and the analysis of why stands in the note Layout of the mixer cells, section 8. The faults nmos_w_quarter, rf_short_layout, doubled_gm_prediction, guard_ring_removed and centroid_broken are listed and caught.
 
-The sizer holds the schematic gain at each of its two gain judgements above the limit plus an extraction allowance of its own (keys allowance and allowance_1v0 of spec/mixer.toml), which is the loss measured on the extracted top cell plus 0.5 dB and never falls below 3 dB. The measured losses are 1.880 dB at ss and 1.08 V and 1.868 dB at tt and 1.0 V, so both allowances stay at 3 dB. CI runs `make check-allowance` after the sign-off run, which fails when the extracted gain of the committed design lies further below its schematic gain than the allowance less 0.5 dB at either point. The sizer's report gives the gain from the source EMF beside the gain at the pins and the input impedance at 2.44 GHz at ss and 1.08 V, which tests/test_zin.py holds against an AC analysis within 10% (note Sizer of the mixer, section 3). `make yield` ran the mc bench on the extracted top cell at tt and 1.0 V for the seeds 1 to 500: 498 samples pass, a yield of 99.6% with a one-sided 95% Clopper-Pearson lower bound of 98.75%, and the two that fail miss the 15 mV offset limit (design/yield.md, 691 s on 8 cores).
+The sizer holds the schematic gain at each of its two gain judgements above the limit plus an extraction allowance of its own (keys allowance and allowance_1v0 of spec/mixer.toml), which is the loss measured on the extracted top cell plus 0.5 dB and never falls below 3 dB. The losses measured on the whole sign-off run of be02e56 are 1.880 dB at ss and 1.08 V and 1.868 dB at tt and 1.0 V, so both allowances stay at 3 dB. CI runs `make check-allowance` after the sign-off run, which fails when the extracted gain of the committed design lies further below its schematic gain than the allowance less 0.5 dB at either point. The sizer's report gives the gain from the source EMF beside the gain at the pins and the input impedance at 2.44 GHz at ss and 1.08 V, which tests/test_zin.py holds against an AC analysis within 10% (note Sizer of the mixer, section 3). `make yield` ran the mc bench on the extracted top cell at tt and 1.0 V for the seeds 1 to 500: 498 samples pass, a yield of 99.6% with a one-sided 95% Clopper-Pearson lower bound of 98.75%, and the two that fail miss the 15 mV offset limit (design/yield.md, 691 s on 8 cores).
 
 The RF study (`alymixsizer study`) chose RF = 1.50 kohm from a sweep of 100 ohm to 3 kohm, trading the isolation in the 40 mismatch samples of the isolation row against the noise at ss and 1.08 V. `make check-prediction` holds the gain predicted from the tables and the current division against the gain simulated on the schematic at tt and 1.2 V within 1.5 dB, and the doubled-gm fault is caught by it. Both are described in the note RF study and the gain prediction.
 
